@@ -1,0 +1,52 @@
+# issa-sizer build
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+export PDK_ROOT PDK
+
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
+
+BUILD := build
+PARAMS := design/csa/params.tcl
+BENCHES := op pulse
+
+.PHONY: all netlist benches layout test signoff clean
+
+all: netlist benches layout
+
+# schematic netlist
+netlist: $(BUILD)/netlist/csa.spice
+
+$(BUILD)/netlist/csa.spice: design/csa/csa.sch design/csa/csa.sym $(PARAMS)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -o $(abspath $(@D)) -N $(@F) design/csa/csa.sch
+	@test -s $@
+
+# testbench decks
+benches: $(BENCHES:%=$(BUILD)/benches/%.spice)
+
+$(BUILD)/benches/%.spice: benches/%.sch design/csa/csa.sym design/csa/csa.sch $(PARAMS)
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -o $(abspath $(@D)) -N $(@F) $<
+	@test -s $@
+
+# layout
+layout: $(BUILD)/layout/csa.gds
+
+$(BUILD)/layout/csa.gds: design/csa/layout.tcl $(PARAMS)
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath design/csa/layout.tcl) < /dev/null
+	@test -s $@
+
+# unit tests
+test:
+	tclsh tests/run.tcl
+
+# whole sign-off run
+signoff: all
+	signoff run signoff/csa.toml
+
+clean:
+	rm -rf $(BUILD)

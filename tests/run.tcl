@@ -1,0 +1,81 @@
+#!/usr/bin/env tclsh
+# Test runner
+#
+# Sources every tests/test_*.tcl, runs the cases they declare with `case`,
+# and prints "N passed, N failed" last. A failing case named in
+# tests/misses is reported as a listed miss and does not fail the run.
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+cd $root
+
+set cases {}
+proc case {name body} {
+    lappend ::cases [list $name $body [info script]]
+}
+
+# expect EXPR MESSAGE: fail the case with MESSAGE unless EXPR holds
+proc expect {expression message} {
+    if {![uplevel 1 [list expr $expression]]} {
+        error $message
+    }
+}
+
+# read the listed misses
+set misses {}
+set missFile [file join $here misses]
+if {[file exists $missFile]} {
+    set f [open $missFile]
+    foreach line [split [read $f] \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        lappend misses [lindex $line 0]
+    }
+    close $f
+}
+
+# collect the cases
+set only [lindex $argv 0]
+foreach file [lsort [glob -nocomplain -directory $here test_*.tcl]] {
+    source $file
+}
+
+set passed 0
+set failed 0
+set unlisted {}
+foreach entry $cases {
+    lassign $entry name body file
+    if {$only ne "" && ![string match $only $name]} continue
+    puts "running $name"
+    flush stdout
+    set start [clock milliseconds]
+    set code [catch {uplevel #0 $body} result]
+    set seconds [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]
+    if {$code == 0 || $code == 2} {
+        incr passed
+        puts "  pass ($seconds s)"
+    } else {
+        incr failed
+        if {$name in $misses} {
+            puts "  FAIL, a listed miss ($seconds s): $result"
+        } else {
+            lappend unlisted $name
+            puts "  FAIL ($seconds s): $result"
+        }
+    }
+}
+
+# fail on a listed miss that no longer exists
+foreach name $misses {
+    if {[lsearch -index 0 $cases $name] < 0} {
+        incr failed
+        lappend unlisted $name
+        puts "listed miss $name names no case"
+    }
+}
+
+if {[llength $unlisted]} {
+    puts "failures not listed in tests/misses: [join $unlisted {, }]"
+}
+puts "$passed passed, $failed failed"
+exit [expr {[llength $unlisted] > 0}]
