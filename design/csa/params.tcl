@@ -10,7 +10,7 @@ set IREF 1.0
 # input device
 set M1_W 20.0
 set M1_L 1.0
-set M1_NF 4
+set M1_NF 8
 
 # fold cascode
 set M2_W 8.0
@@ -64,7 +64,9 @@ set DN_W 1.0
 set DN_L 2.0
 
 # replica of M1, scaled by one ratio in width and current
-set MIR_RATIO 8
+# MIR is one finger of M1, so both sit in the same model bin and the
+# replica copies the level of `in` to within a few mV.
+set MIR_RATIO $M1_NF
 set MIR_L $M1_L
 set MIR_W [expr {$M1_W / $MIR_RATIO}]
 
