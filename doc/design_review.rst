@@ -1,0 +1,72 @@
+Design review record
+====================
+
+This record tracks each fault that a review of the CSA plan has shown, what was changed for it, and the test or run that covers it now. A fault whose test is not built yet stays open as a row of ``signoff/pending``, and the row is named here.
+
+First review of the plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A CF of 3.1 um side gives 24.95 fF at the cap-high corners, so the charge gain falls to about 39.6 mV/fC at ss_cold and ss_hot, under the 40 mV/fC minimum.
+     - critical
+     - CF is sized from the corner equation of the kit's MIM model, with a side of 3.04 um (``CF_SIDE`` in ``design/csa/params.tcl``). ``in`` and ``out`` never run side by side in the layout.
+     - The charge_gain row at all five corners on the extracted netlist in ``signoff run``. The test that ``iss size`` keeps the gain inside 40 to 60 mV/fC at both cap corners is not built yet (``iss:size_csa``).
+   * - R2
+     - Halving every bias mirror moves ENC from 43 e- to only 50 e- at tt, so a fault planted that way can never fail enc_100f.
+     - major
+     - The planted fault halves only the mirror that feeds M3. Its ENC entry is kept and listed as an expected miss. The design is not weakened.
+     - Not built yet. The faults and the noise bench are open in ``signoff/pending`` (``faults:bias_mirror_halved``, ``csa:spec:enc_100f``).
+   * - R3
+     - Sizes written into both ``params.tcl`` and the schematic let a fault patch reach the layout but not the netlist, so LVS fails before the named row is judged.
+     - major
+     - ``design/csa/params.tcl`` is the only store of sizes. The schematic reads it when xschem netlists it, and the layout script reads it when Magic draws.
+     - ``params_reach_netlist_and_layout`` in ``tests/test_params.tcl`` changes M1's length in a copy of the project, rebuilds, and finds the new length in the netlist and in the extracted layout. The faults check of ``signoff run`` is not built yet (``faults:*``).
+   * - R4
+     - With 50 nA of sensor leakage, MF needs about 0.5 V more gate drive, ``in`` rises until M1 starves and ``out`` falls to ``vss``.
+     - major
+     - None in this release. The tolerated leakage will be stated in the datasheet from a sweep of 10 pA to 50 nA, and the stretch row stays unmet until a compensation loop drives the gate of MF.
+     - Not built yet (``csa:spec:leakage_baseline_shift``, ``views:datasheet``).
+   * - R5
+     - The slowest corner for the rise time is ff_hot (26.1 ns), not ss_hot, because gm1 falls with temperature and the cap-low Cf lowers the feedback factor.
+     - minor
+     - ``iss size`` will evaluate the rise time at every corner with that corner's Cf.
+     - The rise_time row at ff_hot in ``signoff run``. The sizer's test is not built yet (``iss:size_csa``).
+   * - R6
+     - A CACE run that installs but fails on a bad key falls through to the plain ngspice path and publishes a datasheet.
+     - minor
+     - The path is chosen once at setup, and any CACE run error fails ``iss check csa``.
+     - Not built yet (``iss:check_csa``).
+
+Second review of the plan
+-------------------------
+
+Both cases held for the plan as written and both are mended in the block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - MIR copies the level of ``in`` for the replica MFR, but nothing tied its size to M1. A change to M1's width or current alone shifts ``in`` away from the copied level, and MF's current moves exponentially with the shift.
+     - major
+     - MIR is one finger of M1 with M1's length, and its branch current is M1's current divided by the same ratio (``MIR_RATIO`` is ``M1_NF``). Both follow from M1's entries in ``params.tcl``, so ``iss size`` only has to rewrite M1. A MIR finger of another width than M1's falls into another model bin, which moved ``in`` 21 mV below the copy at tt.
+     - The own row reset_decay in ``signoff/csa.toml`` holds the decay time of the pulse, and so MF's current, at every corner.
+   * - S2
+     - Nothing in the plan made the 0.1 nA replica current from the 1 uA reference, and a plain mirror with that ratio does not fit the area.
+     - major
+     - A divider of three stages (MD1 to MD5) takes 0.1 uA from the reference diode through ten units in series, divides it by 100 with a ten-unit parallel diode and a ten-unit series mirror, and sinks the last tenth through another series mirror. It adds 0.1 uA to the supply.
+     - The same reset_decay row.

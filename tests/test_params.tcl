@@ -1,0 +1,158 @@
+# Size store tests
+
+# Copy the sources that make needs into a fresh folder under build/tests
+proc project_copy {name} {
+    set copy [file join [pwd] build tests $name]
+    file delete -force $copy
+    file mkdir $copy
+    foreach item {Makefile design benches} {
+        file copy $item $copy
+    }
+    return $copy
+}
+
+# Replace one `set NAME VALUE` line of a params.tcl
+proc set_param {file name value} {
+    set f [open $file]
+    set text [read $f]
+    close $f
+    set count [regsub -line "^set $name \[^\n\]*$" $text "set $name $value" text]
+    if {$count != 1} {
+        error "params.tcl has $count lines that set $name"
+    }
+    set f [open $file w]
+    puts -nonewline $f $text
+    close $f
+}
+
+# Sizes of one device as netlisted by xschem: dict of L W nf m
+proc netlist_device {netlist name} {
+    set f [open $netlist]
+    set text [read $f]
+    close $f
+    foreach line [split $text \n] {
+        if {[string toupper [lindex $line 0]] ne [string toupper $name]} continue
+        set sizes {}
+        foreach word [lrange $line 1 end] {
+            if {[regexp {^([A-Za-z]+)=(.+)$} $word -> key value]} {
+                dict set sizes [string tolower $key] $value
+            }
+        }
+        return $sizes
+    }
+    error "$netlist has no device $name"
+}
+
+# Extract a GDS with Magic and return {model w l} for every MOS device
+proc layout_devices {gds} {
+    set work [file join [file dirname $gds] extract]
+    file delete -force $work
+    file mkdir $work
+    set script [file join $work extract.tcl]
+    set f [open $script w]
+    puts $f "gds read [file normalize $gds]"
+    puts $f "load csa"
+    puts $f "extract all"
+    puts $f "ext2spice lvs"
+    puts $f "ext2spice -o csa.spice"
+    puts $f "quit -noprompt"
+    close $f
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    exec sh -c "cd $work && magic -dnull -noconsole -rcfile $rc $script < /dev/null > magic.out 2>&1"
+    set f [open [file join $work csa.spice]]
+    set text [read $f]
+    close $f
+    set devices {}
+    foreach line [split $text \n] {
+        if {![regexp {(sky130_fd_pr__[np]fet_g5v0d10v5)} $line -> model]} continue
+        if {![regexp {\mw=([0-9.e+-]+)} $line -> w] || ![regexp {\ml=([0-9.e+-]+)} $line -> l]} {
+            error "unparsed device line: $line"
+        }
+        lappend devices [list $model $w $l]
+    }
+    if {![llength $devices]} {
+        error "Magic extracted no MOS device from $gds"
+    }
+    return $devices
+}
+
+# Count the extracted devices of a model, width and length
+proc count_devices {devices model w l} {
+    set n 0
+    foreach device $devices {
+        lassign $device m dw dl
+        if {$m eq $model && abs($dw - $w) < 1e-3 && abs($dl - $l) < 1e-3} {
+            incr n
+        }
+    }
+    return $n
+}
+
+if {![info exists ::env(PDK_ROOT)]} {
+    set ::env(PDK_ROOT) /opt/pdk
+}
+
+case params_reach_netlist_and_layout {
+    set pfet sky130_fd_pr__pfet_g5v0d10v5
+    source design/csa/params.tcl
+    set finger [expr {$M1_W / $M1_NF}]
+
+    puts "  building the project as committed"
+    exec make netlist layout >@ stdout 2>@ stderr
+    set before [netlist_device build/netlist/csa.spice XM1]
+    expect {[dict get $before l] == $M1_L} "XM1 has L=[dict get $before l], params.tcl says $M1_L"
+    set devices [layout_devices build/layout/csa.gds]
+    set n [count_devices $devices $pfet $finger $M1_L]
+    expect {$n >= $M1_NF} "the layout has $n pfets of $finger/$M1_L, M1 alone has $M1_NF"
+
+    puts "  raising M1_L from $M1_L to 2 in a copy"
+    set copy [project_copy r3]
+    set_param $copy/design/csa/params.tcl M1_L 2.0
+    exec make -C $copy netlist layout >@ stdout 2>@ stderr
+    set after [netlist_device $copy/build/netlist/csa.spice XM1]
+    expect {[dict get $after l] == 2} "XM1 in the copy has L=[dict get $after l], not 2"
+    set devices [layout_devices $copy/build/layout/csa.gds]
+    set n [count_devices $devices $pfet $finger 2.0]
+    expect {$n >= $M1_NF} "the copy's layout has $n pfets of $finger/2, M1 alone has $M1_NF"
+    set n [count_devices $devices $pfet $finger $M1_L]
+    expect {$n == 0} "the copy's layout still has $n pfets of $finger/$M1_L"
+}
+
+case mir_follows_m1 {
+    foreach {width length fingers} {20.0 1.0 8  10.0 1.0 8  20.0 2.0 4  40.0 0.5 8} {
+        set copy [project_copy mir]
+        set file $copy/design/csa/params.tcl
+        set_param $file M1_W $width
+        set_param $file M1_L $length
+        set_param $file M1_NF $fingers
+        set values [interp create]
+        $values eval [list source $file]
+        foreach name {M1_W M1_L M1_NF MIR_W MIR_L I1 IMIR MB8_W MB1_W IREF} {
+            set $name [$values eval [list set $name]]
+        }
+        interp delete $values
+        puts "  M1 $width/$length nf=$fingers: MIR $MIR_W/$MIR_L at $IMIR uA"
+        expect {$MIR_L == $M1_L} "MIR_L $MIR_L differs from M1_L $M1_L"
+        expect {abs($MIR_W - $M1_W / $M1_NF) < 1e-9} "MIR is not one finger of M1"
+        expect {abs($IMIR / $MIR_W - $I1 / $M1_W) < 1e-9} "MIR's current density differs from M1's"
+        expect {abs($MB8_W / $MB1_W * $IREF - $IMIR) < 1e-9} "MB8 does not sink IMIR"
+    }
+}
+
+case garbled_params_fail_the_build {
+    foreach target {netlist layout} {
+        set copy [project_copy garbled]
+        set f [open $copy/design/csa/params.tcl a]
+        puts $f "set M1_W \[expr {20 +\]"
+        close $f
+        set failed [catch {exec make -C $copy $target 2>@1} output]
+        puts "  make $target with a garbled params.tcl: [expr {$failed ? {failed} : {passed}}]"
+        expect {$failed} "make $target passed with a garbled params.tcl"
+
+        set copy [project_copy missing]
+        file delete $copy/design/csa/params.tcl
+        set failed [catch {exec make -C $copy $target 2>@1} output]
+        puts "  make $target without params.tcl: [expr {$failed ? {failed} : {passed}}]"
+        expect {$failed} "make $target passed without params.tcl"
+    }
+}
