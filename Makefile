@@ -17,20 +17,26 @@ BENCHES := op pulse
 all: netlist benches layout
 
 # schematic netlist
+# A tcleval() that fails leaves "?" in place of its value and xschem goes
+# on, so a netlist that holds one is removed.
 netlist: $(BUILD)/netlist/csa.spice
 
 $(BUILD)/netlist/csa.spice: design/csa/csa.sch design/csa/csa.sym $(PARAMS)
 	@mkdir -p $(@D) $(HOME)/.xschem
-	$(XSCHEM) -o $(abspath $(@D)) -N $(@F) design/csa/csa.sch
+	@rm -f $@
+	$(XSCHEM) --tcl 'set top_is_subckt 1' -o $(abspath $(@D)) -N $(@F) design/csa/csa.sch
 	@test -s $@
+	@if grep -n -E '(^|=)\?' $@; then echo "$@: a size did not evaluate"; rm -f $@; exit 1; fi
 
 # testbench decks
 benches: $(BENCHES:%=$(BUILD)/benches/%.spice)
 
 $(BUILD)/benches/%.spice: benches/%.sch design/csa/csa.sym design/csa/csa.sch $(PARAMS)
 	@mkdir -p $(@D) $(HOME)/.xschem
+	@rm -f $@
 	$(XSCHEM) -o $(abspath $(@D)) -N $(@F) $<
 	@test -s $@
+	@if grep -n -E '(^|=)\?' $@; then echo "$@: a size did not evaluate"; rm -f $@; exit 1; fi
 
 # layout
 layout: $(BUILD)/layout/csa.gds
