@@ -143,7 +143,7 @@ case garbled_params_fail_the_build {
     foreach target {netlist layout} {
         set copy [project_copy garbled]
         set f [open $copy/design/csa/params.tcl a]
-        puts $f "set M1_W \[expr {20 +\]"
+        puts $f "set M1_W \[expr \{20 +\]"
         close $f
         set failed [catch {exec make -C $copy $target 2>@1} output]
         puts "  make $target with a garbled params.tcl: [expr {$failed ? {failed} : {passed}}]"
