@@ -10,7 +10,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 
 BUILD := build
 PARAMS := design/csa/params.tcl
-BENCHES := op pulse
+BENCHES := op pulse reset
 
 .PHONY: all netlist benches layout test signoff clean
 

@@ -49,7 +49,8 @@ foreach entry $cases {
     puts "running $name"
     flush stdout
     set start [clock milliseconds]
-    set code [catch {uplevel #0 $body} result]
+    # run each case in its own scope so that its variables stay its own
+    set code [catch {apply [list {} $body]} result]
     set seconds [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]
     if {$code == 0 || $code == 2} {
         incr passed

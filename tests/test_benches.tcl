@@ -185,3 +185,29 @@ case garbled_deck_fails {
         expect {[run_failed $run $names]} "the deck passed with the line '$replacement'"
     }
 }
+
+case reset_decay_is_rf_cf {
+    foreach {standIn cf} {csa_ideal_20f.spice 20 csa_ideal_25f.spice 25} {
+        # Rf of 1 G in each stand-in
+        set expected [expr {1e9 * $cf * 1e-15 * 1e6}]
+        puts "  stand-in with Cf = $cf fF and Rf = 1 G, expecting $expected us"
+        set run [run_deck [stand_in_deck reset $standIn decay_$cf]]
+        set decay [figure $run decay_us]
+        expect {[near $decay $expected 0.02]} "decay $decay us with Rf Cf = $expected us"
+    }
+}
+
+case reset_decay_is_a_magnitude {
+    set down [figure [run_deck [stand_in_deck reset csa_ideal_20f.spice decay_down]] decay_us]
+    set up [figure [run_deck [stand_in_deck reset csa_step_up.spice decay_up]] decay_us]
+    expect {[near $up $down 0.01]} "decay $up us stepping up, $down us stepping down"
+}
+
+case reset_fails_without_a_return {
+    foreach standIn {csa_flat.spice csa_no_reset.spice} {
+        set run [run_deck [stand_in_deck reset $standIn [file rootname $standIn]]]
+        puts "    $standIn: exit [dict get $run status], [dict get $run errors] errors, figures: [dict get $run figures]"
+        expect {[run_failed $run decay_us]} "the reset deck passed with $standIn"
+        expect {![dict exists $run figures decay_us]} "the reset deck printed a decay with $standIn"
+    }
+}

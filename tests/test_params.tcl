@@ -48,12 +48,13 @@ proc layout_devices {gds} {
     set work [file join [file dirname $gds] extract]
     file delete -force $work
     file mkdir $work
-    set script [file join $work extract.tcl]
+    set script [file normalize [file join $work extract.tcl]]
     set f [open $script w]
     puts $f "gds read [file normalize $gds]"
     puts $f "load csa"
     puts $f "extract all"
     puts $f "ext2spice lvs"
+    puts $f "ext2spice hierarchy off"
     puts $f "ext2spice -o csa.spice"
     puts $f "quit -noprompt"
     close $f
@@ -64,7 +65,7 @@ proc layout_devices {gds} {
     close $f
     set devices {}
     foreach line [split $text \n] {
-        if {![regexp {(sky130_fd_pr__[np]fet_g5v0d10v5)} $line -> model]} continue
+        if {![regexp {^[XM]\S* .* (sky130_fd_pr__[np]fet_g5v0d10v5) } $line -> model]} continue
         if {![regexp {\mw=([0-9.e+-]+)} $line -> w] || ![regexp {\ml=([0-9.e+-]+)} $line -> l]} {
             error "unparsed device line: $line"
         }
