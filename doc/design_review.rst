@@ -18,7 +18,7 @@ First review of the plan
    * - R1
      - A CF of 3.1 um side gives 24.95 fF at the cap-high corners, so the charge gain falls to about 39.6 mV/fC at ss_cold and ss_hot, under the 40 mV/fC minimum.
      - critical
-     - CF is sized from the corner equation of the kit's MIM model, with a side of 3.04 um (``CF_SIDE`` in ``design/csa/params.tcl``). ``in`` and ``out`` never run side by side in the layout.
+     - CF is sized from the corner equation of the kit's MIM model. ``in`` and ``out`` never run side by side in the layout. The extraction of the 3.04 um side still gave 0.53 fF from ``in`` to ``out``, nearly all of it the metal 4 of the top plate contact over the bottom plate, and the gain fell to 40.58 mV/fC at ss_hot. The side was then re-centred to 3.00 um (``CF_SIDE`` in ``design/csa/params.tcl``), which gives 41.56 to 57.89 mV/fC over the five corners in the same run.
      - The charge_gain row at all five corners on the extracted netlist in ``signoff run``. The test that ``iss size`` keeps the gain inside 40 to 60 mV/fC at both cap corners is not built yet (``iss:size_csa``).
    * - R2
      - Halving every bias mirror moves ENC from 43 e- to only 50 e- at tt, so a fault planted that way can never fail enc_100f.
@@ -70,3 +70,71 @@ Both cases held for the plan as written and both are mended in the block.
      - major
      - A divider of three stages (MD1 to MD5) takes 0.1 uA from the reference diode through ten units in series, divides it by 100 with a ten-unit parallel diode and a ten-unit series mirror, and sinks the last tenth through another series mirror. It adds 0.1 uA to the supply.
      - The same reset_decay row.
+
+Changes from the first sizes
+----------------------------
+
+Four sizes of the plan were changed while the block was simulated. Each change is kept in ``design/csa/params.tcl`` or the schematic, and the figures below come from ``signoff run signoff/csa.toml`` on the extracted layout unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 16 54
+
+   * - Device
+     - Plan
+     - Now
+     - Reason
+   * - M1
+     - 20/1, 4 fingers
+     - 20/1, 8 fingers
+     - MIR must be one finger of M1 (S1). With 5 um fingers the 2.5 um replica fell into another model bin, and ``in`` sat 21.5 mV below the copy at tt. With 2.5 um fingers both share a bin, and the offset is 0.2 mV at tt, 3.8 mV at ss_cold and 3.2 mV at ff_hot (ngspice on the schematic netlist, one corner at a time).
+   * - M2
+     - 4/1
+     - 8/0.5, 2 fingers
+     - The fold pole at 4/1 let the step overshoot by 2% at tt. At 8/0.5 the overshoot is 0.45% (same simulation).
+   * - MF, MFR
+     - 0.42/20
+     - 1/2
+     - The channel charge of a 20 um long MF added 4.3% to the gain. At 2 um it adds 0.5%, and the replica still sets 0.085 nA to 0.126 nA over the corners.
+   * - CF
+     - 3.04 um side
+     - 3.00 um side
+     - Re-centred for the extracted coupling (R1).
+
+The extracted figures of that run are these:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply current (uA)
+     - Charge gain (mV/fC)
+     - Rise time (ns)
+     - Reset decay (us)
+   * - tt
+     - 7.81
+     - 48.83
+     - 23.95
+     - 10.05
+   * - ss_cold
+     - 7.58
+     - 41.87
+     - 18.79
+     - 17.58
+   * - ss_hot
+     - 7.74
+     - 41.56
+     - 24.28
+     - 12.45
+   * - ff_cold
+     - 7.91
+     - 57.89
+     - 22.76
+     - 8.65
+   * - ff_hot
+     - 8.02
+     - 57.61
+     - 30.48
+     - 6.39
+
+The block measures 1776 um^2 with its guard rings, and the baseline sigma over 40 mismatch samples at tt is 3.7 mV. The rise time grew by about a fifth from the schematic netlist (19.3 ns at tt) because the extraction adds 15 fF to the fold node ``x``, 9.8 fF to ``in`` and 8.9 fF to ``out``.

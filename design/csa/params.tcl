@@ -53,7 +53,9 @@ set MFR_W $MF_W
 set MFR_L $MF_L
 
 # feedback capacitor, a square MIM
-set CF_SIDE 3.04
+# The side is re-centred between the gain limits at the cap corners with the
+# 0.53 fF of in-to-out coupling that the extraction of the 3.04 um side gave.
+set CF_SIDE 3.00
 
 # replica divider units (10 in series or 10 in parallel per stage)
 set DN1_W 2.0

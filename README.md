@@ -14,7 +14,7 @@ You need the SKY130 PDK under `$PDK_ROOT` (`sky130A`), ngspice 45, xschem, Magic
 | File | Made by |
 |---|---|
 | `build/netlist/csa.spice` | xschem, from `design/csa/csa.sch` |
-| `build/benches/op.spice`, `build/benches/pulse.spice` | xschem, from `benches/*.sch` |
+| `build/benches/op.spice`, `pulse.spice`, `reset.spice` | xschem, from `benches/*.sch` |
 | `build/layout/csa.gds` | Magic, from `design/csa/layout.tcl` |
 
 xschem needs the folder `$HOME/.xschem`; the Makefile creates it.
