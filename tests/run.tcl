@@ -21,6 +21,21 @@ proc expect {expression message} {
     }
 }
 
+# Read and write a whole text file
+proc read_text {file} {
+    set f [open $file]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+proc write_text {file text} {
+    file mkdir [file dirname $file]
+    set f [open $file w]
+    puts -nonewline $f $text
+    close $f
+}
+
 # read the listed misses
 set misses {}
 set missFile [file join $here misses]

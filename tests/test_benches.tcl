@@ -10,20 +10,6 @@ proc bench_deck {bench} {
     return [file join build benches $bench.spice]
 }
 
-proc read_text {file} {
-    set f [open $file]
-    set text [read $f]
-    close $f
-    return $text
-}
-
-proc write_text {file text} {
-    file mkdir [file dirname $file]
-    set f [open $file w]
-    puts -nonewline $f $text
-    close $f
-}
-
 # Swap the deck's own csa for a stand-in from tests/cases, as sign-off
 # swaps in its cells, and set the supply that sign-off would set
 proc stand_in_deck {bench standIn name} {

@@ -13,24 +13,17 @@ proc project_copy {name} {
 
 # Replace one `set NAME VALUE` line of a params.tcl
 proc set_param {file name value} {
-    set f [open $file]
-    set text [read $f]
-    close $f
+    set text [read_text $file]
     set count [regsub -line "^set $name \[^\n\]*$" $text "set $name $value" text]
     if {$count != 1} {
         error "params.tcl has $count lines that set $name"
     }
-    set f [open $file w]
-    puts -nonewline $f $text
-    close $f
+    write_text $file $text
 }
 
 # Sizes of one device as netlisted by xschem: dict of L W nf m
 proc netlist_device {netlist name} {
-    set f [open $netlist]
-    set text [read $f]
-    close $f
-    foreach line [split $text \n] {
+    foreach line [split [read_text $netlist] \n] {
         if {[string toupper [lindex $line 0]] ne [string toupper $name]} continue
         set sizes {}
         foreach word [lrange $line 1 end] {
@@ -60,11 +53,8 @@ proc layout_devices {gds} {
     close $f
     set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
     exec sh -c "cd $work && magic -dnull -noconsole -rcfile $rc $script < /dev/null > magic.out 2>&1"
-    set f [open [file join $work csa.spice]]
-    set text [read $f]
-    close $f
     set devices {}
-    foreach line [split $text \n] {
+    foreach line [split [read_text [file join $work csa.spice]] \n] {
         if {![regexp {^[XM]\S* .* (sky130_fd_pr__[np]fet_g5v0d10v5) } $line -> model]} continue
         if {![regexp {\mw=([0-9.e+-]+)} $line -> w] || ![regexp {\ml=([0-9.e+-]+)} $line -> l]} {
             error "unparsed device line: $line"

@@ -33,7 +33,6 @@ array set R [list \
     column_pitch  [i 0.80] \
     column_step   [i 0.05] \
     group_gap     [i 0.50] \
-    contact_pitch_surround [i 0.29] \
     contact_edge  [i 0.145] \
     ring_tap_half [i 0.145] \
     ring_cut_half [i 0.085] \
@@ -41,7 +40,6 @@ array set R [list \
     ring_li_half  [i 0.165] \
     ring_m1_half  [i 0.16] \
     ring_inset_x  [i 0.75] \
-    ring_inset_y  [i 0.20] \
     ring_n_to_p   [i 1.10] \
     ring_p_to_p   [i 0.75] \
     nwell_over_tap [i 0.34] \
@@ -82,7 +80,7 @@ proc measure {cell types} {
 
 # Generate a device and measure its terminals
 proc device_cell {model w l nf gateside} {
-    global cellinfo R top
+    global cellinfo R
     set key [list $model $w $l $nf $gateside]
     if {[info exists cellinfo($key)]} {return $cellinfo($key)}
     set params [list w $w l $l nf $nf m 1 guard 0 \
@@ -141,7 +139,7 @@ proc chain {prefix letters model w l gateside from to gate nodes} {
 
 # Describe the rows and build them
 proc run {} {
-    global R top sizes cellinfo
+    global R top
     set top csa
     load $top
 
