@@ -12,9 +12,16 @@ BUILD := build
 PARAMS := design/csa/params.tcl
 BENCHES := op pulse reset
 
-.PHONY: all netlist benches layout test signoff clean
+# device tables for the sizing tool
+ISS := bin/iss $(wildcard lib/iss/*.tcl)
+DEVICES := nfet_g5v0d10v5 pfet_g5v0d10v5
+TABLE_LENGTHS := 0.5 1 2 4 8
+TABLE_CORNERS := tt ss ff
+TABLE_TEMPS := -40 27 85
 
-all: netlist benches layout
+.PHONY: all netlist benches layout tables plots test signoff clean
+
+all: netlist benches layout tables plots
 
 # schematic netlist
 # A tcleval() that fails leaves "?" in place of its value and xschem goes
@@ -45,6 +52,19 @@ $(BUILD)/layout/csa.gds: design/csa/layout.tcl $(PARAMS)
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath design/csa/layout.tcl) < /dev/null
 	@test -s $@
+
+# device tables, one ngspice run per corner and temperature
+tables: $(DEVICES:%=$(BUILD)/tables/%/tt_27.csv)
+
+$(BUILD)/tables/%/tt_27.csv: $(ISS)
+	bin/iss characterise -dev $* -L "$(TABLE_LENGTHS)" -corners "$(TABLE_CORNERS)" \
+		-temps "$(TABLE_TEMPS)" -out $(BUILD)/tables
+
+# gm/ID and Cgg plots of the typical tables
+plots: $(DEVICES:%=$(BUILD)/plots/%_tt_27_gm_over_id.png)
+
+$(BUILD)/plots/%_tt_27_gm_over_id.png: $(BUILD)/tables/%/tt_27.csv $(ISS)
+	bin/iss plot tables -dev $* -corner tt -temp 27 -out $(BUILD)/plots
 
 # unit tests
 test:

@@ -1,0 +1,80 @@
+# iss package
+
+package require Tcl 8.6
+package provide iss 0.1
+
+namespace eval iss {
+    variable home [file dirname [file normalize [info script]]]
+}
+
+foreach part {kit ngspice table characterise plot} {
+    source [file join $iss::home $part.tcl]
+}
+
+# Stop with a message for the user
+proc iss::fail {message} {
+    return -code error -errorcode ISS $message
+}
+
+# Read -name value pairs against a dict of defaults
+# A default of {} marks an option that must be given.
+proc iss::options {arguments defaults} {
+    set values $defaults
+    set given {}
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments name]
+        if {![dict exists $defaults $name]} {
+            iss::fail "unknown option $name (known: [join [dict keys $defaults] {, }])"
+        }
+        if {![llength $arguments]} {
+            iss::fail "option $name needs a value"
+        }
+        set arguments [lassign $arguments value]
+        dict set values $name $value
+        lappend given $name
+    }
+    dict for {name value} $defaults {
+        if {$value eq "" && $name ni $given} {
+            iss::fail "option $name is required"
+        }
+    }
+    return $values
+}
+
+# Number of cores that parallel runs may use
+proc iss::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
+proc iss::usage {} {
+    return [join {
+        "usage: iss COMMAND ..."
+        ""
+        "  iss characterise -dev DEVICE -L {LENGTHS} -corners {CORNERS} \[-temps {TEMPS}\] \[-w UM\] \[-out DIR\] \[-jobs N\]"
+        "  iss plot tables -dev DEVICE \[-corner C\] \[-temp T\] \[-tables DIR\] \[-out DIR\]"
+    } \n]
+}
+
+proc iss::main {arguments} {
+    set arguments [lassign $arguments command]
+    set code [catch {
+        switch -- $command {
+            characterise {iss::characterise::command $arguments}
+            plot {iss::plot::command $arguments}
+            "" - help - -h - --help {puts [iss::usage]}
+            default {iss::fail "unknown command '$command'\n[iss::usage]"}
+        }
+    } message options]
+    if {$code == 0} {
+        return 0
+    }
+    if {[dict get $options -errorcode] eq "ISS"} {
+        puts stderr "iss: $message"
+    } else {
+        puts stderr "iss: internal error: [dict get $options -errorinfo]"
+    }
+    return 1
+}

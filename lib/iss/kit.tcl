@@ -1,0 +1,80 @@
+# Kit models
+
+namespace eval iss::kit {
+    variable devices {
+        nfet_g5v0d10v5 {model sky130_fd_pr__nfet_g5v0d10v5 polarity n}
+        pfet_g5v0d10v5 {model sky130_fd_pr__pfet_g5v0d10v5 polarity p}
+    }
+    variable corners {tt ss ff sf fs}
+
+    # model bins of the thick-oxide devices, in um
+    variable lengthMin 0.5
+    variable lengthMax 20.0
+    variable widthMin 0.42
+
+    variable supply 3.3
+}
+
+# Return the short name of a device given by its short or full kit name
+proc iss::kit::device {name} {
+    variable devices
+    set short [regsub {^sky130_fd_pr__} $name {}]
+    if {![dict exists $devices $short]} {
+        iss::fail "unknown device '$name' (known: [join [dict keys $devices] {, }])"
+    }
+    return $short
+}
+
+proc iss::kit::model {device} {
+    variable devices
+    return [dict get $devices [device $device] model]
+}
+
+proc iss::kit::polarity {device} {
+    variable devices
+    return [dict get $devices [device $device] polarity]
+}
+
+# Return the combined model library of the kit
+proc iss::kit::library {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        iss::fail "PDK_ROOT is not set"
+    }
+    set pdk sky130A
+    if {[info exists ::env(PDK)] && $::env(PDK) ne ""} {
+        set pdk $::env(PDK)
+    }
+    set library [file join $::env(PDK_ROOT) $pdk libs.tech combined sky130.lib.spice]
+    if {![file readable $library]} {
+        iss::fail "no model library at $library (check PDK_ROOT and PDK)"
+    }
+    return $library
+}
+
+proc iss::kit::corner {name} {
+    variable corners
+    if {$name ni $corners} {
+        iss::fail "unknown corner '$name' (known: [join $corners {, }])"
+    }
+    return $name
+}
+
+# Check a gate length in um against the model bins
+proc iss::kit::length {value} {
+    variable lengthMin
+    variable lengthMax
+    if {![string is double -strict $value]} {
+        iss::fail "length '$value' is not a number"
+    }
+    if {$value < $lengthMin || $value > $lengthMax} {
+        iss::fail "length $value um is outside the model bins ($lengthMin um to $lengthMax um)"
+    }
+    return $value
+}
+
+proc iss::kit::temperature {value} {
+    if {![string is double -strict $value] || $value < -55 || $value > 150} {
+        iss::fail "temperature '$value' is not a number of degrees C in -55 to 150"
+    }
+    return $value
+}

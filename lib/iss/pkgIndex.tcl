@@ -1,0 +1,1 @@
+package ifneeded iss 0.1 [list source [file join $dir iss.tcl]]

@@ -1,0 +1,418 @@
+# iss characterise tests
+
+lappend auto_path [file join $root lib]
+package require iss
+
+set characteriseDir [file normalize [file join build tests characterise]]
+
+# Run bin/iss with an optional environment prefix; dict of status and output
+proc iss_run {arguments {environment {}}} {
+    puts "  iss [join $arguments]"
+    set status 0
+    if {[catch {exec env {*}$environment [info nameofexecutable] bin/iss {*}$arguments 2>@1} output options]} {
+        set status 1
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set status [lindex $code 2]
+        }
+    }
+    return [dict create status $status output $output]
+}
+
+# Fail unless SCRIPT raises an error whose message matches PATTERN
+proc expect_error {what script pattern} {
+    set code [catch {uplevel 1 $script} message]
+    puts "    $what: $message"
+    expect {$code == 1} "$what did not fail"
+    expect {[string match $pattern $message]} "message for $what: $message"
+}
+
+proc expect_failure {run pattern} {
+    set output [dict get $run output]
+    set said [lsearch -inline -regexp [split $output \n] {^iss: }]
+    puts "    exit [dict get $run status]: $said"
+    expect {[dict get $run status] != 0} "iss passed where it must fail: $output"
+    expect {[regexp -nocase -- $pattern $output]} "message does not match '$pattern': $output"
+}
+
+# Build the tables that the comparisons read, once per test run
+proc test_table {device} {
+    global characteriseDir
+    set lengths [dict get {nfet_g5v0d10v5 4 pfet_g5v0d10v5 1} $device]
+    set file [file join $characteriseDir tables $device tt_27.csv]
+    if {![info exists ::tableBuilt($device)]} {
+        # give the full kit name once, the short name once
+        set name [expr {$device eq "nfet_g5v0d10v5" ? "sky130_fd_pr__$device" : $device}]
+        set run [iss_run [list characterise -dev $name -L $lengths -corners tt \
+            -out [file join $characteriseDir tables]]]
+        if {[dict get $run status] != 0} {
+            error "characterise failed: [dict get $run output]"
+        }
+        set ::tableBuilt($device) 1
+    }
+    return [iss::table::read $file]
+}
+
+# Run a diode deck once and return its figures
+proc diode_run {device} {
+    global characteriseDir
+    if {![info exists ::diodeRuns($device)]} {
+        set deck [file join $characteriseDir diode $device.spice]
+        file mkdir [file dirname $deck]
+        file copy -force [file join tests cases diode_[string range $device 0 3].spice] $deck
+        set run [run_deck $deck]
+        if {[dict get $run status] != 0 || [dict get $run errors] > 0
+                || ![regexp -line {^diode done$} [dict get $run output]]} {
+            error "diode deck failed: [dict get $run output]"
+        }
+        set ::diodeRuns($device) $run
+    }
+    return $::diodeRuns($device)
+}
+
+# Geometry of the diode decks
+set diodeGeometry {
+    nfet_g5v0d10v5 {w 14 l 4}
+    pfet_g5v0d10v5 {w 14 l 1}
+}
+
+# Compare one figure of a diode point with the table at the same density
+proc diode_compare {device point quantity} {
+    global diodeGeometry
+    set table [test_table $device]
+    set run [diode_run $device]
+    set width [dict get $diodeGeometry $device w]
+    set length [dict get $diodeGeometry $device l]
+    set tableWidth [dict get $table header w_um]
+    set id [figure $run id_$point]
+    set density [expr {$id / $width}]
+    switch -- $quantity {
+        gm {
+            set measured [expr {[figure $run gm_$point] / $id}]
+            set predicted [dict get [iss::table::at_density $table $length $density] gm_over_id]
+            set unit 1/V
+        }
+        cgg {
+            set measured [expr {[figure $run cgg_$point] / $width}]
+            set predicted [dict get [iss::table::at_density $table $length $density] cgg_per_w]
+            set unit F/um
+        }
+        gds {
+            # the table holds vds = 1.65 V, so take the copy's current there
+            set saturated [figure $run idsat_$point]
+            set measured [expr {[figure $run gds_$point] / $saturated}]
+            set predicted [dict get [iss::table::at_density $table $length [expr {$saturated / $width}]] gds_over_id]
+            set unit 1/V
+        }
+        vgs {
+            set saturated [figure $run idsat_$point]
+            set measured [expr {abs([figure $run vgs_$point])}]
+            set predicted [dict get [iss::table::at_density $table $length [expr {$saturated / $width}]] vgs]
+            set unit V
+        }
+        sv_1hz - sv_white {
+            # input noise scales as 1/W at a fixed density and length
+            set gm [figure $run gm_$point]
+            set white [expr {[figure $run sdw_$point] / ($gm * $gm)}]
+            set measured [expr {$quantity eq "sv_white" ? $white : [figure $run sv1_$point] - $white}]
+            set predicted [expr {[dict get [iss::table::at_density $table $length $density noise] $quantity]
+                * $tableWidth / $width}]
+            set unit V^2/Hz
+        }
+    }
+    set error [expr {($predicted - $measured) / $measured}]
+    puts [format "    %s at %.3g A/um: table %.4g, diode deck %.4g %s (%+.1f%%)" \
+        $quantity $density $predicted $measured $unit [expr {100 * $error}]]
+    return [list $predicted $measured]
+}
+
+# gm, Cgg, gds and noise against the separate diode deck, within 25%
+foreach device {nfet_g5v0d10v5 pfet_g5v0d10v5} {
+    foreach point {1 2} {
+        foreach quantity {gm cgg gds sv_1hz sv_white} {
+            case diode_${device}_${point}_$quantity [string map [list @DEVICE@ $device @POINT@ $point @QUANTITY@ $quantity] {
+                lassign [diode_compare @DEVICE@ @POINT@ @QUANTITY@] predicted measured
+                expect {[near $predicted $measured 0.25]} "table gives $predicted, the diode deck $measured"
+            }]
+        }
+
+        # Hold vgs to 20 mV, since a factor of 2 in current moves it by 36 mV
+        # or more at these points. The kit's width and finger effects move the
+        # pfet's threshold by 10 mV between the table and the deck geometry.
+        case diode_${device}_${point}_vgs [string map [list @DEVICE@ $device @POINT@ $point] {
+            lassign [diode_compare @DEVICE@ @POINT@ vgs] predicted measured
+            expect {abs($predicted - $measured) <= 0.02} "table gives $predicted V, the diode deck $measured V"
+        }]
+    }
+}
+
+case characterise_table_form {
+    set table [test_table pfet_g5v0d10v5]
+    set header [dict get $table header]
+    expect {[dict get $header corner] eq "tt" && [dict get $header temp_c] == 27} "header $header"
+    expect {[dict get $header units] eq "um,V,V,A/um,1/V,1/V,F/um,V^2/Hz,V^2/Hz"} "units [dict get $header units]"
+    set rows [iss::table::rows_at $table 1]
+    expect {[llength $rows] == 331} "[llength $rows] points at L = 1 um, expected 331"
+
+    # gm/ID never exceeds 1/UT, and the current rises with the gate
+    set limit [expr {1.0 / (1.380649e-23 * 300.15 / 1.602176634e-19)}]
+    set previous 0
+    foreach row $rows {
+        lassign $row length vgs vds density efficiency
+        expect {$efficiency > 0 && $efficiency < $limit} "gm/ID $efficiency at vgs = $vgs V"
+        if {$density > 1e-10} {
+            expect {$density > $previous} "current falls at vgs = $vgs V"
+        }
+        set previous $density
+    }
+}
+
+case characterise_rejects_nokit {
+    expect_failure [iss_run {characterise -dev nokit -L 1 -corners tt -out build/tests/characterise/nokit}] \
+        {unknown device 'nokit'}
+    expect {![file exists build/tests/characterise/nokit]} "a failed run left an output folder"
+}
+
+case characterise_rejects_bad_lengths {
+    foreach length {0.49 20.01 -1 abc} {
+        expect_failure [iss_run [list characterise -dev pfet_g5v0d10v5 -L $length -corners tt \
+            -out build/tests/characterise/length]] {length .* (outside the model bins|not a number)}
+    }
+}
+
+case characterise_rejects_bad_corner_and_options {
+    expect_failure [iss_run {characterise -dev pfet_g5v0d10v5 -L 1 -corners xx}] {unknown corner 'xx'}
+    expect_failure [iss_run {characterise -dev pfet_g5v0d10v5 -L 1}] {option -corners is required}
+    expect_failure [iss_run {characterise -dev pfet_g5v0d10v5 -L 1 -corners tt -temps 300}] {temperature}
+    expect_failure [iss_run {characterise -dev pfet_g5v0d10v5 -L {} -corners tt}] {at least one value}
+    expect_failure [iss_run {characterise -dev pfet_g5v0d10v5 -L 1 -corners tt -jobs 0}] {jobs}
+    expect_failure [iss_run {characterise -dev pfet_g5v0d10v5 -L 1 -corners tt -lengths 2}] {unknown option}
+}
+
+case characterise_length_bin_edges {
+    set out [file normalize build/tests/characterise/edges]
+    file delete -force $out
+    set run [iss_run [list characterise -dev nfet_g5v0d10v5 -L {0.5 20} -corners tt -out $out]]
+    expect {[dict get $run status] == 0} "lengths 0.5 and 20 um failed: [dict get $run output]"
+    set table [iss::table::read [file join $out nfet_g5v0d10v5 tt_27.csv]]
+    expect {[iss::table::lengths $table] eq {0.5 20}} "lengths [iss::table::lengths $table]"
+}
+
+case characterise_needs_pdk_root {
+    expect_failure [iss_run {characterise -dev pfet_g5v0d10v5 -L 1 -corners tt} {-u PDK_ROOT}] {PDK_ROOT is not set}
+    set empty [file normalize build/tests/characterise/empty_pdk]
+    file mkdir $empty
+    expect_failure [iss_run {characterise -dev pfet_g5v0d10v5 -L 1 -corners tt} [list PDK_ROOT=$empty]] {no model library}
+}
+
+# Write a stand-in ngspice that runs a shell body, and return its folder
+proc fake_ngspice {name body} {
+    set folder [file normalize [file join build tests characterise fake $name]]
+    file mkdir $folder
+    write_text [file join $folder ngspice] "#!/bin/sh\n$body\n"
+    file attributes [file join $folder ngspice] -permissions 0755
+    return $folder
+}
+
+case characterise_ngspice_failure_keeps_old_table {
+    set out [file normalize build/tests/characterise/failure]
+    set table [file join $out pfet_g5v0d10v5 tt_27.csv]
+    write_text $table "earlier table\n"
+    foreach {name body pattern} {
+        exit_1 {echo "Error: fake failure"; exit 1} {exited with status 1}
+        garbage {echo "no figures here"; exit 0} {did not reach the end}
+        killed {kill -9 $$} {killed}
+    } {
+        puts "  stand-in ngspice: $name"
+        set folder [fake_ngspice $name $body]
+        expect_failure [iss_run [list characterise -dev pfet_g5v0d10v5 -L 1 -corners tt -out $out] \
+            [list PATH=$folder:$::env(PATH)]] $pattern
+        expect {[read_text $table] eq "earlier table\n"} "the earlier table was changed"
+        expect {![file exists $table.tmp]} "a temporary table was left"
+    }
+    expect_failure [iss_run [list characterise -dev pfet_g5v0d10v5 -L 1 -corners tt -out $out] \
+        [list PATH=/nonexistent]] {ngspice is not on the PATH}
+}
+
+case characterise_runs_share_the_cores {
+    # each stand-in run logs its start and end in nanoseconds
+    set log [file normalize build/tests/characterise/fake/overlap.log]
+    file delete $log
+    set folder [fake_ngspice overlap "echo start \$(date +%s%N) >> $log; sleep 0.3; echo end \$(date +%s%N) >> $log"]
+    set runs {}
+    foreach name {a b c d e} {
+        lappend runs $name /dev/null
+    }
+    set saved $::env(PATH)
+    set ::env(PATH) $folder:$saved
+    try {
+        set results [iss::ngspice::run_all $runs 2]
+    } finally {
+        set ::env(PATH) $saved
+    }
+    expect {[dict size $results] == 5} "[dict size $results] results of 5 runs"
+    set events {}
+    foreach line [split [string trim [read_text $log]] \n] {
+        lassign $line kind time
+        lappend events [list $time [expr {$kind eq "start" ? 1 : -1}]]
+    }
+    set running 0
+    set most 0
+    foreach event [lsort -index 0 -integer $events] {
+        incr running [lindex $event 1]
+        set most [expr {max($most, $running)}]
+    }
+    puts "    at most $most runs at once with 2 jobs"
+    expect {$most == 2} "$most runs at once, expected 2"
+}
+
+# Write a table file from header lines, a column line and rows
+proc table_case {name lines} {
+    set file [file normalize [file join build tests characterise read $name.csv]]
+    write_text $file [join $lines \n]\n
+    return $file
+}
+
+set goodHeader {
+    "# device pfet_g5v0d10v5" "# corner tt" "# temp_c 27" "# w_um 5" "# nf 1"
+    "l_um,vgs,vds,id_per_w,gm_over_id,gds_over_id,cgg_per_w,sv_1hz,sv_white"
+}
+
+case table_read_rejects_bad_tables {
+    global goodHeader
+    set good "1,1.00,1.65,1e-7,15,0.1,2e-15,1e-11,1e-16"
+    set table [iss::table::read [table_case good [concat $goodHeader [list $good]]]]
+    expect {[llength [dict get $table rows]] == 1} "a good table did not read"
+
+    foreach {name lines pattern} [list \
+        missing_column [list {*}[lrange $goodHeader 0 4] "l_um,vgs,vds,id_per_w,gm_over_id,gds_over_id,sv_1hz,sv_white" $good] {missing: cgg_per_w} \
+        garbled_column [list {*}[lrange $goodHeader 0 4] "l_um,vgs,vds,id_per_w,gm_over_id,gds_over_id,cgg_per_W,sv_1hz,sv_white" $good] {missing: cgg_per_w; unknown: cgg_per_W} \
+        swapped_columns [list {*}[lrange $goodHeader 0 4] "l_um,vgs,vds,id_per_w,gds_over_id,gm_over_id,cgg_per_w,sv_1hz,sv_white" $good] {out of order} \
+        garbled_row [concat $goodHeader [list $good "1,1.10,1.65,2e-7,1x5,0.1,2e-15,,"]] {:8: gm_over_id '1x5'} \
+        short_row [concat $goodHeader [list "1,1.10,1.65,2e-7,15,0.1,2e-15"]] {7 fields} \
+        nan_row [concat $goodHeader [list "1,1.10,1.65,nan,15,0.1,2e-15,,"]] {id_per_w 'nan'} \
+        blank_gm [concat $goodHeader [list "1,1.10,1.65,2e-7,,0.1,2e-15,,"]] {gm_over_id ''} \
+        no_rows $goodHeader {no bias points} \
+        no_corner [lreplace $goodHeader 1 1] {no 'corner' line} \
+    ] {
+        expect_error $name {iss::table::read [table_case $name $lines]} *$pattern*
+    }
+    expect_error "missing table" {iss::table::read build/tests/characterise/read/none.csv} "no table at*"
+
+    # the command line reports a garbled table with a non-zero exit
+    set folder [file normalize build/tests/characterise/read_cli]
+    write_text [file join $folder pfet_g5v0d10v5 tt_27.csv] \
+        [join [list {*}[lrange $goodHeader 0 4] "l_um,vgs,vds,id_per_w,gm_over_id,gds_over_id,sv_1hz,sv_white" $good] \n]
+    expect_failure [iss_run [list plot tables -dev pfet_g5v0d10v5 -tables $folder -out $folder/plots]] {missing: cgg_per_w}
+}
+
+case table_lookup_takes_the_upper_bracket {
+    global goodHeader
+    # leakage at the bottom of the sweep crosses 1e-9 A/um as well
+    set lines $goodHeader
+    foreach {vgs density efficiency} {0.0 2e-9 5 0.1 5e-10 10 0.2 1e-9 20 0.3 1e-8 18 0.4 1e-7 12} {
+        lappend lines "1,$vgs,1.65,$density,$efficiency,0.1,1e-15,,"
+    }
+    set table [iss::table::read [table_case bracket $lines]]
+    set values [iss::table::at_density $table 1 1e-9]
+    expect {abs([dict get $values vgs] - 0.2) < 1e-9} "vgs [dict get $values vgs] at 1e-9 A/um, expected 0.2"
+    set values [iss::table::at_density $table 1 [expr {sqrt(1e-9 * 1e-8)}]]
+    expect {abs([dict get $values gm_over_id] - 19) < 1e-6} "gm/ID [dict get $values gm_over_id] halfway in log, expected 19"
+    foreach density {1.01e-7 4e-10 0 -1 x} {
+        expect {[catch {iss::table::at_density $table 1 $density}]} "density $density was looked up"
+    }
+    expect_error "length 2" {iss::table::at_density $table 2 1e-8} "*no length 2*"
+}
+
+# Write the output of a stand-in run for collect: two lengths of three points
+proc collect_case {name spectrum {extra {}}} {
+    set folder [file normalize [file join build tests characterise collect $name]]
+    file delete -force $folder
+    file mkdir $folder
+    set output ""
+    foreach length {1 2} {
+        set lines [list "v-sweep id gm gds cgg"]
+        # an nfet's drain current flows out of the drain source
+        foreach vgs {0 0.1 0.2} id {-1e-12 -1e-8 -1e-6} {
+            lappend lines "$vgs $id [expr {20 * abs($id)}] [expr {0.1 * abs($id)}] 5e-15"
+        }
+        write_text [file join $folder dc_$length.txt] [join $lines \n]\n
+        append output "noise $length 0.1 $spectrum\n"
+    }
+    append output $extra "characterise done\n"
+    return [list $folder [dict create status 0 output $output]]
+}
+
+case collect_reads_a_run {
+    set iss::characterise::step 0.1
+    set iss::kit::supply 0.2
+    try {
+        # white floor is the least of the three top decades, in any place
+        foreach place {6 7 8} {
+            set spectrum {}
+            for {set i 0} {$i < 9} {incr i} {
+                lappend spectrum [expr {$i == $place ? 1e-9 : ($i < 6 ? 1e-6 : 2e-9)}]
+            }
+            lassign [collect_case white_$place $spectrum] folder result
+            set rows [iss::characterise::collect nfet_g5v0d10v5 {1 2} 1 $folder $result]
+            set row [lindex $rows 1]
+            set gm 2e-7
+            expect {[llength $rows] == 6} "[llength $rows] rows"
+            expect {[near [lindex $row 8] [expr {1e-18 / ($gm * $gm)}] 1e-6]} "white [lindex $row 8] with the floor at $place"
+            expect {[near [lindex $row 7] [expr {(1e-12 - 1e-18) / ($gm * $gm)}] 1e-6]} "1/f [lindex $row 7]"
+            expect {[near [lindex $row 3] 1e-8 1e-6] && [near [lindex $row 4] 20 1e-6]} "row $row"
+            expect {[lindex [lindex $rows 0] 7] eq "" && [lindex [lindex $rows 2] 7] eq ""} "noise away from the noise point"
+        }
+
+        # 1/f just above the white floor passes, at the floor it fails
+        lassign [collect_case flat_above [lrepeat 9 1e-9]] folder result
+        dict set result output [string map {"0.1 1e-9" "0.1 1.0001e-9"} [dict get $result output]]
+        iss::characterise::collect nfet_g5v0d10v5 {1 2} 1 $folder $result
+        lassign [collect_case flat [lrepeat 9 1e-9]] folder result
+        expect_error "flat spectrum" {iss::characterise::collect nfet_g5v0d10v5 {1 2} 1 $folder $result} "*no 1/f noise*"
+
+        # broken runs
+        set spectrum [concat [lrepeat 6 1e-6] [lrepeat 3 1e-9]]
+        foreach {name extra pattern} {
+            error_line "Error: no such vector\n" {ngspice reported}
+            short_noise "noise 1 0.1 1e-6\n" {garbled noise line}
+        } {
+            lassign [collect_case $name $spectrum $extra] folder result
+            expect_error $name {iss::characterise::collect nfet_g5v0d10v5 {1 2} 1 $folder $result} "*$pattern*"
+        }
+        lassign [collect_case no_end $spectrum] folder result
+        dict set result output [string map {"characterise done" ""} [dict get $result output]]
+        expect_error "no end line" {iss::characterise::collect nfet_g5v0d10v5 {1 2} 1 $folder $result} "*did not reach the end*"
+        lassign [collect_case negative $spectrum] folder result
+        write_text $folder/dc_2.txt "v-sweep id gm gds cgg\n0 -1e-9 1 1 1\n0.1 -1e-8 1 1 1\n0.2 1e-6 1 1 1\n"
+        expect_error "reversed current" {iss::characterise::collect nfet_g5v0d10v5 {1 2} 1 $folder $result} "*not positive*"
+        lassign [collect_case nan $spectrum] folder result
+        write_text $folder/dc_2.txt "v-sweep id gm gds cgg\n0 -1e-9 1 1 1\n0.1 -1e-8 nan 1 1\n0.2 -1e-6 1 1 1\n"
+        expect_error "nan" {iss::characterise::collect nfet_g5v0d10v5 {1 2} 1 $folder $result} "*garbled*"
+        lassign [collect_case short $spectrum] folder result
+        write_text $folder/dc_2.txt "v-sweep id gm gds cgg\n0 -1e-9 1 1 1\n"
+        expect_error "short sweep" {iss::characterise::collect nfet_g5v0d10v5 {1 2} 1 $folder $result} "*points where 3*"
+        lassign [collect_case missing $spectrum] folder result
+        file delete $folder/dc_2.txt
+        expect_error "missing sweep" {iss::characterise::collect nfet_g5v0d10v5 {1 2} 1 $folder $result} "*no sweep output*"
+    } finally {
+        set iss::characterise::step 0.01
+        set iss::kit::supply 3.3
+    }
+}
+
+case plot_writes_both_pngs {
+    test_table pfet_g5v0d10v5
+    set out [file normalize build/tests/characterise/plots]
+    file delete -force $out
+    set run [iss_run [list plot tables -dev pfet_g5v0d10v5 -tables [file join $::characteriseDir tables] -out $out]]
+    expect {[dict get $run status] == 0} "plot failed: [dict get $run output]"
+    foreach suffix {gm_over_id cgg} {
+        set png [file join $out pfet_g5v0d10v5_tt_27_$suffix.png]
+        expect {[file exists $png] && [file size $png] > 1000} "no plot $png"
+        set channel [open $png rb]
+        set magic [read $channel 4]
+        close $channel
+        expect {$magic eq "\x89PNG"} "$png is not a PNG"
+    }
+}
