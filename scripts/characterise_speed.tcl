@@ -103,7 +103,6 @@ proc per_length {jobs} {
         dict for {name plan} $plans {
             lassign $plan length folder
             set result [dict get $results $name]
-            write_text [file join $folder ngspice.log] [dict get $result output]
             if {[catch {iss::characterise::collect $device [list $length] $width $folder $result} message]} {
                 stop "$name: $message (log in [file join $folder ngspice.log])"
             }

@@ -36,6 +36,19 @@ proc write_text {file text} {
     close $f
 }
 
+# Run a command: dict of its exit status and its output, stderr included
+proc run_command {args} {
+    set status 0
+    if {[catch {exec {*}$args 2>@1} output options]} {
+        set status 1
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set status [lindex $code 2]
+        }
+    }
+    return [dict create status $status output $output]
+}
+
 # read the listed misses
 set misses {}
 set missFile [file join $here misses]

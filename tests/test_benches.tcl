@@ -37,14 +37,9 @@ proc stand_in_deck {bench standIn name} {
 proc run_deck {deck} {
     puts "  ngspice -b [file tail $deck]"
     set folder [file dirname $deck]
-    set status 0
-    if {[catch {exec sh -c "cd $folder && ngspice -n -b [file tail $deck] 2>&1"} output options]} {
-        set status 1
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set status [lindex $code 2]
-        }
-    }
+    set run [run_command sh -c "cd $folder && ngspice -n -b [file tail $deck]"]
+    set status [dict get $run status]
+    set output [dict get $run output]
     set figures {}
     foreach line [split $output \n] {
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)} $line -> name value]

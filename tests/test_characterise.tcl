@@ -8,15 +8,7 @@ set characteriseDir [file normalize [file join build tests characterise]]
 # Run bin/iss with an optional environment prefix; dict of status and output
 proc iss_run {arguments {environment {}}} {
     puts "  iss [join $arguments]"
-    set status 0
-    if {[catch {exec env {*}$environment [info nameofexecutable] bin/iss {*}$arguments 2>@1} output options]} {
-        set status 1
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set status [lindex $code 2]
-        }
-    }
-    return [dict create status $status output $output]
+    return [run_command env {*}$environment [info nameofexecutable] bin/iss {*}$arguments]
 }
 
 # Fail unless SCRIPT raises an error whose message matches PATTERN
@@ -241,7 +233,9 @@ case characterise_runs_share_the_cores {
     set folder [fake_ngspice overlap "echo start \$(date +%s%N) >> $log; sleep 0.3; echo end \$(date +%s%N) >> $log"]
     set runs {}
     foreach name {a b c d e} {
-        lappend runs $name /dev/null
+        set deck [file join $folder runs $name deck.spice]
+        write_text $deck "* stand-in deck\n"
+        lappend runs $name $deck
     }
     set saved $::env(PATH)
     set ::env(PATH) $folder:$saved
@@ -251,6 +245,9 @@ case characterise_runs_share_the_cores {
         set ::env(PATH) $saved
     }
     expect {[dict size $results] == 5} "[dict size $results] results of 5 runs"
+    foreach name {a b c d e} {
+        expect {[file exists [file join $folder runs $name ngspice.log]]} "run $name left no log beside its deck"
+    }
     set events {}
     foreach line [split [string trim [read_text $log]] \n] {
         lassign $line kind time

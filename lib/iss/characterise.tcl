@@ -78,9 +78,6 @@ proc iss::characterise::run {device library lengths corners temperatures width j
     dict for {name plan} $plans {
         lassign $plan corner temperature folder
         set result [dict get $results $name]
-        set channel [open [file join $folder ngspice.log] w]
-        puts -nonewline $channel [dict get $result output]
-        close $channel
         if {[catch {collect $device $lengths $width $folder $result} rows]} {
             lappend failures "$name: $rows (log in [file join $folder ngspice.log])"
             continue

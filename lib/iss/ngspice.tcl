@@ -7,7 +7,7 @@ namespace eval iss::ngspice {
 # Run batch decks, at most JOBS at a time, and return a dict from each
 # run's name to a dict of its exit status and output. RUNS is a list of
 # name and deck pairs, the decks given by absolute path. Each run logs
-# its output beside its deck and prints a line when it ends.
+# its output to ngspice.log beside its deck and prints a line when it ends.
 proc iss::ngspice::run_all {runs jobs} {
     variable state
     if {![string is integer -strict $jobs] || $jobs < 1} {
@@ -41,6 +41,7 @@ proc iss::ngspice::run_all {runs jobs} {
 proc iss::ngspice::start {name deck} {
     variable state
     set state(output,$name) ""
+    set state(deck,$name) $deck
     set state(start,$name) [clock milliseconds]
     if {[catch {open |[list ngspice -n -b $deck 2>@1] r} channel]} {
         finish $name 127 "cannot start ngspice: $channel"
@@ -79,6 +80,10 @@ proc iss::ngspice::read_output {name channel} {
 proc iss::ngspice::finish {name status output} {
     variable state
     dict set state(results) $name [dict create status $status output $output]
+    set log [file join [file dirname $state(deck,$name)] ngspice.log]
+    set channel [open $log w]
+    puts -nonewline $channel $output
+    close $channel
     incr state(ended)
     set seconds [format %.1f [expr {([clock milliseconds] - $state(start,$name)) / 1000.0}]]
     set verdict [expr {$status eq "0" ? "ended" : "FAILED (exit $status)"}]
