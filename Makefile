@@ -19,9 +19,9 @@ TABLE_LENGTHS := 0.5 1 2 4 8
 TABLE_CORNERS := tt ss ff
 TABLE_TEMPS := -40 27 85
 
-.PHONY: all netlist benches layout tables plots test signoff clean
+.PHONY: all netlist benches layout tables fits plots test signoff clean
 
-all: netlist benches layout tables plots
+all: netlist benches layout tables fits plots
 
 # schematic netlist
 # A tcleval() that fails leaves "?" in place of its value and xschem goes
@@ -60,11 +60,20 @@ $(BUILD)/tables/%/tt_27.csv: $(ISS)
 	bin/iss characterise -dev $* -L "$(TABLE_LENGTHS)" -corners "$(TABLE_CORNERS)" \
 		-temps "$(TABLE_TEMPS)" -out $(BUILD)/tables
 
-# gm/ID and Cgg plots of the typical tables
-plots: $(DEVICES:%=$(BUILD)/plots/%_tt_27_gm_over_id.png)
+# EKV fits of every table of a device
+fits: $(DEVICES:%=$(BUILD)/fits/%.json)
+
+$(BUILD)/fits/%.json: $(BUILD)/tables/%/tt_27.csv $(ISS)
+	bin/iss fit ekv -dev $* -tables $(BUILD)/tables -out $(BUILD)/fits
+
+# gm/ID and Cgg plots of the typical tables, and the fits against them
+plots: $(DEVICES:%=$(BUILD)/plots/%_tt_27_gm_over_id.png) $(DEVICES:%=$(BUILD)/plots/%_tt_27_fit_gm.png)
 
 $(BUILD)/plots/%_tt_27_gm_over_id.png: $(BUILD)/tables/%/tt_27.csv $(ISS)
 	bin/iss plot tables -dev $* -corner tt -temp 27 -out $(BUILD)/plots
+
+$(BUILD)/plots/%_tt_27_fit_gm.png: $(BUILD)/fits/%.json $(ISS)
+	bin/iss plot fits -dev $* -corner tt -temp 27 -out $(BUILD)/plots
 
 # unit tests
 test:

@@ -27,10 +27,11 @@ proc expect_failure {run pattern} {
     expect {[regexp -nocase -- $pattern $output]} "message does not match '$pattern': $output"
 }
 
-# Build the tables that the comparisons read, once per test run
+# Build the tables that the comparisons read, once per test run, at the
+# lengths of make tables, so that fits of them equal the product's fits
 proc test_table {device} {
     global characteriseDir
-    set lengths [dict get {nfet_g5v0d10v5 4 pfet_g5v0d10v5 1} $device]
+    set lengths {0.5 1 2 4 8}
     set file [file join $characteriseDir tables $device tt_27.csv]
     if {![info exists ::tableBuilt($device)]} {
         # give the full kit name once, the short name once
@@ -68,15 +69,19 @@ set diodeGeometry {
     pfet_g5v0d10v5 {w 14 l 1}
 }
 
+# Return the run, width, length and drain current of one diode point
+proc diode_point {device point} {
+    global diodeGeometry
+    set run [diode_run $device]
+    return [list $run [dict get $diodeGeometry $device w] [dict get $diodeGeometry $device l] \
+        [figure $run id_$point]]
+}
+
 # Compare one figure of a diode point with the table at the same density
 proc diode_compare {device point quantity} {
-    global diodeGeometry
     set table [test_table $device]
-    set run [diode_run $device]
-    set width [dict get $diodeGeometry $device w]
-    set length [dict get $diodeGeometry $device l]
+    lassign [diode_point $device $point] run width length id
     set tableWidth [dict get $table header w_um]
-    set id [figure $run id_$point]
     set density [expr {$id / $width}]
     switch -- $quantity {
         gm {
@@ -398,6 +403,15 @@ case collect_reads_a_run {
     }
 }
 
+# Fail unless a file is a PNG of some size
+proc expect_png {png} {
+    expect {[file exists $png] && [file size $png] > 1000} "no plot $png"
+    set channel [open $png rb]
+    set magic [read $channel 4]
+    close $channel
+    expect {$magic eq "\x89PNG"} "$png is not a PNG"
+}
+
 case plot_writes_both_pngs {
     test_table pfet_g5v0d10v5
     set out [file normalize build/tests/characterise/plots]
@@ -405,11 +419,6 @@ case plot_writes_both_pngs {
     set run [iss_run [list plot tables -dev pfet_g5v0d10v5 -tables [file join $::characteriseDir tables] -out $out]]
     expect {[dict get $run status] == 0} "plot failed: [dict get $run output]"
     foreach suffix {gm_over_id cgg} {
-        set png [file join $out pfet_g5v0d10v5_tt_27_$suffix.png]
-        expect {[file exists $png] && [file size $png] > 1000} "no plot $png"
-        set channel [open $png rb]
-        set magic [read $channel 4]
-        close $channel
-        expect {$magic eq "\x89PNG"} "$png is not a PNG"
+        expect_png [file join $out pfet_g5v0d10v5_tt_27_$suffix.png]
     }
 }

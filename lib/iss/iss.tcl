@@ -7,7 +7,7 @@ namespace eval iss {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {kit ngspice table characterise plot} {
+foreach part {kit ngspice table characterise fit plot} {
     source [file join $iss::home $part.tcl]
 }
 
@@ -54,7 +54,9 @@ proc iss::usage {} {
         "usage: iss COMMAND ..."
         ""
         "  iss characterise -dev DEVICE -L {LENGTHS} -corners {CORNERS} \[-temps {TEMPS}\] \[-w UM\] \[-out DIR\] \[-jobs N\]"
+        "  iss fit ekv -dev DEVICE \[-tables DIR\] \[-out DIR\]"
         "  iss plot tables -dev DEVICE \[-corner C\] \[-temp T\] \[-tables DIR\] \[-out DIR\]"
+        "  iss plot fits -dev DEVICE \[-corner C\] \[-temp T\] \[-tables DIR\] \[-fits DIR\] \[-out DIR\]"
     } \n]
 }
 
@@ -63,6 +65,7 @@ proc iss::main {arguments} {
     set code [catch {
         switch -- $command {
             characterise {iss::characterise::command $arguments}
+            fit {iss::fit::command $arguments}
             plot {iss::plot::command $arguments}
             "" - help - -h - --help {puts [iss::usage]}
             default {iss::fail "unknown command '$command'\n[iss::usage]"}

@@ -4,45 +4,44 @@ namespace eval iss::plot {}
 
 proc iss::plot::command {arguments} {
     set arguments [lassign $arguments what]
-    if {$what ne "tables"} {
-        iss::fail "unknown plot '$what' (known: tables)"
+    switch -- $what {
+        tables {
+            set options [iss::options $arguments {
+                -dev {} -corner tt -temp 27 -tables build/tables -out build/plots
+            }]
+        }
+        fits {
+            set options [iss::options $arguments {
+                -dev {} -corner tt -temp 27 -tables build/tables -fits build/fits -out build/plots
+            }]
+        }
+        default {
+            iss::fail "unknown plot '$what' (known: tables, fits)"
+        }
     }
-    set options [iss::options $arguments {
-        -dev {} -corner tt -temp 27 -tables build/tables -out build/plots
-    }]
     set device [iss::kit::device [dict get $options -dev]]
-    set name [iss::kit::corner [dict get $options -corner]]_[dict get $options -temp]
-    set file [file join [dict get $options -tables] $device $name.csv]
-    tables [iss::table::read $file] [file join [dict get $options -out] ${device}_$name]
+    set corner [iss::kit::corner [dict get $options -corner]]
+    set name ${corner}_[dict get $options -temp]
+    set table [iss::table::read [file join [dict get $options -tables] $device $name.csv]]
+    set prefix [file join [dict get $options -out] ${device}_$name]
+    if {$what eq "tables"} {
+        tables $table $prefix
+    } else {
+        set fits [iss::fit::read [file join [dict get $options -fits] $device.json]]
+        fits $table [iss::fit::pick $fits $corner [dict get $options -temp]] $prefix
+    }
 }
 
 # Plot gm/ID against ID/W and Cgg/W against gm/ID, one curve per length.
 # Points below the characterisation noise floor are left out, because
 # leakage bends gm/ID there and folds the Cgg curve back on itself.
 proc iss::plot::tables {table prefix} {
-    if {[auto_execok gnuplot] eq ""} {
-        iss::fail "gnuplot is not on the PATH"
-    }
-    set header [dict get $table header]
-    set title "[dict get $header device] [dict get $header corner] [dict get $header temp_c] C"
-    file mkdir [file dirname $prefix]
-
-    # one data block per length
-    set data $prefix.dat
-    set channel [open $data w]
-    set lengths [iss::table::lengths $table]
     set density [iss::table::index id_per_w]
     set efficiency [iss::table::index gm_over_id]
     set capacitance [iss::table::index cgg_per_w]
-    foreach length $lengths {
-        puts $channel "# L = $length um"
-        foreach row [iss::table::rows_at $table $length] {
-            if {[lindex $row $density] < $iss::characterise::noiseFloor} continue
-            puts $channel "[lindex $row $density] [lindex $row $efficiency] [expr {[lindex $row $capacitance] * 1e15}]"
-        }
-        puts $channel "\n"
-    }
-    close $channel
+    lassign [blocks $table $prefix.dat [list apply {{density efficiency capacitance length row} {
+        return "[lindex $row $density] [lindex $row $efficiency] [expr {[lindex $row $capacitance] * 1e15}]"
+    }} $density $efficiency $capacitance]] data lengths title
 
     set curves1 {}
     set curves2 {}
@@ -71,14 +70,90 @@ proc iss::plot::tables {table prefix} {
         "set ylabel 'Cgg/W (fF/um)'" \
         "plot [join $curves2 {, }]" \
         "unset output"] \n]
-    if {[catch {exec gnuplot << $script 2>@1} message]} {
+    gnuplot $script $data [list ${prefix}_gm_over_id.png ${prefix}_cgg.png]
+}
+
+# Plot gm/ID and Cgg/W of the table against IC as points, and the fit as
+# lines, one colour per length
+proc iss::plot::fits {table fit prefix} {
+    set density [iss::table::index id_per_w]
+    set efficiency [iss::table::index gm_over_id]
+    set capacitance [iss::table::index cgg_per_w]
+
+    # IC, then table and fit of both quantities
+    lassign [blocks $table $prefix.fit.dat [list apply {{fit density efficiency capacitance length row} {
+        set predicted [iss::fit::predict $fit $length [lindex $row $density]]
+        return [format "%g %g %g %g %g" [dict get $predicted ic] \
+            [lindex $row $efficiency] [dict get $predicted gm_over_id] \
+            [expr {[lindex $row $capacitance] * 1e15}] [expr {[dict get $predicted cgg_per_w] * 1e15}]]
+    }} $fit $density $efficiency $capacitance]] data lengths title
+
+    set curves1 {}
+    set curves2 {}
+    set index 0
+    foreach length $lengths {
+        set colour "lc [expr {$index + 1}]"
+        lappend curves1 "'$data' index $index using 1:2 with points pt 7 ps 0.4 $colour title 'table L = $length um'"
+        lappend curves1 "'$data' index $index using 1:3 with lines lw 2 $colour title 'fit L = $length um'"
+        lappend curves2 "'$data' index $index using 1:4 with points pt 7 ps 0.4 $colour title 'table L = $length um'"
+        lappend curves2 "'$data' index $index using 1:5 with lines lw 2 $colour title 'fit L = $length um'"
+        incr index
+    }
+    set script [join [list \
+        "set terminal pngcairo size 900,600 noenhanced" \
+        "set grid" \
+        "set key outside right" \
+        "set logscale x" \
+        "set format x '%.0e'" \
+        "set xlabel 'inversion coefficient IC'" \
+        "set output '$prefix\_fit_gm.png'" \
+        "set title '$title: gm/ID, table and EKV fit'" \
+        "set ylabel 'gm/ID (1/V)'" \
+        "plot [join $curves1 {, }]" \
+        "set output '$prefix\_fit_cgg.png'" \
+        "set title '$title: Cgg/W, table and EKV fit'" \
+        "set ylabel 'Cgg/W (fF/um)'" \
+        "plot [join $curves2 {, }]" \
+        "unset output"] \n]
+    gnuplot $script $data [list ${prefix}_fit_gm.png ${prefix}_fit_cgg.png]
+}
+
+# Write one gnuplot data block per length, one line per point above the
+# noise floor made by the command prefix LINE from the length and the row.
+# Returns the data file, the lengths and a title.
+proc iss::plot::blocks {table data line} {
+    file mkdir [file dirname $data]
+    set channel [open $data w]
+    set density [iss::table::index id_per_w]
+    set lengths [iss::table::lengths $table]
+    foreach length $lengths {
+        puts $channel "# L = $length um"
+        foreach row [iss::table::rows_at $table $length] {
+            if {[lindex $row $density] < $iss::characterise::noiseFloor} continue
+            puts $channel [{*}$line $length $row]
+        }
+        puts $channel "\n"
+    }
+    close $channel
+    set header [dict get $table header]
+    return [list $data $lengths "[dict get $header device] [dict get $header corner] [dict get $header temp_c] C"]
+}
+
+# Run a gnuplot script, drop its data file and check every PNG it writes
+proc iss::plot::gnuplot {script data pngs} {
+    if {[auto_execok gnuplot] eq ""} {
+        file delete $data
+        iss::fail "gnuplot is not on the PATH"
+    }
+    set code [catch {exec gnuplot << $script 2>@1} message]
+    file delete $data
+    if {$code} {
         iss::fail "gnuplot failed: $message"
     }
-    file delete $data
-    foreach suffix {_gm_over_id.png _cgg.png} {
-        if {![file size $prefix$suffix]} {
-            iss::fail "gnuplot wrote no $prefix$suffix"
+    foreach png $pngs {
+        if {![file exists $png] || ![file size $png]} {
+            iss::fail "gnuplot wrote no $png"
         }
-        puts "  wrote $prefix$suffix"
+        puts "  wrote $png"
     }
 }

@@ -17,7 +17,8 @@ You need the SKY130 PDK under `$PDK_ROOT` (`sky130A`), ngspice 45, xschem, Magic
 | `build/benches/op.spice`, `pulse.spice`, `reset.spice` | xschem, from `benches/*.sch` |
 | `build/layout/csa.gds` | Magic, from `design/csa/layout.tcl` |
 | `build/tables/DEVICE/CORNER_TEMP.csv` | `iss characterise`, for both devices |
-| `build/plots/DEVICE_tt_27_*.png` | `iss plot tables` |
+| `build/fits/DEVICE.json` | `iss fit ekv`, from the tables |
+| `build/plots/DEVICE_tt_27_*.png` | `iss plot tables` and `iss plot fits` |
 
 xschem needs the folder `$HOME/.xschem`; the Makefile creates it.
 
@@ -57,6 +58,16 @@ The noise columns are filled every 50 mV where the current is at least 0.1 nA/um
 Note that the kit's gds per width and threshold depend on the width and the finger count below about 10 um of total width. A table taken at 12 um describes wide devices, and you should characterise at your own width for a narrow one.
 
 `iss plot tables -dev DEVICE [-corner C] [-temp T]` draws gm/ID against ID/W and Cgg/W against gm/ID, one curve per length, into `build/plots/`. `make tables` and `make plots` build both devices at the lengths, corners and temperatures that the sizing uses. `tclsh scripts/characterise_speed.tcl` times one run per corner against one run per length and writes `doc/reports/characterise_speed.md`.
+
+## EKV fits
+
+`iss fit ekv` fits the all-region EKV forms of gm and the gate capacitance to every table of a device:
+
+    bin/iss fit ekv -dev pfet_g5v0d10v5 [-tables build/tables] [-out build/fits]
+
+It fits the slope factor n and the specific current per square I_spec for each length, corner and temperature, and one C_ox and C_ov for each corner and temperature over all lengths. It prints a table of the parameters and then every range of the inversion coefficient IC where the fitted gm/ID or Cgg/W differs from the table by more than 10%. The fit runs from 0.1 nA/um up to the point where gm/ID has fallen to a tenth of its largest value, and the deviations are reported over the whole table above 0.1 nA/um.
+
+`build/fits/DEVICE.json` holds, for each corner and temperature, C_ox (F/um^2), C_ov (F/um) and U_T, and for each length n, I_spec (A), the IC range of the fit, the ranges beyond 10% and the noise points. Each noise point gives IC, K_f (J, with S_v = K_f / (C_ox W L f)) and the white-noise factor S_white gm / 4kT. `iss plot fits -dev DEVICE [-corner C] [-temp T]` draws the table against the fit over IC. The fits at tt, where they miss and why, are in `doc/reports/ekv_fit.md`.
 
 ## Changing a size
 
