@@ -299,7 +299,7 @@ foreach device {nfet_g5v0d10v5 pfet_g5v0d10v5} {
 
 case plot_fits_writes_both_pngs {
     global fitDir
-    set fit [test_fit pfet_g5v0d10v5]
+    test_table pfet_g5v0d10v5
     set folder [file join $fitDir plot]
     file delete -force $folder
     set tables [file join $::characteriseDir tables]
@@ -312,4 +312,8 @@ case plot_fits_writes_both_pngs {
     }
     expect_failure [iss_run [list plot fits -dev pfet_g5v0d10v5 -tables $tables -fits [file join $folder none] -out $folder]] \
         {no fit at}
+    expect_failure [iss_run [list plot fits -dev pfet_g5v0d10v5 -temp warm -tables $tables -fits [file join $folder fits] -out $folder]] \
+        {temperature 'warm'}
+    expect_failure [iss_run [list plot fits -dev pfet_g5v0d10v5 -temp 85 -tables $tables -fits [file join $folder fits] -out $folder]] \
+        {no table at}
 }

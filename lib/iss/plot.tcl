@@ -21,14 +21,15 @@ proc iss::plot::command {arguments} {
     }
     set device [iss::kit::device [dict get $options -dev]]
     set corner [iss::kit::corner [dict get $options -corner]]
-    set name ${corner}_[dict get $options -temp]
+    set temperature [iss::kit::temperature [dict get $options -temp]]
+    set name ${corner}_$temperature
     set table [iss::table::read [file join [dict get $options -tables] $device $name.csv]]
     set prefix [file join [dict get $options -out] ${device}_$name]
     if {$what eq "tables"} {
         tables $table $prefix
     } else {
         set fits [iss::fit::read [file join [dict get $options -fits] $device.json]]
-        fits $table [iss::fit::pick $fits $corner [dict get $options -temp]] $prefix
+        fits $table [iss::fit::pick $fits $corner $temperature] $prefix
     }
 }
 
