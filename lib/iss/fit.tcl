@@ -323,8 +323,7 @@ proc iss::fit::ekv {table} {
     }
     set gate [gate_fit $lengths]
     set fit [dict create corner [dict get $header corner] temp_c $celsius w_um $width \
-        u_t $ut c_ox [dict get $gate c_ox] c_ov [dict get $gate c_ov] lengths {}]
-    dict set fit lengths $lengths
+        u_t $ut c_ox [dict get $gate c_ox] c_ov [dict get $gate c_ov] lengths $lengths]
 
     # deviations, and the noise against IC
     set done {}
@@ -356,7 +355,6 @@ proc iss::fit::ekv {table} {
         lappend done [dict create l_um $length n [dict get $entry n] i_spec [dict get $entry i_spec] \
             fit_ic [list [expr {$first * $length / [dict get $entry i_spec]}] \
                 [expr {$last * $length / [dict get $entry i_spec]}]] \
-            gm_deviations $gm cgg_deviations $cgg \
             gm_ranges [ranges $gm] cgg_ranges [ranges $cgg] \
             gm_worst [worst $gm] cgg_worst [worst $cgg] noise $noise]
     }
@@ -473,9 +471,6 @@ proc iss::fit::read {file} {
     set fits {}
     if {[catch {
         foreach entry [dict get $data fits] {
-            set fit [dict create corner [dict get $entry corner] temp_c [dict get $entry temp_c] \
-                w_um [dict get $entry w_um] u_t [dict get $entry u_t_v] \
-                c_ox [dict get $entry c_ox_f_per_um2] c_ov [dict get $entry c_ov_f_per_um] lengths {}]
             set lengths {}
             foreach length [dict get $entry lengths] {
                 set noise {}
@@ -486,15 +481,19 @@ proc iss::fit::read {file} {
                 lappend lengths [dict create l_um [dict get $length l_um] n [dict get $length n] \
                     i_spec [dict get $length i_spec_a] noise $noise]
             }
-            dict set fit lengths $lengths
-            lappend fits $fit
+            lappend fits [dict create corner [dict get $entry corner] temp_c [dict get $entry temp_c] \
+                w_um [dict get $entry w_um] u_t [dict get $entry u_t_v] \
+                c_ox [dict get $entry c_ox_f_per_um2] c_ov [dict get $entry c_ov_f_per_um] lengths $lengths]
         }
     } message]} {
         iss::fail "$file is not a fit of iss fit ekv: $message"
     }
     foreach fit $fits {
-        foreach key {temp_c w_um u_t c_ox c_ov} {
-            if {![string is double -strict [dict get $fit $key]] || [dict get $fit $key] <= 0 && $key ne "temp_c"} {
+        if {![string is double -strict [dict get $fit temp_c]]} {
+            iss::fail "$file: temp_c '[dict get $fit temp_c]' is not a number"
+        }
+        foreach key {w_um u_t c_ox c_ov} {
+            if {![string is double -strict [dict get $fit $key]] || [dict get $fit $key] <= 0} {
                 iss::fail "$file: $key '[dict get $fit $key]' is not a positive number"
             }
         }
