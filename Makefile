@@ -10,7 +10,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 
 BUILD := build
 PARAMS := design/csa/params.tcl
-BENCHES := op pulse reset
+BENCHES := op pulse reset noise
 
 # device tables for the sizing tool
 ISS := bin/iss $(wildcard lib/iss/*.tcl)
@@ -66,14 +66,23 @@ fits: $(DEVICES:%=$(BUILD)/fits/%.json)
 $(BUILD)/fits/%.json: $(BUILD)/tables/%/tt_27.csv $(ISS)
 	bin/iss fit ekv -dev $* -tables $(BUILD)/tables -out $(BUILD)/fits
 
-# gm/ID and Cgg plots of the typical tables, and the fits against them
-plots: $(DEVICES:%=$(BUILD)/plots/%_tt_27_gm_over_id.png) $(DEVICES:%=$(BUILD)/plots/%_tt_27_fit_gm.png)
+# gm/ID and Cgg plots of the typical tables, the fits against them, and
+# the ENC of the input device at both ends of the pad range
+ENC_PADS := 100f 400f
+plots: $(DEVICES:%=$(BUILD)/plots/%_tt_27_gm_over_id.png) $(DEVICES:%=$(BUILD)/plots/%_tt_27_fit_gm.png) \
+	$(ENC_PADS:%=$(BUILD)/plots/pfet_g5v0d10v5_tt_27_enc_%.png)
 
 $(BUILD)/plots/%_tt_27_gm_over_id.png: $(BUILD)/tables/%/tt_27.csv $(ISS)
 	bin/iss plot tables -dev $* -corner tt -temp 27 -out $(BUILD)/plots
 
 $(BUILD)/plots/%_tt_27_fit_gm.png: $(BUILD)/fits/%.json $(ISS)
 	bin/iss plot fits -dev $* -corner tt -temp 27 -out $(BUILD)/plots
+
+# The ENC plots take the input current and the fold sink of the CSA
+ENC_DESIGN = $(shell echo 'source $(PARAMS); puts "-id $${I1}u -sink {[expr {$$M3_W * $$M3_M}] $$M3_L $${I3}u}"' | tclsh)
+
+$(BUILD)/plots/pfet_g5v0d10v5_tt_27_enc_%.png: $(DEVICES:%=$(BUILD)/fits/%.json) $(PARAMS) $(ISS)
+	bin/iss plot enc -dev pfet_g5v0d10v5 -cd $* -tp 50n $(ENC_DESIGN) -out $(BUILD)/plots
 
 # unit tests
 test:

@@ -138,3 +138,12 @@ The extracted figures of that run are these:
      - 6.39
 
 The block measures 1776 um^2 with its guard rings, and the baseline sigma over 40 mismatch samples at tt is 3.7 mV. The rise time grew by about a fifth from the schematic netlist (19.3 ns at tt) because the extraction adds 15 fF to the fold node ``x``, 9.8 fF to ``in`` and 8.9 fF to ``out``.
+
+Negative thermal noise of the kit
+---------------------------------
+
+The kit's BSIM4 cards for ``nfet_g5v0d10v5`` use ``tnoimod = 1``, and a fully-on device of this kind can get a negative drain thermal noise, so ``.noise`` reads low or nan. A stand-in with an ``nfet_g5v0d10v5`` switch at vgs = 3.3 V and vds = 0 in the reference of an ideal amplifier (``tests/cases/csa_fully_on_switch.spice``) shows it at L = 0.5 um. The same switch gives a positive share at L = 2 um and 4 um (ngspice at tt, 27 C, with the kit's ``ngbehavior=hsa``).
+
+The divider's series chains hold devices deep in triode, but none of them is fully on. MD1 has its gates on ``ibias`` and L = 4 um, MD5 has its gates on the diode MD4 and L = 2 um, and MD3 is a PMOS chain. M2 is the only nfet of 0.5 um, and it is a saturated cascode. ngspice's per-generator summary of the noise bench (``noise`` with one point per summary) shows no negative or nan share at any of the five corners on the schematic netlist, and none in any of the 48 devices. The test ``noise_sign_per_device`` runs that summary at every corner of ``signoff/csa.limits.toml`` (with nominal passives) and fails on a negative share, and it checks that the switch stand-in is caught. The extracted netlists of ``signoff sim signoff/csa.toml noise`` were read the same way once, at both pad sizes and all five corners, with no negative share. That reading is not kept as a test.
+
+No remedy is needed for this design, so the bench takes ngspice's total as it stands. The bench refuses a total that is not a positive number, which is what the switch stand-in gives, so a negative total can never print a low ``enc_e``. A negative share under a positive total would still lower the figure, and only the sign test guards against that, on the schematic netlist.

@@ -33,11 +33,13 @@ proc stand_in_deck {bench standIn name} {
     return $deck
 }
 
-# Run a deck in ngspice: dict of status, output and the figures it printed
-proc run_deck {deck} {
+# Run a deck in ngspice: dict of status, output and the figures it printed.
+# A deck of kit devices reads the .spiceinit of its folder, so give it
+# FLAGS other than -n.
+proc run_deck {deck {flags -n}} {
     puts "  ngspice -b [file tail $deck]"
     set folder [file dirname $deck]
-    set run [run_command sh -c "cd $folder && ngspice -n -b [file tail $deck]"]
+    set run [run_command sh -c "cd $folder && ngspice $flags -b [file tail $deck]"]
     set status [dict get $run status]
     set output [dict get $run output]
     set figures {}

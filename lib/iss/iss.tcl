@@ -7,7 +7,7 @@ namespace eval iss {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {kit ngspice table characterise fit plot} {
+foreach part {kit ngspice table characterise fit enc plot} {
     source [file join $iss::home $part.tcl]
 }
 
@@ -41,6 +41,32 @@ proc iss::options {arguments defaults} {
     return $values
 }
 
+# Join words that a shell split out of a Tcl list: "{5" "10" "20}"
+# becomes "5 10 20"
+proc iss::regroup {arguments} {
+    set joined {}
+    set open {}
+    foreach word $arguments {
+        if {[llength $open]} {
+            lappend open $word
+            if {[string index $word end] eq "\}"} {
+                lappend joined [string range [join $open " "] 1 end-1]
+                set open {}
+            }
+        } elseif {[string index $word 0] eq "\{" && [string index $word end] ne "\}"} {
+            set open [list $word]
+        } elseif {[string index $word 0] eq "\{"} {
+            lappend joined [string range $word 1 end-1]
+        } else {
+            lappend joined $word
+        }
+    }
+    if {[llength $open]} {
+        iss::fail "unclosed brace in '[join $open { }]'"
+    }
+    return $joined
+}
+
 # Number of cores that parallel runs may use
 proc iss::cores {} {
     if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
@@ -55,6 +81,7 @@ proc iss::usage {} {
         ""
         "  iss characterise -dev DEVICE -L {LENGTHS} -corners {CORNERS} \[-temps {TEMPS}\] \[-w UM\] \[-out DIR\] \[-jobs N\]"
         "  iss fit ekv -dev DEVICE \[-tables DIR\] \[-out DIR\]"
+        "  iss enc -cd C -tp T -id I -L UM -W {UM ...} \[-dev DEVICE\] \[-corner C\] \[-temp T\] \[-cf C\] \[-ifb I\] \[-ileak I\] \[-sink {W L I} | -excess F\] \[-fits DIR\]"
         "  iss plot tables -dev DEVICE \[-corner C\] \[-temp T\] \[-tables DIR\] \[-out DIR\]"
         "  iss plot fits -dev DEVICE \[-corner C\] \[-temp T\] \[-tables DIR\] \[-fits DIR\] \[-out DIR\]"
     } \n]
@@ -66,6 +93,7 @@ proc iss::main {arguments} {
         switch -- $command {
             characterise {iss::characterise::command $arguments}
             fit {iss::fit::command $arguments}
+            enc {iss::enc::command $arguments}
             plot {iss::plot::command $arguments}
             "" - help - -h - --help {puts [iss::usage]}
             default {iss::fail "unknown command '$command'\n[iss::usage]"}

@@ -15,8 +15,15 @@ proc iss::plot::command {arguments} {
                 -dev {} -corner tt -temp 27 -tables build/tables -fits build/fits -out build/plots
             }]
         }
+        enc {
+            set options [iss::options [iss::regroup $arguments] {
+                -dev pfet_g5v0d10v5 -cd {} -tp {} -id {} -corner tt -temp 27 -cf 0 -ifb 0.1n
+                -ileak 0 -excess none -sink none -fits build/fits -out build/plots
+            }]
+            return [enc $options]
+        }
         default {
-            iss::fail "unknown plot '$what' (known: tables, fits)"
+            iss::fail "unknown plot '$what' (known: tables, fits, enc)"
         }
     }
     set device [iss::kit::device [dict get $options -dev]]
@@ -117,6 +124,75 @@ proc iss::plot::fits {table fit prefix} {
         "plot [join $curves2 {, }]" \
         "unset output"] \n]
     gnuplot $script $data [list ${prefix}_fit_gm.png ${prefix}_fit_cgg.png]
+}
+
+# Plot ENC against width at every length of the fit, with the widths of
+# the two textbook optima marked
+proc iss::plot::enc {options} {
+    lassign [iss::enc::setup $options] device fit design
+    set name [dict get $fit corner]_[dict get $fit temp_c]
+    set pad [format %g [expr {[dict get $design cd] * 1e15}]]f
+    set png [file join [dict get $options -out] ${device}_${name}_enc_$pad.png]
+    set data [file join [dict get $options -out] ${device}_${name}_enc_$pad.dat]
+    file mkdir [dict get $options -out]
+
+    # one block per length, then the white and the 1/f optima
+    set channel [open $data w]
+    set lengths {}
+    set marks {white {} flicker {}}
+    foreach entry [dict get $fit lengths] {
+        set length [dict get $entry l_um]
+        dict set design l_um $length
+        lassign [iss::enc::width_range $fit $design] narrow wide
+        set wide [expr {min($wide, 1000.0)}]
+        if {$wide <= $narrow} continue
+        lappend lengths $length
+        puts $channel "# L = $length um"
+        for {set step 0} {$step <= 60} {incr step} {
+            set width [expr {$narrow * ($wide / $narrow) ** ($step / 60.0)}]
+            puts $channel [format "%g %g" $width [dict get [iss::enc::evaluate $fit $design $width] enc]]
+        }
+        puts $channel "\n"
+        dict for {kind row} [iss::enc::optima $fit $design] {
+            if {[dict exists $row enc] && [dict get $row w_um] <= $wide} {
+                dict lappend marks $kind [format "%g %g" [dict get $row w_um] [dict get $row enc]]
+            }
+        }
+    }
+    if {![llength $lengths]} {
+        close $channel
+        file delete $data
+        iss::fail "no length of the fit has widths in the tables at [dict get $design id] A"
+    }
+    foreach kind {white flicker} {
+        puts $channel "# optima $kind"
+        puts $channel [join [concat [dict get $marks $kind] {{nan nan}}] \n]
+        puts $channel "\n"
+    }
+    close $channel
+
+    set curves {}
+    set index 0
+    foreach length $lengths {
+        lappend curves "'$data' index $index using 1:2 with lines lw 2 title 'L = $length um'"
+        incr index
+    }
+    lappend curves "'$data' index $index using 1:2 with points pt 7 ps 1.5 lc rgb 'black' title 'C_G = C_D/3'"
+    lappend curves "'$data' index [expr {$index + 1}] using 1:2 with points pt 5 ps 1.5 lc rgb 'red' title 'C_G = C_D'"
+    set script [join [list \
+        "set terminal pngcairo size 900,600 noenhanced" \
+        "set grid" \
+        "set key outside right" \
+        "set logscale xy" \
+        "set xlabel 'W (um)'" \
+        "set ylabel 'ENC (e- rms)'" \
+        "set output '$png'" \
+        [format "set title '%s %s %s C: ENC at C_D = %s, I_D = %g uA, T_p = %g ns'" $device \
+            [dict get $fit corner] [dict get $fit temp_c] $pad [expr {[dict get $design id] * 1e6}] \
+            [expr {[dict get $design tp] * 1e9}]] \
+        "plot [join $curves {, }]" \
+        "unset output"] \n]
+    gnuplot $script $data [list $png]
 }
 
 # Write one gnuplot data block per length, one line per point above the

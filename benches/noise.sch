@@ -1,0 +1,102 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Equivalent noise charge of csa through an ideal CR-RC shaper of 50 ns peaking} 0 -720 0 0 0.4 0.4 {}
+T {The shaper is built from controlled sources and noiseless resistors, so only csa adds noise.} 0 -670 0 0 0.3 0.3 {}
+N 400 -320 360 -320 {lab=in}
+N 400 -260 360 -260 {lab=ibias}
+N 480 -360 480 -400 {lab=vdd}
+N 480 -240 480 -200 {lab=0}
+N 560 -300 600 -300 {lab=out}
+C {design/csa/csa.sym} 480 -300 0 0 {name=xdut}
+C {lab_pin.sym} 360 -320 0 0 {name=l1 sig_type=std_logic lab=in}
+C {lab_pin.sym} 360 -260 0 0 {name=l2 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 480 -400 0 1 {name=l3 sig_type=std_logic lab=vdd}
+C {gnd.sym} 480 -200 0 0 {name=l4 lab=0}
+C {lab_pin.sym} 600 -300 0 1 {name=l5 sig_type=std_logic lab=out}
+C {vsource.sym} 40 -300 0 0 {name=Vsup value=\{vdd\} savecurrent=false}
+C {lab_pin.sym} 40 -330 0 1 {name=l6 sig_type=std_logic lab=vdd}
+C {gnd.sym} 40 -270 0 0 {name=l7 lab=0}
+C {isource.sym} 200 -300 0 0 {name=Iref value=1u}
+C {lab_pin.sym} 200 -330 0 1 {name=l8 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 200 -270 0 1 {name=l9 sig_type=std_logic lab=ibias}
+C {capa.sym} 760 -300 0 0 {name=Cd value=\{cd\} m=1}
+C {lab_pin.sym} 760 -330 0 1 {name=l10 sig_type=std_logic lab=in}
+C {gnd.sym} 760 -270 0 0 {name=l11 lab=0}
+C {capa.sym} 920 -300 0 0 {name=Cl value=50f m=1}
+C {lab_pin.sym} 920 -330 0 1 {name=l12 sig_type=std_logic lab=out}
+C {gnd.sym} 920 -270 0 0 {name=l13 lab=0}
+C {isource.sym} 1100 -300 2 1 {name=Iq value="pulse(0 \{qin / tq\} \{tpulse\} 10p 10p \{tq - 10p\} 1) ac 1"}
+C {gnd.sym} 1100 -270 0 0 {name=l14 lab=0}
+C {lab_pin.sym} 1100 -330 0 1 {name=l15 sig_type=std_logic lab=q}
+C {ammeter.sym} 1440 -300 0 0 {name=Vq savecurrent=false}
+C {lab_pin.sym} 1440 -330 0 1 {name=l16 sig_type=std_logic lab=q}
+C {lab_pin.sym} 1440 -270 0 1 {name=l17 sig_type=std_logic lab=in}
+C {vcvs.sym} 1700 -300 0 0 {name=Ebuf value=1}
+C {lab_pin.sym} 1700 -330 0 1 {name=l18 sig_type=std_logic lab=buf}
+C {gnd.sym} 1700 -270 0 0 {name=l19 lab=0}
+C {lab_pin.sym} 1660 -320 0 0 {name=l20 sig_type=std_logic lab=out}
+C {gnd.sym} 1660 -280 0 0 {name=l21 lab=0}
+C {capa.sym} 1860 -300 0 0 {name=Cdiff value=1p m=1}
+C {lab_pin.sym} 1860 -330 0 1 {name=l22 sig_type=std_logic lab=buf}
+C {lab_pin.sym} 1860 -270 0 1 {name=l23 sig_type=std_logic lab=hp}
+C {res.sym} 2020 -300 0 0 {name=Rdiff value="\{tp / 1p\} noisy=0" m=1}
+C {lab_pin.sym} 2020 -330 0 1 {name=l24 sig_type=std_logic lab=hp}
+C {gnd.sym} 2020 -270 0 0 {name=l25 lab=0}
+C {vcvs.sym} 2200 -300 0 0 {name=Eint value=1}
+C {lab_pin.sym} 2200 -330 0 1 {name=l26 sig_type=std_logic lab=lp}
+C {gnd.sym} 2200 -270 0 0 {name=l27 lab=0}
+C {lab_pin.sym} 2160 -320 0 0 {name=l28 sig_type=std_logic lab=hp}
+C {gnd.sym} 2160 -280 0 0 {name=l29 lab=0}
+C {res.sym} 2360 -300 0 0 {name=Rint value="\{tp / 1p\} noisy=0" m=1}
+C {lab_pin.sym} 2360 -330 0 1 {name=l30 sig_type=std_logic lab=lp}
+C {lab_pin.sym} 2360 -270 0 1 {name=l31 sig_type=std_logic lab=sh}
+C {capa.sym} 2520 -300 0 0 {name=Cint value=1p m=1}
+C {lab_pin.sym} 2520 -330 0 1 {name=l32 sig_type=std_logic lab=sh}
+C {gnd.sym} 2520 -270 0 0 {name=l33 lab=0}
+C {code_shown.sym} 1600 -1100 0 0 {name=control only_toplevel=true value="
+.param cd=100f tp=50n
+.param qin=1f tq=1n tpulse=100n
+.csparam tpulse=\{tpulse\}
+.control
+set num_threads=1
+set sqrnoise
+
+* shaped output noise, 10 Hz to 10 GHz around both shaper corners
+noise v(sh) iq dec 20 10 10g
+if onoise_total > 0
+  set noise_v2 = $&onoise_total
+else
+  echo Error: the integrated output noise is not a positive number
+  quit 1
+end
+
+* shaped peak for the known charge, from the level before it
+tran 50p 1u
+meas tran charge integ i(vq) from=0 to=1u
+meas tran baseline find v(sh) at=$&tpulse
+meas tran low min v(sh) from=$&tpulse to=1u
+meas tran high max v(sh) from=$&tpulse to=1u
+let peak = high - baseline
+if baseline - low > peak
+  let peak = baseline - low
+end
+if peak < 1e-5
+  echo Error: the shaper output moves by less than 10 uV after the charge pulse
+  quit 1
+end
+if abs(v(sh)[length(v(sh)) - 1] - baseline) > 0.5 * peak
+  echo Error: the shaped pulse has not returned towards its baseline within the transient
+  quit 1
+end
+
+* noise over the peak of one electron
+let electrons = charge / echarge
+let enc_e = sqrt($noise_v2) * electrons / peak
+print enc_e
+.endc
+"}

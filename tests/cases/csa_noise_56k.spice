@@ -1,0 +1,11 @@
+* Ideal CSA stand-in with the white input noise of 56k, Cf = 20 fF and Rf = 1 G
+.subckt csa in out ibias vdd vss
+Rbias ibias vss 100k noisy=0
+Vref ref0 vss 1.0
+
+* no current flows in Rn, so its 4kT Rn is the amplifier's input noise
+Rn ref0 ref 56k
+Eamp out vss ref in 1e4
+Cf in out 20f
+Rf in out 1g
+.ends csa

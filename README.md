@@ -14,11 +14,11 @@ You need the SKY130 PDK under `$PDK_ROOT` (`sky130A`), ngspice 45, xschem, Magic
 | File | Made by |
 |---|---|
 | `build/netlist/csa.spice` | xschem, from `design/csa/csa.sch` |
-| `build/benches/op.spice`, `pulse.spice`, `reset.spice` | xschem, from `benches/*.sch` |
+| `build/benches/op.spice`, `pulse.spice`, `reset.spice`, `noise.spice` | xschem, from `benches/*.sch` |
 | `build/layout/csa.gds` | Magic, from `design/csa/layout.tcl` |
 | `build/tables/DEVICE/CORNER_TEMP.csv` | `iss characterise`, for both devices |
 | `build/fits/DEVICE.json` | `iss fit ekv`, from the tables |
-| `build/plots/DEVICE_tt_27_*.png` | `iss plot tables` and `iss plot fits` |
+| `build/plots/DEVICE_tt_27_*.png` | `iss plot tables`, `iss plot fits` and `iss plot enc` |
 
 xschem needs the folder `$HOME/.xschem`; the Makefile creates it.
 
@@ -68,6 +68,29 @@ Note that the kit's gds per width and threshold depend on the width and the fing
 It fits the slope factor n and the specific current per square I_spec for each length, corner and temperature, and one C_ox and C_ov for each corner and temperature over all lengths. It prints a table of the parameters and then every range of the inversion coefficient IC where the fitted gm/ID or Cgg/W differs from the table by more than 10%. The fit runs from 0.1 nA/um up to the point where gm/ID has fallen to a tenth of its largest value, and the deviations are reported over the whole table above 0.1 nA/um.
 
 `build/fits/DEVICE.json` holds, for each corner and temperature, C_ox (F/um^2), C_ov (F/um) and U_T, and for each length n, I_spec (A), the IC range of the fit, the ranges beyond 10% and the noise points. Each noise point gives IC, K_f (J, with S_v = K_f / (C_ox W L f)) and the white-noise factor S_white gm / 4kT. `iss plot fits -dev DEVICE [-corner C] [-temp T]` draws the table against the fit over IC. The fits at tt, where they miss and why, are in `doc/reports/ekv_fit.md`.
+
+## Equivalent noise charge
+
+`iss enc` predicts the ENC of an input device behind an ideal CR-RC shaper from the fits of `iss fit ekv`:
+
+    bin/iss enc -cd 100f -tp 50n -id 8u -L 1 -W "5 10 20 40"
+
+It takes the all-region expression of the reference thesis (chapter 4, the equation of the total ENC), with the CR-RC indices e^2/8 for the white series and the parallel noise and e^2/2 for the 1/f noise. The total capacitance at the input is C_D, the gate capacitance C_G of the fit, and whatever you give with `-cf` (the feedback capacitor and wiring). For each width it prints IC, C_G, gm, the excess factor, the white, 1/f and parallel terms and the total in e- rms, and marks the width of least ENC. Below the table it gives the textbook optima C_G = C_D/3 (white noise) and C_G = C_D (1/f noise) with their widths and ENC, where C_D includes `-cf`.
+
+| Option | Default | Meaning |
+|---|---|---|
+| `-cd`, `-tp`, `-id` | required | sensor capacitance, peaking time, drain current |
+| `-L`, `-W` | required | length and widths in um (a suffix such as `20u` gives metres) |
+| `-dev`, `-corner`, `-temp` | `pfet_g5v0d10v5`, `tt`, `27` | which fit to read |
+| `-cf` | `0` | other capacitance at the input, added to C_D |
+| `-ifb`, `-ileak` | `0.1n`, `0` | feedback and leakage current, whose 2qI is the parallel noise |
+| `-sink {W L ID}` | none | the fold sink, a device of the other polarity, whose white drain noise sets the excess factor from its own fit |
+| `-excess F` | `1.15` | the excess factor when no sink is given |
+| `-fits` | `build/fits` | folder of the fits |
+
+Every value takes SPICE suffixes (`100f`, `50n`, `8u`). A width, length or current outside the tables is an error, not an extrapolation. Lengths must be characterised ones, and the IC of every width must lie within the noise points of the fit. `iss plot enc -cd C -tp T -id I [-sink ...]` draws ENC against width at every characterised length with both optima marked. `make plots` draws it for 100 fF and 400 fF with the input current and fold sink of the CSA.
+
+The noise bench `benches/noise.sch` measures the same figure on the CSA. It integrates `.noise` at the output of a CR-RC shaper of noiseless elements from 10 Hz to 10 GHz, takes the shaped peak of a 1 fC pulse from a transient, and prints `enc_e`. Its comparison with `iss enc` is in `doc/reports/enc.md`.
 
 ## Changing a size
 
