@@ -154,7 +154,7 @@ mos p M4 1580 -780 y vbp vdd vdd [sizes M4]
 mos p M5 1880 -780 out vcp y vdd [sizes M5]
 
 # bias
-frame 0 -500 2200 -60 "bias"
+frame 0 -500 2200 140 "bias"
 mos n MB1 140 -280 ibias ibias vss vss [sizes MB1]
 mos n MB2 440 -280 vbp ibias vss vss [sizes MB2]
 mos p MB3 740 -280 vbp vbp vdd vdd [sizes MB3]
@@ -162,6 +162,7 @@ mos p MB4 1040 -280 vcn vbp vdd vdd [sizes MB4]
 mos n MB5 1340 -280 vcn vcn vss vss [sizes MB5]
 mos n MB6 1640 -280 vcp ibias vss vss [sizes MB6]
 mos p MB7 1940 -280 vcp vcp vdd vdd [sizes MB7]
+mos n MC 140 0 vss ibias vss vss [sizes MC {mult M}]
 
 # replica and reset
 frame 2120 -1000 3360 -560 "replica and reset"

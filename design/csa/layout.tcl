@@ -148,12 +148,14 @@ proc run {} {
     foreach name {M1_W M1_L M1_NF M2_W M2_L M2_NF M3_W M3_L M3_M M4_W M4_L
                   M5_W M5_L MB1_W MB1_L MB2_W MB2_L MB3_W MB3_L MB4_W MB4_L
                   MB5_W MB5_L MB6_W MB6_L MB7_W MB7_L MB8_W MB8_L MIR_W MIR_L
-                  MF_W MF_L MFR_W MFR_L CF_SIDE DN1_W DN1_L DP_W DP_L DN_W DN_L} {
+                  MF_W MF_L MFR_W MFR_L CF_SIDE DN1_W DN1_L DP_W DP_L DN_W DN_L
+                  MC_W MC_L MC_M} {
         set $name [size $name]
     }
     set M1_NF [expr {int($M1_NF)}]
     set M2_NF [expr {int($M2_NF)}]
     set M3_M [expr {int($M3_M)}]
+    set MC_M [expr {int($MC_M)}]
     set letters {A B C D E F G H I J}
 
     # List the rows, top to bottom, PMOS rows first
@@ -161,6 +163,11 @@ proc run {} {
     for {set k 0} {$k < $M3_M} {incr k} {
         lappend m3units [unit M3_[expr {$k + 1}] $nfet $M3_W $M3_L 1 up \
             [expr {$k % 2 ? {vss x} : {x vss}}] ibias]
+    }
+
+    set mcunits {}
+    for {set k 0} {$k < $MC_M} {incr k} {
+        lappend mcunits [unit MC_[expr {$k + 1}] $nfet $MC_W $MC_L 1 up {vss vss} ibias]
     }
 
     set md2units {}
@@ -201,6 +208,7 @@ proc run {} {
         [concat [list nmos] \
             [chain MD1 $letters $nfet $DN1_W $DN1_L up vd1 vss ibias \
                 {d1a d1b d1c d1d d1e d1f d1g d1h d1i}]] \
+        [concat [list nmos] $mcunits] \
     ]
     return [build $rows $CF_SIDE]
 }

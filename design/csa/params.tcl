@@ -36,6 +36,11 @@ set MB2_L 4.0
 set MB3_W 1.0
 set MB3_L 4.0
 
+# decoupling MOS capacitor on ibias
+set MC_W 10.0
+set MC_L 20.0
+set MC_M 2
+
 # cascode bias generators
 set MB4_W 1.0
 set MB4_L 4.0
