@@ -139,11 +139,20 @@ The extracted figures of that run are these:
 
 The block measures 1776 um^2 with its guard rings, and the baseline sigma over 40 mismatch samples at tt is 3.7 mV. The rise time grew by about a fifth from the schematic netlist (19.3 ns at tt) because the extraction adds 15 fF to the fold node ``x``, 9.8 fF to ``in`` and 8.9 fF to ``out``.
 
+Noise of the bias reference
+---------------------------
+
+The first run of the noise bench gave 113.1 e- at 100 fF and 294.2 e- at 400 fF (schematic netlist, tt), against the plan's 60 e- to 90 e- and about 170 e-. ngspice's per-generator summary put half of the output noise power in the reference diode MB1 and a quarter in the fold sink M3, with 13% left for M1. M3 copies the gate voltage of MB1 five times, so the drain noise of MB1 reaches the fold node with 25 times its power, and only the gate capacitance on ``ibias`` filtered it. After extraction, the stretch row enc_400f reached 322.5 e- at ss_hot.
+
+The decoupling capacitor MC, two nfet_g5v0d10v5 units of 10/20 um with the gate on ``ibias`` and the rest on ``vss``, filters that noise at the shaper's frequencies. The ENC fell to 84.6 e- at 100 fF and 218.9 e- at 400 fF (schematic, tt), and to 72.9 e- to 99.7 e- and 184.9 e- to 243.9 e- over the five corners after extraction (``signoff run signoff/csa.toml`` on the commit that adds MC). The block grew from 1776 um^2 to 2399 um^2, and every other row of the specification still passes at every corner.
+
+M3 itself is now the largest source, with 1.7 times the noise power of M1 where the plan expected about 15%. ``iss enc`` computes that share from the fits with ``-sink``. Sizing M3 for noise is left to ``iss size`` (``iss:size_csa``), which does not yet search the sink.
+
 Negative thermal noise of the kit
 ---------------------------------
 
 The kit's BSIM4 cards for ``nfet_g5v0d10v5`` use ``tnoimod = 1``, and a fully-on device of this kind can get a negative drain thermal noise, so ``.noise`` reads low or nan. A stand-in with an ``nfet_g5v0d10v5`` switch at vgs = 3.3 V and vds = 0 in the reference of an ideal amplifier (``tests/cases/csa_fully_on_switch.spice``) shows it at L = 0.5 um. The same switch gives a positive share at L = 2 um and 4 um (ngspice at tt, 27 C, with the kit's ``ngbehavior=hsa``).
 
-The divider's series chains hold devices deep in triode, but none of them is fully on. MD1 has its gates on ``ibias`` and L = 4 um, MD5 has its gates on the diode MD4 and L = 2 um, and MD3 is a PMOS chain. M2 is the only nfet of 0.5 um, and it is a saturated cascode. ngspice's per-generator summary of the noise bench (``noise`` with one point per summary) shows no negative or nan share at any of the five corners on the schematic netlist, and none in any of the 48 devices. The test ``noise_sign_per_device`` runs that summary at every corner of ``signoff/csa.limits.toml`` (with nominal passives) and fails on a negative share, and it checks that the switch stand-in is caught. The extracted netlists of ``signoff sim signoff/csa.toml noise`` were read the same way once, at both pad sizes and all five corners, with no negative share. That reading is not kept as a test.
+The divider's series chains hold devices deep in triode, but none of them is fully on. MD1 has its gates on ``ibias`` and L = 4 um, MD5 has its gates on the diode MD4 and L = 2 um, and MD3 is a PMOS chain. M2 is the only nfet of 0.5 um, and it is a saturated cascode. The decoupling capacitor MC sits at vds = 0 with its gate on ``ibias``, about 1 V, and L = 20 um. ngspice's per-generator summary of the noise bench (``noise`` with one point per summary) shows no negative or nan share at any of the five corners on the schematic netlist, and none in any of the 49 devices. The test ``noise_sign_per_device`` runs that summary at every corner of ``signoff/csa.limits.toml`` (with nominal passives) and fails on a negative share, and it checks that the switch stand-in is caught. The extracted netlists of ``signoff sim signoff/csa.toml noise`` (71 devices after extraction, MC included) were read the same way once, at both pad sizes and all five corners, with no negative or nan share. That reading is not kept as a test.
 
 No remedy is needed for this design, so the bench takes ngspice's total as it stands. The bench refuses a total that is not a positive number, which is what the switch stand-in gives, so a negative total can never print a low ``enc_e``. A negative share under a positive total would still lower the figure, and only the sign test guards against that, on the schematic netlist.

@@ -67,12 +67,14 @@ proc iss::enc::setup {options} {
         dict set design sink [sink_design $sink $device $corner $celsius [dict get $options -fits]]
     } elseif {$excess ne "none"} {
         dict set design excess [number $excess -excess]
+        dict set design excess_from "-excess"
         if {[dict get $design excess] < 1} {
             iss::fail "-excess must be at least 1"
         }
     } else {
         variable excessDefault
         dict set design excess $excessDefault
+        dict set design excess_from "the plan's, give -sink {W L ID} to compute it"
     }
     return [list $device $fit $design]
 }
@@ -287,8 +289,8 @@ proc iss::enc::print {device fit design rows optima} {
             [dict get $sink device] [dict get $sink w_um] [dict get $sink l_um] \
             [expr {[dict get $sink id] * 1e6}]]
     } else {
-        puts [format "  excess factor of the fold sink %g, not computed (give -sink {W L ID})" \
-            [dict get $design excess]]
+        puts [format "  excess factor of the fold sink %g (%s)" [dict get $design excess] \
+            [dict get $design excess_from]]
     }
     puts [format "  other input capacitance %g fF, parallel current %g nA (feedback %g nA, leakage %g nA)" \
         [expr {[dict get $design cf] * 1e15}] \
