@@ -123,8 +123,13 @@ proc iss::enc::sink_design {words device corner celsius folder} {
         set other pfet_g5v0d10v5
     }
     set fit [iss::fit::pick [iss::fit::read [file join $folder $other.json]] $corner $celsius]
-    return [dict create device $other fit $fit \
+    set sink [dict create device $other \
         w_um [micrometres $width -sink] l_um [micrometres $length -sink] id [positive $current -sink]]
+
+    # the sink's drain noise does not change with the input width
+    set noise [device $fit [dict get $sink w_um] [dict get $sink l_um] [dict get $sink id] "fold sink"]
+    dict set sink white_current [dict get $noise white_current]
+    return $sink
 }
 
 # Interpolate K_f and the white-noise factor of one length at an IC,
@@ -200,10 +205,7 @@ proc iss::enc::evaluate {fit design width} {
 
     # excess factor of the fold sink's white noise
     if {[dict exists $design sink]} {
-        set sink [dict get $design sink]
-        set sinkDevice [device [dict get $sink fit] [dict get $sink w_um] [dict get $sink l_um] \
-            [dict get $sink id] "fold sink"]
-        set excess [expr {1.0 + [dict get $sinkDevice white_current] / [dict get $input white_current]}]
+        set excess [expr {1.0 + [dict get $design sink white_current] / [dict get $input white_current]}]
     } else {
         set excess [dict get $design excess]
     }
@@ -251,10 +253,12 @@ proc iss::enc::optima {fit design} {
     lassign [width_range $fit $design] narrow wide
     set fixed [expr {[dict get $design cd] + [dict get $design cf]}]
     set optima {}
+    set length [dict get $design l_um]
+    set current [dict get $design id]
     foreach {name target} [list white [expr {$fixed / 3.0}] flicker $fixed] {
-        set gate [list apply {{fit design width} {
-            dict get [iss::enc::evaluate $fit $design $width] cg
-        }} $fit $design]
+        set gate [list apply {{fit length current width} {
+            expr {[dict get [iss::fit::predict $fit $length [expr {$current / $width}]] cgg_per_w] * $width}
+        }} $fit $length $current]
         if {[{*}$gate $narrow] > $target || [{*}$gate $wide] < $target} {
             dict set optima $name [dict create target $target]
             continue
