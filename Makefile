@@ -10,7 +10,7 @@ XSCHEM := xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory'
 
 BUILD := build
 PARAMS := design/csa/params.tcl
-BENCHES := op pulse reset noise
+BENCHES := op pulse reset noise linearity leak
 
 # device tables for the sizing tool
 ISS := bin/iss $(wildcard lib/iss/*.tcl)

@@ -60,8 +60,9 @@ C {lab_pin.sym} 2520 -330 0 1 {name=l32 sig_type=std_logic lab=sh}
 C {gnd.sym} 2520 -270 0 0 {name=l33 lab=0}
 C {code_shown.sym} 1600 -1100 0 0 {name=control only_toplevel=true value="
 .param cd=100f tp=50n
-.param qin=1f tq=1n tpulse=100n
+.param qin=1f tq=1n tpulse=100n tstop=600n
 .csparam tpulse=\{tpulse\}
+.csparam tstop=\{tstop\}
 .control
 set num_threads=1
 set sqrnoise
@@ -76,11 +77,12 @@ else
 end
 
 * shaped peak for the known charge, from the level before it
-tran 50p 1u
-meas tran charge integ i(vq) from=0 to=1u
+* steps of 0.2 ns: 50 ps steps move enc_e by less than 0.1%
+tran 0.2n $&tstop
+meas tran charge integ i(vq) from=0 to=$&tstop
 meas tran baseline find v(sh) at=$&tpulse
-meas tran low min v(sh) from=$&tpulse to=1u
-meas tran high max v(sh) from=$&tpulse to=1u
+meas tran low min v(sh) from=$&tpulse to=$&tstop
+meas tran high max v(sh) from=$&tpulse to=$&tstop
 let peak = high - baseline
 if baseline - low > peak
   let peak = baseline - low

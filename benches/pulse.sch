@@ -6,7 +6,7 @@ V {}
 S {}
 E {}
 T {Charge pulse into the input of csa: gain and 10% to 90% rise time of the output step} 0 -720 0 0 0.4 0.4 {}
-T {Positive charge (holes) flows into in, so out steps down by about qin / Cf.} 0 -670 0 0 0.3 0.3 {}
+T {Positive charge (holes) flows into in, so out steps down by about qin / Cf. Sensor leakage ileak flows into in too.} 0 -670 0 0 0.3 0.3 {}
 N 400 -320 360 -320 {lab=in}
 N 400 -260 360 -260 {lab=ibias}
 N 480 -360 480 -400 {lab=vdd}
@@ -33,29 +33,34 @@ C {gnd.sym} 920 -270 0 0 {name=l13 lab=0}
 C {isource.sym} 1100 -300 2 1 {name=Iq value="pulse(0 \{qin / tq\} \{tpulse\} 10p 10p \{tq - 10p\} 1)"}
 C {gnd.sym} 1100 -270 0 0 {name=l14 lab=0}
 C {lab_pin.sym} 1100 -330 0 1 {name=l15 sig_type=std_logic lab=q}
+C {isource.sym} 1280 -300 2 1 {name=Ileak value=\{ileak\}}
+C {gnd.sym} 1280 -270 0 0 {name=l18 lab=0}
+C {lab_pin.sym} 1280 -330 0 1 {name=l19 sig_type=std_logic lab=in}
 C {ammeter.sym} 1440 -300 0 0 {name=Vq savecurrent=false}
 C {lab_pin.sym} 1440 -330 0 1 {name=l16 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1440 -270 0 1 {name=l17 sig_type=std_logic lab=in}
 C {code_shown.sym} 1600 -720 0 0 {name=control only_toplevel=true value="
-.param cd=100f
-.param qin=1f tq=1n tpulse=50n
+.param cd=100f ileak=0
+.param qin=1f tq=1n tpulse=50n tstop=500n
 .csparam tpulse=\{tpulse\}
+.csparam tstop=\{tstop\}
 .control
 set num_threads=1
-tran 20p 1u
+* steps of 0.1 ns: 20 ps steps move the gain and rise time by less than 0.1%
+tran 0.1n $&tstop
 
 * injected charge and the output level just before it
-meas tran charge integ i(vq) from=0 to=1u
+meas tran charge integ i(vq) from=0 to=$&tstop
 meas tran baseline find v(out) at=$&tpulse
-meas tran low min v(out) from=$&tpulse to=1u
-meas tran high max v(out) from=$&tpulse to=1u
+meas tran low min v(out) from=$&tpulse to=$&tstop
+meas tran high max v(out) from=$&tpulse to=$&tstop
 
 * fold the step so that it always grows positive
 let swing = baseline - v(out)
 if high - baseline > baseline - low
   let swing = v(out) - baseline
 end
-meas tran peak max swing from=$&tpulse to=1u
+meas tran peak max swing from=$&tpulse to=$&tstop
 if peak < 1e-4
   echo Error: out moves by less than 0.1 mV after the charge pulse
   quit 1
