@@ -118,7 +118,7 @@ case mir_follows_m1 {
         set_param $file M1_NF $fingers
         set values [interp create]
         $values eval [list source $file]
-        foreach name {M1_W M1_L M1_NF MIR_W MIR_L I1 IMIR MB8_W MB1_W IREF} {
+        foreach name {M1_W M1_L M1_NF MIR_W MIR_L I1 IMIR MB8_W MB8_L MB1_W MB1_L IREF} {
             set $name [$values eval [list set $name]]
         }
         interp delete $values
@@ -126,7 +126,30 @@ case mir_follows_m1 {
         expect {$MIR_L == $M1_L} "MIR_L $MIR_L differs from M1_L $M1_L"
         expect {abs($MIR_W - $M1_W / $M1_NF) < 1e-9} "MIR is not one finger of M1"
         expect {abs($IMIR / $MIR_W - $I1 / $M1_W) < 1e-9} "MIR's current density differs from M1's"
-        expect {abs($MB8_W / $MB1_W * $IREF - $IMIR) < 1e-9} "MB8 does not sink IMIR"
+        set sunk [expr {($MB8_W / $MB8_L) / ($MB1_W / $MB1_L) * $IREF}]
+        expect {abs($sunk - $IMIR) < 0.01 * $IMIR} "MB8 sinks $sunk uA by its W/L, not IMIR $IMIR uA"
+    }
+}
+
+# MB8 keeps the kit's least width of 0.42 um and grows longer at the same W/L
+case mb8_keeps_least_width {
+    # M3_W sets I3 and so IMIR: 2.0 is the block, 1.072 puts MB8 at 0.42 um
+    # exactly, 1.07 just under it, and 1.0 is the halved mirror of the fault
+    foreach {m3w width length} {2.0 1.0 4.0  1.072 0.42 4.0  1.07 0.42 4.01  1.0 0.42 4.48} {
+        set copy [project_copy mb8]
+        set file $copy/design/csa/params.tcl
+        set_param $file M3_W $m3w
+        set values [interp create]
+        $values eval [list source $file]
+        foreach name {IMIR MB8_W MB8_L MB1_W MB1_L IREF} {
+            set $name [$values eval [list set $name]]
+        }
+        interp delete $values
+        puts "  M3_W $m3w: IMIR $IMIR uA, MB8 $MB8_W/$MB8_L"
+        expect {abs($MB8_W - $width) < 1e-9 && abs($MB8_L - $length) < 1e-9} \
+            "MB8 is $MB8_W/$MB8_L with M3_W $m3w, expected $width/$length"
+        set sunk [expr {($MB8_W / $MB8_L) / ($MB1_W / $MB1_L) * $IREF}]
+        expect {abs($sunk - $IMIR) < 0.01 * $IMIR} "MB8 sinks $sunk uA by its W/L, not IMIR $IMIR uA"
     }
 }
 

@@ -84,5 +84,11 @@ set I1 [expr {$I3 - $I4}]
 set IMIR [expr {$I1 / $MIR_RATIO}]
 
 # sink of the replica branch, sized to carry IMIR
+# It takes MB1's length. A current that would need a width under the kit's
+# least of 0.42 um keeps 0.42 um and takes a longer L of the same W/L.
 set MB8_L $MB1_L
 set MB8_W [expr {$MB1_W * $IMIR / $IREF}]
+if {$MB8_W < 0.42} {
+    set MB8_L [expr {round(100.0 * $MB8_L * 0.42 / $MB8_W) / 100.0}]
+    set MB8_W 0.42
+}

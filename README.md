@@ -14,7 +14,7 @@ You need the SKY130 PDK under `$PDK_ROOT` (`sky130A`), ngspice 45, xschem, Magic
 | File | Made by |
 |---|---|
 | `build/netlist/csa.spice` | xschem, from `design/csa/csa.sch` |
-| `build/benches/op.spice`, `pulse.spice`, `reset.spice`, `noise.spice` | xschem, from `benches/*.sch` |
+| `build/benches/op.spice`, `pulse.spice`, `reset.spice`, `noise.spice`, `linearity.spice`, `leak.spice` | xschem, from `benches/*.sch` |
 | `build/layout/csa.gds` | Magic, from `design/csa/layout.tcl` |
 | `build/tables/DEVICE/CORNER_TEMP.csv` | `iss characterise`, for both devices |
 | `build/fits/DEVICE.json` | `iss fit ekv`, from the tables |
@@ -31,6 +31,36 @@ The block is judged by `signoff`, a tool that this project needs but does not co
 It runs DRC in Magic and KLayout, LVS in Magic and Netgen, RC extraction, and the benches on the extracted netlist at the five corners of the specification. Its report is in `build/signoff/csa/`. Only a last line `SIGNOFF PASS` means that the block is signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, the project's list of open items, with a reason for each row.
 
 The corners and limits are in `signoff/csa.limits.toml`, a locked copy of the specification. You never edit it. `signoff/csa.toml` includes it and names the layout, the schematic netlist and the benches.
+
+## Benches
+
+Each bench in `benches/` is an xschem testbench of `csa` with a 1 uA reference into `ibias`, a sensor `{cd}` (100 fF unless a row sets it) and 50 fF on `out`. Its ngspice control block prints the figures that the specification judges:
+
+| Bench | What it runs | Prints |
+|---|---|---|
+| `op` | `.op` | `idd_ua`, `baseline_v` |
+| `pulse` | 1 fC in 1 ns, 500 ns at 0.1 ns steps | `gain_mv_fc`, `rise_ns` (10% to 90%) |
+| `reset` | 1 fC, 40 us at 5 ns steps | `decay_us`, time to 37% of the step |
+| `noise` | `.noise` through a noiseless CR-RC of 50 ns, then 1 fC for the shaped peak | `enc_e` |
+| `linearity` | 1000, 2500, 5000, 10000, 15000, 20000 and 25000 e- in turn, 300 ns each at 0.2 ns steps | `inl_pct`, `rise_fs_ns` |
+| `leak` | `.op` with `{ileak}` into `in`, then without it | `shift_mv` |
+
+Every step is measured as a magnitude, so a stand-in whose output rises gives the same figures as one whose output falls. `inl_pct` is the largest deviation of a peak from the line through the origin fitted by least squares, over the line's value at that charge. `pulse` takes `{ileak}` too (default 0), so you can see the gain and rise time with leakage:
+
+    signoff sim signoff/csa.toml pulse leak --at ileak=10p,100p,1n,10n,50n
+
+A bench stops with an `Error:` line, and prints no figure, when its step does not move, has not peaked within the transient, has no 10% to 90% edge, or when a charge of the linearity sweep did not run. The time steps were chosen against finer runs on the extracted netlist at tt: each moves its figures by less than 0.1%, except `reset`, whose 5 ns steps read 0.3% under 2 ns steps. The leakage sweep is in `doc/reports/leakage.md`.
+
+## Planted faults
+
+`signoff run` plants each `[[fault]]` of `signoff/csa.toml` in a copy of the project, rebuilds it with `make`, and expects the named row to fail. Each patch in `tests/faults/` changes one size in `design/csa/params.tcl` and says in its first lines that it is a deliberate test bug:
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| `cf_doubled` | CF drawn with twice its area | `charge_gain` |
+| `input_length_x4` | M1 four times longer | `rise_time` |
+| `bias_mirror_halved_rise` | M3 half as wide, so M1 falls to 1.5 uA | `rise_time` |
+| `bias_mirror_halved_enc` | the same patch | `enc_100f`, expected to miss (see `signoff/pending`) |
 
 ## Device tables
 
@@ -94,7 +124,7 @@ The noise bench `benches/noise.sch` measures the same figure on the CSA. It inte
 
 ## Changing a size
 
-Edit `design/csa/params.tcl` and run `make` again. The netlist and the layout are rebuilt from it, so LVS keeps matching. Sizes that follow from others (the replica MIR and its branch current) are computed in the same file.
+Edit `design/csa/params.tcl` and run `make` again. The netlist and the layout are rebuilt from it, so LVS keeps matching. Sizes that follow from others (the replica MIR, its branch current and the replica sink MB8) are computed in the same file. MB8 never falls under the kit's least width of 0.42 um: a smaller current makes it longer at the same W/L.
 
 ## Layout of the repository
 
