@@ -23,18 +23,18 @@ First review of the plan
    * - R2
      - Halving every bias mirror moves ENC from 43 e- to only 50 e- at tt, so a fault planted that way can never fail enc_100f.
      - major
-     - The planted fault halves only the mirror that feeds M3. Its ENC entry is kept and listed as an expected miss. The design is not weakened.
-     - Not built yet. The faults and the noise bench are open in ``signoff/pending`` (``faults:bias_mirror_halved``, ``csa:spec:enc_100f``).
+     - The planted fault ``tests/faults/bias_mirror_halved.patch`` halves only the mirror that feeds M3 (``M3_W`` from 2 to 1 um), so M1 falls to 1.5 uA. Its ENC entry is kept and listed as an expected miss. The design is not weakened. The replica sink MB8 would then need 0.375 um, under the kit's least width, so ``params.tcl`` keeps it at 0.42 um and makes it longer at the same W/L.
+     - The faults check of ``signoff run``. In the run of the faults on commit 2ce79cc, ``bias_mirror_halved_rise`` was caught with 41.3 to 61.8 ns over the five corners (limit 40 ns), and ``bias_mirror_halved_enc`` was not: ENC rose from 72.9 to 99.7 e- to 98.3 to 150.2 e- (limit 300 e-). It stays open as ``csa:faults:bias_mirror_halved_enc`` in ``signoff/pending``.
    * - R3
      - Sizes written into both ``params.tcl`` and the schematic let a fault patch reach the layout but not the netlist, so LVS fails before the named row is judged.
      - major
      - ``design/csa/params.tcl`` is the only store of sizes. The schematic reads it when xschem netlists it, and the layout script reads it when Magic draws.
-     - ``params_reach_netlist_and_layout`` in ``tests/test_params.tcl`` changes M1's length in a copy of the project, rebuilds, and finds the new length in the netlist and in the extracted layout. The faults check of ``signoff run`` is not built yet (``faults:*``).
+     - ``params_reach_netlist_and_layout`` in ``tests/test_params.tcl`` changes M1's length in a copy of the project, rebuilds, and finds the new length in the netlist and in the extracted layout. The faults check of ``signoff run`` plants each patch of ``tests/faults/`` and rebuilds with ``make``; it judges only the named row, so ``signoff run --only lvs,pex,drc`` was run once on a copy with each of the three patches applied at commit 2ce79cc, and all three passed.
    * - R4
      - With 50 nA of sensor leakage, MF needs about 0.5 V more gate drive, ``in`` rises until M1 starves and ``out`` falls to ``vss``.
      - major
-     - None in this release. The tolerated leakage will be stated in the datasheet from a sweep of 10 pA to 50 nA, and the stretch row stays unmet until a compensation loop drives the gate of MF.
-     - Not built yet (``csa:spec:leakage_baseline_shift``, ``views:datasheet``).
+     - None in this release. The leak bench prints the shift as a magnitude, and the stretch row stays unmet until a compensation loop drives the gate of MF. The tolerated leakage is stated from a sweep of 10 pA to 50 nA in ``doc/reports/leakage.md``: gain and rise time hold at every corner up to 50 pA, and at 50 nA the shift is 1.79 to 2.69 V.
+     - The stretch row leakage_baseline_shift, printed by ``signoff run``, and the leakage report. The datasheet that states it is not built yet (``views:datasheet``).
    * - R5
      - The slowest corner for the rise time is ff_hot (26.1 ns), not ss_hot, because gm1 falls with temperature and the cap-low Cf lowers the feedback factor.
      - minor
