@@ -36,6 +36,19 @@ proc write_text {file text} {
     close $f
 }
 
+# Read the sizes of a params.tcl, the project's by default, into a dict
+proc csa_params {{file design/csa/params.tcl}} {
+    set interpreter [interp create -safe]
+    interp eval $interpreter [read_text $file]
+    set values {}
+    foreach name [interp eval $interpreter {info vars}] {
+        if {[interp eval $interpreter [list array exists $name]]} continue
+        dict set values $name [interp eval $interpreter [list set $name]]
+    }
+    interp delete $interpreter
+    return $values
+}
+
 # Run a command: dict of its exit status and its output, stderr included
 proc run_command {args} {
     set status 0

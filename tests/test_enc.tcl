@@ -339,19 +339,6 @@ case noise_sign_per_device {
     expect {[run_failed $run enc_e]} "the bench printed enc_e with negative total noise"
 }
 
-# Read the sizes of params.tcl into a dict
-proc csa_params {} {
-    set interpreter [interp create -safe]
-    interp eval $interpreter [read_text design/csa/params.tcl]
-    set values {}
-    foreach name [interp eval $interpreter {info vars}] {
-        if {[interp eval $interpreter [list array exists $name]]} continue
-        dict set values $name [interp eval $interpreter [list set $name]]
-    }
-    interp delete $interpreter
-    return $values
-}
-
 case enc_prediction_against_bench {
     set sizes [csa_params]
     set width [dict get $sizes M1_W]

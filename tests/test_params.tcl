@@ -83,6 +83,13 @@ if {![info exists ::env(PDK_ROOT)]} {
     set ::env(PDK_ROOT) /opt/pdk
 }
 
+# Current in uA that MB8 sinks by its W/L against MB1's, from a dict of sizes
+proc mb8_current {sizes} {
+    dict with sizes {
+        return [expr {($MB8_W / $MB8_L) / ($MB1_W / $MB1_L) * $IREF}]
+    }
+}
+
 case params_reach_netlist_and_layout {
     set pfet sky130_fd_pr__pfet_g5v0d10v5
     source design/csa/params.tcl
@@ -116,18 +123,14 @@ case mir_follows_m1 {
         set_param $file M1_W $width
         set_param $file M1_L $length
         set_param $file M1_NF $fingers
-        set values [interp create]
-        $values eval [list source $file]
-        foreach name {M1_W M1_L M1_NF MIR_W MIR_L I1 IMIR MB8_W MB8_L MB1_W MB1_L IREF} {
-            set $name [$values eval [list set $name]]
-        }
-        interp delete $values
+        set sizes [csa_params $file]
+        dict with sizes {}
         puts "  M1 $width/$length nf=$fingers: MIR $MIR_W/$MIR_L at $IMIR uA"
         expect {$MIR_L == $M1_L} "MIR_L $MIR_L differs from M1_L $M1_L"
         expect {abs($MIR_W - $M1_W / $M1_NF) < 1e-9} "MIR is not one finger of M1"
         expect {abs($IMIR / $MIR_W - $I1 / $M1_W) < 1e-9} "MIR's current density differs from M1's"
-        set sunk [expr {($MB8_W / $MB8_L) / ($MB1_W / $MB1_L) * $IREF}]
-        expect {abs($sunk - $IMIR) < 0.01 * $IMIR} "MB8 sinks $sunk uA by its W/L, not IMIR $IMIR uA"
+        set sunk [mb8_current $sizes]
+        expect {abs($sunk - $IMIR) < 1e-9} "MB8 sinks $sunk uA by its W/L, not IMIR $IMIR uA"
     }
 }
 
@@ -139,16 +142,13 @@ case mb8_keeps_least_width {
         set copy [project_copy mb8]
         set file $copy/design/csa/params.tcl
         set_param $file M3_W $m3w
-        set values [interp create]
-        $values eval [list source $file]
-        foreach name {IMIR MB8_W MB8_L MB1_W MB1_L IREF} {
-            set $name [$values eval [list set $name]]
-        }
-        interp delete $values
+        set sizes [csa_params $file]
+        dict with sizes {}
         puts "  M3_W $m3w: IMIR $IMIR uA, MB8 $MB8_W/$MB8_L"
         expect {abs($MB8_W - $width) < 1e-9 && abs($MB8_L - $length) < 1e-9} \
             "MB8 is $MB8_W/$MB8_L with M3_W $m3w, expected $width/$length"
-        set sunk [expr {($MB8_W / $MB8_L) / ($MB1_W / $MB1_L) * $IREF}]
+        # the length is rounded to 10 nm, so the current holds to 1%
+        set sunk [mb8_current $sizes]
         expect {abs($sunk - $IMIR) < 0.01 * $IMIR} "MB8 sinks $sunk uA by its W/L, not IMIR $IMIR uA"
     }
 }
