@@ -147,7 +147,7 @@ case characterise_table_form {
     set table [test_table pfet_g5v0d10v5]
     set header [dict get $table header]
     expect {[dict get $header corner] eq "tt" && [dict get $header temp_c] == 27} "header $header"
-    expect {[dict get $header units] eq "um,V,V,A/um,1/V,1/V,F/um,V^2/Hz,V^2/Hz"} "units [dict get $header units]"
+    expect {[dict get $header units] eq "um,V,V,A/um,1/V,1/V,F/um,V^2/Hz,V^2/Hz,1"} "units [dict get $header units]"
     set rows [iss::table::rows_at $table 1]
     expect {[llength $rows] == 331} "[llength $rows] points at L = 1 um, expected 331"
 
@@ -277,23 +277,26 @@ proc table_case {name lines} {
 
 set goodHeader {
     "# device pfet_g5v0d10v5" "# corner tt" "# temp_c 27" "# w_um 5" "# nf 1"
-    "l_um,vgs,vds,id_per_w,gm_over_id,gds_over_id,cgg_per_w,sv_1hz,sv_white"
+    "l_um,vgs,vds,id_per_w,gm_over_id,gds_over_id,cgg_per_w,sv_1hz,sv_white,flicker_alpha"
 }
 
 case table_read_rejects_bad_tables {
     global goodHeader
-    set good "1,1.00,1.65,1e-7,15,0.1,2e-15,1e-11,1e-16"
+    set good "1,1.00,1.65,1e-7,15,0.1,2e-15,1e-11,1e-16,0.88"
     set table [iss::table::read [table_case good [concat $goodHeader [list $good]]]]
     expect {[llength [dict get $table rows]] == 1} "a good table did not read"
 
     foreach {name lines pattern} [list \
-        missing_column [list {*}[lrange $goodHeader 0 4] "l_um,vgs,vds,id_per_w,gm_over_id,gds_over_id,sv_1hz,sv_white" $good] {missing: cgg_per_w} \
-        garbled_column [list {*}[lrange $goodHeader 0 4] "l_um,vgs,vds,id_per_w,gm_over_id,gds_over_id,cgg_per_W,sv_1hz,sv_white" $good] {missing: cgg_per_w; unknown: cgg_per_W} \
-        swapped_columns [list {*}[lrange $goodHeader 0 4] "l_um,vgs,vds,id_per_w,gds_over_id,gm_over_id,cgg_per_w,sv_1hz,sv_white" $good] {out of order} \
-        garbled_row [concat $goodHeader [list $good "1,1.10,1.65,2e-7,1x5,0.1,2e-15,,"]] {:8: gm_over_id '1x5'} \
+        missing_column [list {*}[lrange $goodHeader 0 4] "l_um,vgs,vds,id_per_w,gm_over_id,gds_over_id,sv_1hz,sv_white,flicker_alpha" $good] {missing: cgg_per_w} \
+        garbled_column [list {*}[lrange $goodHeader 0 4] "l_um,vgs,vds,id_per_w,gm_over_id,gds_over_id,cgg_per_W,sv_1hz,sv_white,flicker_alpha" $good] {missing: cgg_per_w; unknown: cgg_per_W} \
+        swapped_columns [list {*}[lrange $goodHeader 0 4] "l_um,vgs,vds,id_per_w,gds_over_id,gm_over_id,cgg_per_w,sv_1hz,sv_white,flicker_alpha" $good] {out of order} \
+        garbled_row [concat $goodHeader [list $good "1,1.10,1.65,2e-7,1x5,0.1,2e-15,,,"]] {:8: gm_over_id '1x5'} \
         short_row [concat $goodHeader [list "1,1.10,1.65,2e-7,15,0.1,2e-15"]] {7 fields} \
-        nan_row [concat $goodHeader [list "1,1.10,1.65,nan,15,0.1,2e-15,,"]] {id_per_w 'nan'} \
-        blank_gm [concat $goodHeader [list "1,1.10,1.65,2e-7,,0.1,2e-15,,"]] {gm_over_id ''} \
+        nan_row [concat $goodHeader [list "1,1.10,1.65,nan,15,0.1,2e-15,,,"]] {id_per_w 'nan'} \
+        blank_gm [concat $goodHeader [list "1,1.10,1.65,2e-7,,0.1,2e-15,,,"]] {gm_over_id ''} \
+        no_exponent_column [list {*}[lrange $goodHeader 0 4] "l_um,vgs,vds,id_per_w,gm_over_id,gds_over_id,cgg_per_w,sv_1hz,sv_white" \
+            "1,1.00,1.65,1e-7,15,0.1,2e-15,1e-11,1e-16"] {missing: flicker_alpha; unknown: ), a table of an older iss characterise: run it again} \
+        garbled_exponent [concat $goodHeader [list "1,1.00,1.65,1e-7,15,0.1,2e-15,1e-11,1e-16,0.8x8"]] {:7: flicker_alpha '0.8x8' is not a number} \
         no_rows $goodHeader {no bias points} \
         no_corner [lreplace $goodHeader 1 1] {no 'corner' line} \
     ] {
@@ -304,7 +307,7 @@ case table_read_rejects_bad_tables {
     # the command line reports a garbled table with a non-zero exit
     set folder [file normalize build/tests/characterise/read_cli]
     write_text [file join $folder pfet_g5v0d10v5 tt_27.csv] \
-        [join [list {*}[lrange $goodHeader 0 4] "l_um,vgs,vds,id_per_w,gm_over_id,gds_over_id,sv_1hz,sv_white" $good] \n]
+        [join [list {*}[lrange $goodHeader 0 4] "l_um,vgs,vds,id_per_w,gm_over_id,gds_over_id,sv_1hz,sv_white,flicker_alpha" $good] \n]
     expect_failure [iss_run [list plot tables -dev pfet_g5v0d10v5 -tables $folder -out $folder/plots]] {missing: cgg_per_w}
 }
 
@@ -313,7 +316,7 @@ case table_lookup_takes_the_upper_bracket {
     # leakage at the bottom of the sweep crosses 1e-9 A/um as well
     set lines $goodHeader
     foreach {vgs density efficiency} {0.0 2e-9 5 0.1 5e-10 10 0.2 1e-9 20 0.3 1e-8 18 0.4 1e-7 12} {
-        lappend lines "1,$vgs,1.65,$density,$efficiency,0.1,1e-15,,"
+        lappend lines "1,$vgs,1.65,$density,$efficiency,0.1,1e-15,,,"
     }
     set table [iss::table::read [table_case bracket $lines]]
     set values [iss::table::at_density $table 1 1e-9]
@@ -345,36 +348,76 @@ proc collect_case {name spectrum {extra {}}} {
     return [list $folder [dict create status 0 output $output]]
 }
 
+# Drain noise in A/sqrt(Hz) at the decades of the deck: S1 / f^ALPHA
+# over a white floor, with the top three decades given apart
+proc flicker_spectrum {s1 alpha white top} {
+    set spectrum {}
+    foreach frequency [lrange $iss::characterise::frequencies 0 end-3] {
+        lappend spectrum [expr {sqrt($s1 / $frequency ** $alpha + $white)}]
+    }
+    return [concat $spectrum $top]
+}
+
+# Collect one stand-in run and return its noise row
+proc collect_row {name spectrum} {
+    lassign [collect_case $name $spectrum] folder result
+    return [lindex [iss::characterise::collect nfet_g5v0d10v5 {1 2} 1 $folder $result] 1]
+}
+
 case collect_reads_a_run {
     set iss::characterise::step 0.1
     set iss::kit::supply 0.2
     try {
         # white floor is the least of the three top decades, in any place
-        foreach place {6 7 8} {
-            set spectrum {}
-            for {set i 0} {$i < 9} {incr i} {
-                lappend spectrum [expr {$i == $place ? 1e-9 : ($i < 6 ? 1e-6 : 2e-9)}]
-            }
-            lassign [collect_case white_$place $spectrum] folder result
+        set gm 2e-7
+        foreach place {0 1 2} {
+            set top [lreplace {2e-9 2e-9 2e-9} $place $place 1e-9]
+            lassign [collect_case white_$place [flicker_spectrum 1e-12 0.9 1e-18 $top]] folder result
             set rows [iss::characterise::collect nfet_g5v0d10v5 {1 2} 1 $folder $result]
             set row [lindex $rows 1]
-            set gm 2e-7
+            puts "    floor in place $place: row $row"
             expect {[llength $rows] == 6} "[llength $rows] rows"
             expect {[near [lindex $row 8] [expr {1e-18 / ($gm * $gm)}] 1e-6]} "white [lindex $row 8] with the floor at $place"
-            expect {[near [lindex $row 7] [expr {(1e-12 - 1e-18) / ($gm * $gm)}] 1e-6]} "1/f [lindex $row 7]"
+            expect {[near [lindex $row 7] [expr {1e-12 / ($gm * $gm)}] 1e-6]} "1/f [lindex $row 7]"
+            expect {abs([lindex $row 9] - 0.9) < 1e-4} "flicker exponent [lindex $row 9], expected 0.9"
             expect {[near [lindex $row 3] 1e-8 1e-6] && [near [lindex $row 4] 20 1e-6]} "row $row"
-            expect {[lindex [lindex $rows 0] 7] eq "" && [lindex [lindex $rows 2] 7] eq ""} "noise away from the noise point"
+            expect {[lindex [lindex $rows 0] 7] eq "" && [lindex [lindex $rows 2] 9] eq ""} "noise away from the noise point"
         }
 
-        # 1/f just above the white floor passes, at the floor it fails
-        lassign [collect_case flat_above [lrepeat 9 1e-9]] folder result
-        dict set result output [string map {"0.1 1e-9" "0.1 1.0001e-9"} [dict get $result output]]
-        iss::characterise::collect nfet_g5v0d10v5 {1 2} 1 $folder $result
-        lassign [collect_case flat [lrepeat 9 1e-9]] folder result
+        # 1/f just above the white floor is too low for an exponent, and at
+        # the floor there is no 1/f
+        set flat [concat [lrepeat 2 2e-9] 1.0001e-9 [lrepeat 8 1e-9]]
+        lassign [collect_case flat_above $flat] folder result
+        expect_error "1/f too low for an exponent" {iss::characterise::collect nfet_g5v0d10v5 {1 2} 1 $folder $result} \
+            "*under 10 times the white floor at 0.1 Hz*"
+        lassign [collect_case flat [lrepeat 11 1e-9]] folder result
         expect_error "flat spectrum" {iss::characterise::collect nfet_g5v0d10v5 {1 2} 1 $folder $result} "*no 1/f noise*"
 
+        # slopes just inside and just past 0.5 and 1.5
+        foreach alpha {0.51 1.49} {
+            set row [collect_row slope_$alpha [flicker_spectrum 1e-12 $alpha 1e-18 {1e-9 1e-9 1e-9}]]
+            puts "    slope $alpha: exponent [lindex $row 9]"
+            expect {abs([lindex $row 9] - $alpha) < 1e-4} "flicker exponent [lindex $row 9], expected $alpha"
+        }
+        foreach alpha {0.49 1.51} {
+            expect_error "slope $alpha" {collect_row slope_$alpha [flicker_spectrum 1e-12 $alpha 1e-18 {1e-9 1e-9 1e-9}]} \
+                "*slope of [format %.3f $alpha] from 1 Hz to 100 Hz, outside 0.5 to 1.5*"
+        }
+
+        # low corners: the exponent comes from 0.1 Hz to 10 Hz, then from
+        # 10 mHz to 1 Hz, and a slope of 0.2 there fails
+        foreach {s1 from to} {1.1e-16 0.1 10 1.1e-17 0.01 1} {
+            set spectrum [flicker_spectrum $s1 0.88 1e-18 {1e-9 1e-9 1e-9}]
+            set row [collect_row corner_$to $spectrum]
+            puts "    1/f of $s1 A^2/Hz at 1 Hz: exponent [lindex $row 9]"
+            expect {abs([lindex $row 9] - 0.88) < 1e-4} "flicker exponent [lindex $row 9] from $from Hz to $to Hz, expected 0.88"
+            set garbled [lreplace $spectrum [lsearch $iss::characterise::frequencies $to] \
+                [lsearch $iss::characterise::frequencies $to] [expr {sqrt($s1 / $from ** 0.88 / 100 ** 0.2 + 1e-18)}]]
+            expect_error "slope 0.2 to $to Hz" {collect_row corner_garbled_$to $garbled} "*from $from Hz to $to Hz*"
+        }
+
         # broken runs
-        set spectrum [concat [lrepeat 6 1e-6] [lrepeat 3 1e-9]]
+        set spectrum [flicker_spectrum 1e-12 0.9 1e-18 {1e-9 1e-9 1e-9}]
         foreach {name extra pattern} {
             error_line "Error: no such vector\n" {ngspice reported}
             short_noise "noise 1 0.1 1e-6\n" {garbled noise line}
@@ -382,6 +425,8 @@ case collect_reads_a_run {
             lassign [collect_case $name $spectrum $extra] folder result
             expect_error $name {iss::characterise::collect nfet_g5v0d10v5 {1 2} 1 $folder $result} "*$pattern*"
         }
+        lassign [collect_case old_deck [lrange $spectrum 2 end]] folder result
+        expect_error "spectrum from 1 Hz" {iss::characterise::collect nfet_g5v0d10v5 {1 2} 1 $folder $result} "*garbled noise line*"
         lassign [collect_case no_end $spectrum] folder result
         dict set result output [string map {"characterise done" ""} [dict get $result output]]
         expect_error "no end line" {iss::characterise::collect nfet_g5v0d10v5 {1 2} 1 $folder $result} "*did not reach the end*"

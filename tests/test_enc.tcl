@@ -19,9 +19,9 @@ proc enc_rows {output} {
     set rows {}
     set number {[-+0-9.eE]+}
     foreach line [split $output \n] {
-        if {[regexp "^\\s*($number)\\s+($number)\\s+($number)\\s+($number)\\s+($number)\\s+($number)\\s+($number)\\s+($number)\\s+($number)(\\s+least)?\\s*$" \
-                $line -> width ic cg gm excess white flicker parallel enc mark]} {
-            lappend rows [dict create w_um $width ic $ic cg $cg gm $gm excess $excess white $white \
+        if {[regexp "^\\s*($number)\\s+($number)\\s+($number)\\s+($number)\\s+($number)\\s+($number)\\s+($number)\\s+($number)\\s+($number)\\s+($number)(\\s+least)?\\s*$" \
+                $line -> width ic cg gm excess alpha white flicker parallel enc mark]} {
+            lappend rows [dict create w_um $width ic $ic cg $cg gm $gm excess $excess alpha $alpha white $white \
                 flicker $flicker parallel $parallel enc $enc least [expr {$mark ne ""}]]
         }
     }
@@ -105,7 +105,7 @@ case enc_least_width_both_orders {
     # a large pad: ENC falls with width
     foreach widths {{2 4 8 16} {16 8 4 2}} {
         set rows [enc_rows [enc_run [list -cd 1p -tp 50n -id 4u -L 1 -W $widths -fits $fits]]]
-        set marked [lsearch -index 9 -exact [lmap row $rows {dict values $row}] 1]
+        set marked [lsearch -index 10 -exact [lmap row $rows {dict values $row}] 1]
         set width [dict get [lindex $rows $marked] w_um]
         puts "    C_D 1 pF, widths $widths: least at $width um"
         expect {$width == 16} "least ENC at $width um with a 1 pF pad, expected 16 um"
@@ -114,7 +114,7 @@ case enc_least_width_both_orders {
     # a small pad: ENC rises with width
     foreach widths {{2 4 8 16} {16 8 4 2}} {
         set rows [enc_rows [enc_run [list -cd 5f -tp 50n -id 4u -L 1 -W $widths -fits $fits]]]
-        set marked [lsearch -index 9 -exact [lmap row $rows {dict values $row}] 1]
+        set marked [lsearch -index 10 -exact [lmap row $rows {dict values $row}] 1]
         set width [dict get [lindex $rows $marked] w_um]
         puts "    C_D 5 fF, widths $widths: least at $width um"
         expect {$width == 2} "least ENC at $width um with a 5 fF pad, expected 2 um"

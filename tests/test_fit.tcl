@@ -19,14 +19,14 @@ proc hand_cgg_per_w {ic n length cox cov} {
 
 # Write a table made from known parameters. LENGTHS holds L, n and I_spec
 # triples. Densities run from 1e-10 to 1e-4 A/um in 0.02 decades, with a
-# noise point every fifth row. SCALE maps a column to a factor that is
+# noise point every fifth row, whose flicker exponent is 0.88 + 0.01 L. SCALE maps a column to a factor that is
 # applied to every point above IC 200.
 proc synthetic_table {file celsius lengths cox cov kf whiteFactor {scale {}}} {
     set width 12
     set ut [hand_ut $celsius]
     set kt4 [expr {4 * 1.380649e-23 * ($celsius + 273.15)}]
     set lines [list "# device pfet_g5v0d10v5" "# corner tt" "# temp_c $celsius" "# w_um $width" "# nf 1" \
-        "l_um,vgs,vds,id_per_w,gm_over_id,gds_over_id,cgg_per_w,sv_1hz,sv_white"]
+        "l_um,vgs,vds,id_per_w,gm_over_id,gds_over_id,cgg_per_w,sv_1hz,sv_white,flicker_alpha"]
     foreach {length n specific} $lengths {
         for {set i 0} {$i <= 300} {incr i} {
             set density [expr {10.0 ** (-10 + 0.02 * $i)}]
@@ -43,12 +43,14 @@ proc synthetic_table {file celsius lengths cox cov kf whiteFactor {scale {}}} {
             }
             set flicker ""
             set white ""
+            set alpha ""
             if {$i % 5 == 0} {
                 set flicker [expr {$kf / ($cox * $width * $length)}]
                 set white [expr {$kt4 * $whiteFactor / ($efficiency * $density * $width)}]
+                set alpha [expr {0.88 + 0.01 * $length}]
             }
             lappend lines [join [list $length [format %.2f [expr {0.01 * $i}]] 1.65 $density \
-                $efficiency 0.01 $capacitance $flicker $white] ,]
+                $efficiency 0.01 $capacitance $flicker $white $alpha] ,]
         }
     }
     write_text $file [join $lines \n]\n
@@ -90,6 +92,7 @@ case fit_returns_synthetic_parameters {
             set point [lindex [dict get $entry noise] 3]
             expect_within "K_f at L = $length" [dict get $point kf] 3e-25 0.01
             expect_within "white factor at L = $length" [dict get $point white_factor] 1.3 0.01
+            expect_within "flicker exponent at L = $length" [dict get $point alpha] [expr {0.88 + 0.01 * $length}] 1e-6
         }
         expect_within "C_ox" [dict get $fit c_ox] 2.5e-15 0.01
         expect_within "C_ov" [dict get $fit c_ov] 0.2e-15 0.01
@@ -177,6 +180,16 @@ case fit_rejects_bad_tables {
     write_text $file [join $flat \n]\n
     expect_failure [iss_run [list fit ekv -dev pfet_g5v0d10v5 -tables $folder -out $out]] {edge of the search}
     expect {![file exists [file join $out pfet_g5v0d10v5.json]]} "a fit was written from a short table"
+
+    # a noise point without its exponent, and exponents just past both ends
+    set lines [split [string trim [read_text [synthetic_table $file 27 $syntheticLengths 2.5e-15 0.2e-15 3e-25 1.3]]] \n]
+    foreach {alpha pattern} {"" {has no flicker_alpha} 0.49 {flicker_alpha 0.49 .* outside 0.5 to 1.5}
+            1.51 {flicker_alpha 1.51 .* outside 0.5 to 1.5}} {
+        set changed [lreplace $lines 106 106 [join [lreplace [split [lindex $lines 106] ,] 9 9 $alpha] ,]]
+        write_text $file [join $changed \n]\n
+        expect_failure [iss_run [list fit ekv -dev pfet_g5v0d10v5 -tables $folder -out $out]] $pattern
+        expect {![file exists [file join $out pfet_g5v0d10v5.json]]} "a fit was written with an exponent of '$alpha'"
+    }
 }
 
 case fit_file_round_trip_and_bad_files {
@@ -203,6 +216,12 @@ case fit_file_round_trip_and_bad_files {
     write_text [file join $folder negative.json] [regsub {("n"\s*:\s*)1.9} [read_text $json] {\1-1.9}]
     expect_error "negative n" {iss::fit::read [file join $folder negative.json]} "*n '-1.9' is not a positive number*"
     expect_error "missing corner" {iss::fit::pick [iss::fit::read $json] ss 27} "no fit of pfet_g5v0d10v5 at ss 27 C"
+
+    # a fit of an older iss fit ekv, and a garbled exponent
+    write_text [file join $folder older.json] [regsub -all {,\s*"alpha"\s*:\s*[0-9.]+} [read_text $json] {}]
+    expect_error "fit without exponents" {iss::fit::read [file join $folder older.json]} "*older iss fit ekv: run iss fit ekv again"
+    write_text [file join $folder exponent.json] [regsub {("alpha"\s*:\s*)[0-9.]+} [read_text $json] {\1"0.8x"}]
+    expect_error "garbled exponent" {iss::fit::read [file join $folder exponent.json]} "*flicker exponent '0.8x'*"
     expect_error "missing length" {iss::fit::predict $fit 2 1e-7} "the fit holds no length 2 um"
 }
 

@@ -10,6 +10,14 @@ namespace eval iss::characterise {
     # noise points below this density are left out, as their drain noise
     # is lost in the leakage floor
     variable noiseFloor 1e-10
+
+    # The drain noise is taken by decades from 10 mHz to 100 MHz. The
+    # flicker exponent is measured over the two decades below the highest
+    # frequency of 100 Hz or less whose 1/f part is at least ten times the
+    # white floor, and must lie in the range below.
+    variable frequencies {0.01 0.1 1 10 100 1e3 1e4 1e5 1e6 1e7 1e8}
+    variable cornerMargin 10.0
+    variable slopeRange {0.5 1.5}
 }
 
 proc iss::characterise::command {arguments} {
@@ -117,7 +125,7 @@ proc iss::characterise::deck {device library corner temperature lengths width fo
     set instance "@m.xm.m$model"
     set spectrum {}
     set echo {}
-    for {set i 0} {$i < 9} {incr i} {
+    for {set i 0} {$i < [llength $iss::characterise::frequencies]} {incr i} {
         lappend spectrum "let s$i = onoise_spectrum\[$i\]"
         lappend echo "\$&s$i"
     }
@@ -164,7 +172,7 @@ foreach lum @LENGTHS@
   * drain noise at every noise point
   foreach vgs @POINTS@
     alter vg dc = $vgs
-    noise v(n) vg dec 1 1 1e8
+    noise v(n) vg dec 1 0.01 1e8
     setplot previous
     @SPECTRUM@
     echo "noise $lum $vgs @ECHO@"
@@ -197,12 +205,13 @@ proc iss::characterise::collect {device lengths width folder result} {
     set vds [expr {$iss::kit::supply / 2}]
     set expected [expr {round($iss::kit::supply / $step) + 1}]
 
-    # noise lines: length, gate voltage, drain noise from 1 Hz to 100 MHz
+    # noise lines: length, gate voltage, drain noise from 10 mHz to 100 MHz
+    variable frequencies
     set noise {}
     foreach line [split $output \n] {
         if {![regexp {^noise\s} $line]} continue
         set fields [lrange $line 1 end]
-        if {[llength $fields] != 11} {
+        if {[llength $fields] != [llength $frequencies] + 2} {
             iss::fail "garbled noise line '$line'"
         }
         foreach value $fields {
@@ -259,21 +268,23 @@ proc iss::characterise::collect {device lengths width folder result} {
             # input-referred noise at the noise points
             set sv1 ""
             set svWhite ""
+            set alpha ""
             if {[dict exists $noise $key $vgs] && $id / $width >= $noiseFloor} {
                 set spectrum [dict get $noise $key $vgs]
                 set white Inf
-                foreach value [lrange $spectrum 6 8] {
+                foreach value [lrange $spectrum end-2 end] {
                     set white [expr {min($white, $value * $value)}]
                 }
-                set low [expr {[lindex $spectrum 0] ** 2}]
+                set low [expr {[lindex $spectrum [lsearch -exact $frequencies 1]] ** 2}]
                 if {$low <= $white} {
                     iss::fail "no 1/f noise above the white floor at L = $length um, vgs = $vgs V"
                 }
+                set alpha [exponent $spectrum $white "L = $length um, vgs = $vgs V"]
                 set sv1 [format %.6e [expr {($low - $white) / ($gm * $gm)}]]
                 set svWhite [format %.6e [expr {$white / ($gm * $gm)}]]
                 incr used
             }
-            lappend row $sv1 $svWhite
+            lappend row $sv1 $svWhite $alpha
             lappend rows $row
         }
         if {!$used} {
@@ -281,4 +292,32 @@ proc iss::characterise::collect {device lengths width folder result} {
         }
     }
     return $rows
+}
+
+# Flicker exponent of one noise point from its drain noise spectrum in
+# A/sqrt(Hz) and its white floor in A^2/Hz
+proc iss::characterise::exponent {spectrum white where} {
+    variable frequencies
+    variable cornerMargin
+    variable slopeRange
+    set top [lsearch -exact $frequencies 100]
+    for {} {$top > 0} {incr top -1} {
+        set high [expr {[lindex $spectrum $top] ** 2 - $white}]
+        if {$high > 0 && $high >= $cornerMargin * $white} break
+    }
+    if {$top == 0} {
+        iss::fail "the 1/f noise at $where is under [format %g $cornerMargin] times the white floor\
+            at [lindex $frequencies 1] Hz, so its exponent cannot be measured"
+    }
+    set bottom [expr {max(0, $top - 2)}]
+    set low [expr {[lindex $spectrum $bottom] ** 2 - $white}]
+    set decades [expr {log10([lindex $frequencies $top] / [lindex $frequencies $bottom])}]
+    set alpha [expr {log10($low / $high) / $decades}]
+    lassign $slopeRange least most
+    if {$alpha < $least || $alpha > $most} {
+        iss::fail [format "the 1/f noise at %s falls with a slope of %.3f from %g Hz to %g Hz,\
+            outside %g to %g" $where $alpha [lindex $frequencies $bottom] [lindex $frequencies $top] \
+            $least $most]
+    }
+    return [format %.4f $alpha]
 }

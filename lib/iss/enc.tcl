@@ -1,9 +1,11 @@
 # iss enc
 
 namespace eval iss::enc {
-    # CR-RC noise indices: white series and parallel e^2/8, 1/f e^2/2
-    variable whiteIndex [expr {exp(2.0) / 8.0}]
-    variable flickerIndex [expr {exp(2.0) / 2.0}]
+    # Steps of the weighting integrals in ln(omega tau). The integrands are
+    # analytic within pi/2 of the real axis, so the trapezoid rule is exact
+    # to rounding at this step.
+    variable step 0.25
+    variable span 40.0
 
     # The plan's fold sink adds about 15% of the input device's white
     # noise power. -sink replaces this by the sink's own fit.
@@ -14,9 +16,9 @@ namespace eval iss::enc {
 }
 
 proc iss::enc::command {arguments} {
-    set options [iss::options [iss::regroup $arguments] {
+    set options [iss::options $arguments {
         -cd {} -tp {} -id {} -L {} -W {} -dev pfet_g5v0d10v5 -corner tt -temp 27
-        -cf 0 -ifb 0.1n -ileak 0 -excess none -sink none -fits build/fits
+        -cf 0 -ifb 0.1n -ileak 0 -excess none -sink none -tau 0 -fits build/fits
     }]
     lassign [setup $options] device fit design
     dict set design l_um [micrometres [dict get $options -L] -L]
@@ -50,8 +52,9 @@ proc iss::enc::setup {options} {
         id [positive [dict get $options -id] -id] \
         cf [number [dict get $options -cf] -cf] \
         ifb [number [dict get $options -ifb] -ifb] \
-        ileak [number [dict get $options -ileak] -ileak]]
-    foreach key {cf ifb ileak} {
+        ileak [number [dict get $options -ileak] -ileak] \
+        tau [number [dict get $options -tau] -tau]]
+    foreach key {cf ifb ileak tau} {
         if {[dict get $design $key] < 0} {
             iss::fail "-$key must not be negative"
         }
@@ -132,8 +135,9 @@ proc iss::enc::sink_design {words device corner celsius folder} {
     return $sink
 }
 
-# Interpolate K_f and the white-noise factor of one length at an IC,
-# in log IC. An IC outside the noise points is outside the tables.
+# Interpolate K_f, the white-noise factor and the flicker exponent of one
+# length at an IC, in log IC. An IC outside the noise points is outside
+# the tables.
 proc iss::enc::noise_at {entry ic what} {
     set points [lsort -real -index 1 [lmap point [dict get $entry noise] {
         list $point [dict get $point ic]
@@ -156,13 +160,17 @@ proc iss::enc::noise_at {entry ic what} {
     if {$icHigh > $icLow} {
         set share [expr {log($ic / $icLow) / log($icHigh / $icLow)}]
     }
-    foreach key {kf white_factor} {
+    foreach key {kf white_factor alpha} {
         set a [dict get $previous $key]
         set b [dict get $point $key]
         if {![string is double -strict $a] || ![string is double -strict $b] || $a <= 0 || $b <= 0} {
             iss::fail "the fit's noise point near IC $ic at L = [dict get $entry l_um] um holds no positive $key"
         }
-        dict set values $key [expr {exp(log($a) + $share * (log($b) - log($a)))}]
+        if {$key eq "alpha"} {
+            dict set values $key [expr {$a + $share * ($b - $a)}]
+        } else {
+            dict set values $key [expr {exp(log($a) + $share * (log($b) - log($a)))}]
+        }
     }
     return $values
 }
@@ -191,14 +199,12 @@ proc iss::enc::device {fit width length current what} {
     set gm [expr {[dict get $predicted gm_over_id] * $current}]
     set kelvin [expr {[dict get $fit temp_c] + 273.15}]
     return [dict create ic $ic gm $gm cg [expr {[dict get $predicted cgg_per_w] * $width}] \
-        kf [dict get $noise kf] white_factor [dict get $noise white_factor] \
+        kf [dict get $noise kf] white_factor [dict get $noise white_factor] alpha [dict get $noise alpha] \
         white_current [expr {4.0 * $boltzmann * $kelvin * [dict get $noise white_factor] * $gm}]]
 }
 
 # ENC of the input device at one width: dict of the terms in e- rms
 proc iss::enc::evaluate {fit design width} {
-    variable whiteIndex
-    variable flickerIndex
     variable charge
     set length [dict get $design l_um]
     set input [device $fit $width $length [dict get $design id] "input device"]
@@ -210,16 +216,107 @@ proc iss::enc::evaluate {fit design width} {
         set excess [dict get $design excess]
     }
 
+    set tp [dict get $design tp]
+    set ratio [expr {[dict get $design tau] / $tp}]
+    set alpha [dict get $input alpha]
     set total [expr {[dict get $design cd] + [dict get $design cf] + [dict get $input cg]}]
     set whiteDensity [expr {$excess * [dict get $input white_current] / pow([dict get $input gm], 2)}]
-    set white [expr {$total * sqrt($whiteDensity * $whiteIndex / [dict get $design tp]) / $charge}]
+    set white [expr {$total * sqrt($whiteDensity * [white_index $ratio] / $tp) / $charge}]
     set flicker [expr {$total * sqrt([dict get $input kf] / ([dict get $fit c_ox] * $width * $length)
-        * $flickerIndex) / $charge}]
+        * [flicker_index $alpha $ratio $tp]) / $charge}]
     set current [expr {[dict get $design ifb] + [dict get $design ileak]}]
-    set parallel [expr {sqrt(2.0 * $charge * $current * $whiteIndex * [dict get $design tp]) / $charge}]
+    set parallel [expr {sqrt(2.0 * $charge * $current * [parallel_index $ratio] * $tp) / $charge}]
     return [dict create w_um $width ic [dict get $input ic] cg [dict get $input cg] \
-        gm [dict get $input gm] excess $excess white $white flicker $flicker parallel $parallel \
-        enc [expr {sqrt($white ** 2 + $flicker ** 2 + $parallel ** 2)}]]
+        gm [dict get $input gm] excess $excess alpha $alpha white $white flicker $flicker \
+        parallel $parallel enc [expr {sqrt($white ** 2 + $flicker ** 2 + $parallel ** 2)}]]
+}
+
+# Integral over x = omega tau_s from 0 to infinity of x^(2 - alpha) /
+# ((1 + x^2)^2 (1 + r^2 x^2)): the CR-RC weighting of a spectrum 1/f^alpha
+# behind one more real pole of r times the shaping time tau_s
+proc iss::enc::weighting {alpha ratio} {
+    variable step
+    variable span
+    variable weightings
+    set key $alpha,$ratio
+    if {[info exists weightings($key)]} {
+        return $weightings($key)
+    }
+    set square [expr {$ratio * $ratio}]
+    set sum 0.0
+    set count [expr {round(2.0 * $span / $step)}]
+    for {set i 0} {$i <= $count} {incr i} {
+        set x [expr {exp(-$span + $i * $step)}]
+        set x2 [expr {$x * $x}]
+        set sum [expr {$sum + pow($x, 3.0 - $alpha) / ((1.0 + $x2) ** 2 * (1.0 + $square * $x2))}]
+    }
+    return [set weightings($key) [expr {$sum * $step}]]
+}
+
+# Step response of the CR-RC behind the pole at time t, both in shaping
+# times: the inverse of 1 / ((1 + s)^2 (1 + r s)) / s times s
+proc iss::enc::step_response {ratio time} {
+    if {$ratio == 0} {
+        return [expr {$time * exp(-$time)}]
+    }
+    set b [expr {1.0 / $ratio}]
+    if {abs($b - 1.0) < 1e-4} {
+        return [expr {$time * $time * exp(-$time) / 2.0}]
+    }
+    set a [expr {1.0 / ($b - 1.0) ** 2}]
+    return [expr {$b * ($a * (exp(-$b * $time) - exp(-$time)) + $time * exp(-$time) / ($b - 1.0))}]
+}
+
+# Peak of the step response, 1/e without the pole
+proc iss::enc::peak {ratio} {
+    variable peaks
+    if {[info exists peaks($ratio)]} {
+        return $peaks($ratio)
+    }
+    set end [expr {20.0 * (1.0 + $ratio)}]
+    set count 400
+    set best 1
+    set highest -1.0
+    for {set i 1} {$i <= $count} {incr i} {
+        set value [step_response $ratio [expr {$end * $i / $count}]]
+        if {$value > $highest} {
+            set highest $value
+            set best $i
+        }
+    }
+
+    # golden section between the neighbours of the best grid point
+    set low [expr {$end * ($best - 1) / $count}]
+    set high [expr {$end * ($best + 1) / $count}]
+    set golden [expr {(sqrt(5.0) - 1.0) / 2.0}]
+    for {set step 0} {$step < 80} {incr step} {
+        set left [expr {$high - $golden * ($high - $low)}]
+        set right [expr {$low + $golden * ($high - $low)}]
+        if {[step_response $ratio $left] < [step_response $ratio $right]} {
+            set low $left
+        } else {
+            set high $right
+        }
+    }
+    return [set peaks($ratio) [step_response $ratio [expr {($low + $high) / 2.0}]]]
+}
+
+# Noise indices with the amplifier's pole at r times the peaking time.
+# ENC^2 is C_T^2 S_w index / T_p for white series noise of S_w, S_i
+# index T_p for parallel noise of S_i, and C_T^2 A_f index for series
+# noise of A_f / f^alpha. Without the pole they are e^2/8, e^2/8 and
+# e^2/2 at alpha = 1.
+proc iss::enc::white_index {ratio} {
+    return [expr {[weighting 0.0 $ratio] / (2.0 * acos(-1.0) * [peak $ratio] ** 2)}]
+}
+
+proc iss::enc::parallel_index {ratio} {
+    return [expr {[weighting 2.0 $ratio] / (2.0 * acos(-1.0) * [peak $ratio] ** 2)}]
+}
+
+proc iss::enc::flicker_index {alpha ratio tp} {
+    set angular [expr {2.0 * acos(-1.0) * $tp}]
+    return [expr {$angular ** ($alpha - 1.0) * [weighting $alpha $ratio] / [peak $ratio] ** 2}]
 }
 
 # Index of the row of least ENC; the first of equal ones
@@ -300,8 +397,14 @@ proc iss::enc::print {device fit design rows optima} {
         [expr {[dict get $design cf] * 1e15}] \
         [expr {([dict get $design ifb] + [dict get $design ileak]) * 1e9}] \
         [expr {[dict get $design ifb] * 1e9}] [expr {[dict get $design ileak] * 1e9}]]
-    puts [format "%9s %8s %8s %8s %7s %8s %8s %9s %8s" \
-        W_um IC C_G_fF gm_uS excess white_e 1/f_e parallel_e ENC_e]
+    if {[dict get $design tau] > 0} {
+        puts [format "  closed-loop time constant of the amplifier %g ns, in the white, 1/f and parallel terms" \
+            [expr {[dict get $design tau] * 1e9}]]
+    } else {
+        puts "  amplifier taken as ideal, with no closed-loop pole (give -tau to add it)"
+    }
+    puts [format "%9s %8s %8s %8s %7s %6s %8s %8s %9s %8s" \
+        W_um IC C_G_fF gm_uS excess alpha white_e 1/f_e parallel_e ENC_e]
     set best [least $rows]
     set index 0
     foreach row $rows {
@@ -322,8 +425,8 @@ proc iss::enc::print {device fit design rows optima} {
 }
 
 proc iss::enc::line {row} {
-    return [format "%9.2f %8.3g %8.2f %8.2f %7.3f %8.1f %8.1f %9.1f %8.1f" \
+    return [format "%9.2f %8.3g %8.2f %8.2f %7.3f %6.3f %8.2f %8.2f %9.2f %8.2f" \
         [dict get $row w_um] [dict get $row ic] [expr {[dict get $row cg] * 1e15}] \
-        [expr {[dict get $row gm] * 1e6}] [dict get $row excess] [dict get $row white] \
+        [expr {[dict get $row gm] * 1e6}] [dict get $row excess] [dict get $row alpha] [dict get $row white] \
         [dict get $row flicker] [dict get $row parallel] [dict get $row enc]]
 }

@@ -75,13 +75,14 @@ proc iss::fit::capacitance_factor {ic n} {
 }
 
 # Return the bias points of one length above the noise floor as dicts of
-# density, gm/ID, Cgg/W and the two noise columns, in sweep order
+# density, gm/ID, Cgg/W and the three noise columns, in sweep order
 proc iss::fit::points {table length} {
     set density [iss::table::index id_per_w]
     set efficiency [iss::table::index gm_over_id]
     set capacitance [iss::table::index cgg_per_w]
     set flicker [iss::table::index sv_1hz]
     set white [iss::table::index sv_white]
+    set alpha [iss::table::index flicker_alpha]
     set points {}
     set previous 0
     foreach row [iss::table::rows_at $table $length] {
@@ -96,8 +97,18 @@ proc iss::fit::points {table length} {
         if {$g <= 0 || $c <= 0} {
             iss::fail "gm/ID $g or Cgg/W $c at L = $length um, vgs = [lindex $row 1] V is not positive"
         }
+        set a [lindex $row $alpha]
+        if {[lindex $row $flicker] ne "" && [lindex $row $white] ne ""} {
+            lassign $iss::characterise::slopeRange least most
+            if {$a eq ""} {
+                iss::fail "noise point at L = $length um, vgs = [lindex $row 1] V has no flicker_alpha"
+            }
+            if {$a < $least || $a > $most} {
+                iss::fail "flicker_alpha $a at L = $length um, vgs = [lindex $row 1] V is outside $least to $most"
+            }
+        }
         lappend points [dict create density $d gm_over_id $g cgg_per_w $c \
-            sv_1hz [lindex $row $flicker] sv_white [lindex $row $white]]
+            sv_1hz [lindex $row $flicker] sv_white [lindex $row $white] alpha $a]
     }
     if {[llength $points] < 10} {
         iss::fail "only [llength $points] points above $iss::characterise::noiseFloor A/um at L = $length um"
@@ -339,12 +350,13 @@ proc iss::fit::ekv {table} {
             lappend gm [list $ic [expr {[dict get $predicted gm_over_id] / [dict get $point gm_over_id] - 1.0}]]
             lappend cgg [list $ic [expr {[dict get $predicted cgg_per_w] / [dict get $point cgg_per_w] - 1.0}]]
             if {[dict get $point sv_1hz] ne "" && [dict get $point sv_white] ne ""} {
-                # K_f = S(1 Hz) C_ox W L, and S_white gm / 4kT = n gamma
+                # K_f = S(1 Hz) C_ox W L with S(f) = S(1 Hz) / f^alpha,
+                # and S_white gm / 4kT = n gamma
                 set kf [expr {[dict get $point sv_1hz] * [dict get $fit c_ox] * $width * $length}]
                 set transconductance [expr {[dict get $point gm_over_id] * $density * $width}]
                 set factor [expr {[dict get $point sv_white] * $transconductance
                     / (4.0 * $boltzmann * ($celsius + 273.15))}]
-                lappend noise [dict create ic $ic kf $kf white_factor $factor]
+                lappend noise [dict create ic $ic kf $kf white_factor $factor alpha [dict get $point alpha]]
             }
         }
         if {![llength $noise]} {
@@ -412,7 +424,8 @@ proc iss::fit::write {file device tables fits} {
             foreach point [dict get $entry noise] {
                 lappend noise [json::write object ic [number [dict get $point ic]] \
                     kf_j [number [dict get $point kf]] \
-                    white_factor [number [dict get $point white_factor]]]
+                    white_factor [number [dict get $point white_factor]] \
+                    alpha [number [dict get $point alpha]]]
             }
             set ranges {}
             foreach quantity {gm cgg} {
@@ -469,14 +482,19 @@ proc iss::fit::read {file} {
         iss::fail "$file is not JSON: $data"
     }
     set fits {}
+    set old 0
     if {[catch {
         foreach entry [dict get $data fits] {
             set lengths {}
             foreach length [dict get $entry lengths] {
                 set noise {}
                 foreach point [dict get $length noise] {
+                    if {![dict exists $point alpha]} {
+                        set old 1
+                        continue
+                    }
                     lappend noise [dict create ic [dict get $point ic] kf [dict get $point kf_j] \
-                        white_factor [dict get $point white_factor]]
+                        white_factor [dict get $point white_factor] alpha [dict get $point alpha]]
                 }
                 lappend lengths [dict create l_um [dict get $length l_um] n [dict get $length n] \
                     i_spec [dict get $length i_spec_a] noise $noise]
@@ -487,6 +505,9 @@ proc iss::fit::read {file} {
         }
     } message]} {
         iss::fail "$file is not a fit of iss fit ekv: $message"
+    }
+    if {$old} {
+        iss::fail "$file holds no flicker exponent, so it was written by an older iss fit ekv: run iss fit ekv again"
     }
     foreach fit $fits {
         if {![string is double -strict [dict get $fit temp_c]]} {
@@ -501,6 +522,13 @@ proc iss::fit::read {file} {
             foreach key {l_um n i_spec} {
                 if {![string is double -strict [dict get $length $key]] || [dict get $length $key] <= 0} {
                     iss::fail "$file: $key '[dict get $length $key]' is not a positive number"
+                }
+            }
+            lassign $iss::characterise::slopeRange least most
+            foreach point [dict get $length noise] {
+                set alpha [dict get $point alpha]
+                if {![string is double -strict $alpha] || $alpha < $least || $alpha > $most} {
+                    iss::fail "$file: flicker exponent '$alpha' at L = [dict get $length l_um] um is not a number of $least to $most"
                 }
             }
         }

@@ -17,8 +17,10 @@ proc iss::fail {message} {
 }
 
 # Read -name value pairs against a dict of defaults
-# A default of {} marks an option that must be given.
+# A default of {} marks an option that must be given. Words that a shell
+# split out of a brace list are joined first.
 proc iss::options {arguments defaults} {
+    set arguments [regroup $arguments]
     set values $defaults
     set given {}
     while {[llength $arguments]} {
@@ -81,9 +83,12 @@ proc iss::usage {} {
         ""
         "  iss characterise -dev DEVICE -L {LENGTHS} -corners {CORNERS} \[-temps {TEMPS}\] \[-w UM\] \[-out DIR\] \[-jobs N\]"
         "  iss fit ekv -dev DEVICE \[-tables DIR\] \[-out DIR\]"
-        "  iss enc -cd C -tp T -id I -L UM -W {UM ...} \[-dev DEVICE\] \[-corner C\] \[-temp T\] \[-cf C\] \[-ifb I\] \[-ileak I\] \[-sink {W L I} | -excess F\] \[-fits DIR\]"
+        "  iss enc -cd C -tp T -id I -L UM -W {UM ...} \[-dev DEVICE\] \[-corner C\] \[-temp T\] \[-cf C\] \[-ifb I\] \[-ileak I\] \[-sink {W L I} | -excess F\] \[-tau T\] \[-fits DIR\]"
         "  iss plot tables -dev DEVICE \[-corner C\] \[-temp T\] \[-tables DIR\] \[-out DIR\]"
         "  iss plot fits -dev DEVICE \[-corner C\] \[-temp T\] \[-tables DIR\] \[-fits DIR\] \[-out DIR\]"
+        "  iss plot enc -cd C -tp T -id I \[-sink {W L I}\] \[-tau T\] \[-dev DEVICE\] \[-corner C\] \[-temp T\] \[-fits DIR\] \[-out DIR\]"
+        "  iss size csa -cd C -tp T -spec FILE -minimise area      (not built yet)"
+        "  iss check csa                                           (not built yet)"
     } \n]
 }
 
@@ -95,6 +100,9 @@ proc iss::main {arguments} {
             fit {iss::fit::command $arguments}
             enc {iss::enc::command $arguments}
             plot {iss::plot::command $arguments}
+            size - check {
+                iss::fail "iss $command [lindex $arguments 0] is not built yet"
+            }
             "" - help - -h - --help {puts [iss::usage]}
             default {iss::fail "unknown command '$command'\n[iss::usage]"}
         }

@@ -16,9 +16,9 @@ proc iss::plot::command {arguments} {
             }]
         }
         enc {
-            set options [iss::options [iss::regroup $arguments] {
+            set options [iss::options $arguments {
                 -dev pfet_g5v0d10v5 -cd {} -tp {} -id {} -corner tt -temp 27 -cf 0 -ifb 0.1n
-                -ileak 0 -excess none -sink none -fits build/fits -out build/plots
+                -ileak 0 -excess none -sink none -tau 0 -fits build/fits -out build/plots
             }]
             return [enc $options]
         }

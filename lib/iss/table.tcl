@@ -1,11 +1,15 @@
 # Device tables
 
 namespace eval iss::table {
-    variable columns {l_um vgs vds id_per_w gm_over_id gds_over_id cgg_per_w sv_1hz sv_white}
-    variable units {um V V A/um 1/V 1/V F/um V^2/Hz V^2/Hz}
+    variable columns [list l_um vgs vds id_per_w gm_over_id gds_over_id cgg_per_w \
+        sv_1hz sv_white flicker_alpha]
+    variable units {um V V A/um 1/V 1/V F/um V^2/Hz V^2/Hz 1}
 
     # noise columns are blank away from the noise points
-    variable optional {sv_1hz sv_white}
+    variable optional {sv_1hz sv_white flicker_alpha}
+
+    # noise densities follow a power of the current density
+    variable powers {sv_1hz sv_white}
     variable headerKeys {device corner temp_c w_um nf}
 }
 
@@ -76,7 +80,11 @@ proc iss::table::read {file} {
                 }
             }
             if {[llength $missing] || [llength $unknown]} {
-                iss::fail "$file:$number: columns do not match (missing: [join $missing { }]; unknown: [join $unknown { }])"
+                set hint ""
+                if {"flicker_alpha" in $missing && ![llength $unknown]} {
+                    set hint ", a table of an older iss characterise: run it again"
+                }
+                iss::fail "$file:$number: columns do not match (missing: [join $missing { }]; unknown: [join $unknown { }])$hint"
             }
             if {$names ne $columns} {
                 iss::fail "$file:$number: columns are out of order (want [join $columns ,])"
@@ -156,7 +164,7 @@ proc iss::table::rows_at {table length} {
 # "noise" as the last argument only the noise points are used.
 proc iss::table::at_density {table length density {points all}} {
     variable columns
-    variable optional
+    variable powers
     if {![string is double -strict $density] || $density <= 0} {
         iss::fail "current density '$density' is not a positive number"
     }
@@ -184,7 +192,7 @@ proc iss::table::at_density {table length density {points all}} {
             foreach name $columns a $lower b $upper {
                 if {$a eq "" || $b eq ""} {
                     dict set values $name ""
-                } elseif {$name in $optional && $a > 0 && $b > 0} {
+                } elseif {$name in $powers && $a > 0 && $b > 0} {
                     # noise follows a power of the density, so take it log-log
                     dict set values $name [expr {$a * ($b / $a) ** $fraction}]
                 } else {
