@@ -96,6 +96,13 @@ case enc_noise_points_interpolate_in_log_ic {
     expect_within "K_f at IC 1" [dict get $values kf] 2e-25 1e-6
     expect_within "white factor at IC 1" [dict get $values white_factor] 0.6 1e-6
     expect_error "IC 0.099 under the points" {iss::enc::noise_at $entry 0.099 test} "*outside the tables*"
+
+    # the exponent is taken linearly in log IC
+    set points [dict get $entry noise]
+    lset points 0 [dict replace [lindex $points 0] alpha 0.8]
+    lset points 1 [dict replace [lindex $points 1] alpha 1.0]
+    set values [iss::enc::noise_at [dict replace $entry noise $points] 1.0 test]
+    expect_within "exponent at IC 1 between 0.8 and 1.0" [dict get $values alpha] 0.9 1e-9
     expect_error "IC 10.1 over the points" {iss::enc::noise_at $entry 10.1 test} "*outside the tables*"
 }
 
@@ -188,6 +195,124 @@ proc hand_integrator {rn rf cd cf tp} {
     return [expr {hypot($series, $parallel)}]
 }
 
+# Peak of the CR-RC step response behind a pole of r shaping times, from
+# its partial fractions, by bisection on the zero of its slope
+proc hand_peak {ratio} {
+    set b [expr {1.0 / $ratio}]
+    set a [expr {1.0 / ($b - 1.0) ** 2}]
+    set low 0.5
+    set high 20.0
+    for {set step 0} {$step < 100} {incr step} {
+        set t [expr {($low + $high) / 2}]
+        set slope [expr {$b * ($a * (exp(-$t) - $b * exp(-$b * $t)) + (1 - $t) * exp(-$t) / ($b - 1))}]
+        if {$slope > 0} {
+            set low $t
+        } else {
+            set high $t
+        }
+    }
+    return [expr {$b * ($a * (exp(-$b * $t) - exp(-$t)) + $t * exp(-$t) / ($b - 1))}]
+}
+
+# White series and parallel ENC with the pole over the ENC without it.
+# The weighting integrals are pi / (4 (1 + r)^2) and pi (1 + 2r) /
+# (4 (1 + r)^2), against pi/4 without the pole, and the peak falls from 1/e.
+proc hand_pole_ratio {kind ratio} {
+    set weighting [expr {$kind eq "white" ? 1.0 : 1.0 + 2 * $ratio}]
+    return [expr {sqrt($weighting) / (1 + $ratio) * exp(-1) / [hand_peak $ratio]}]
+}
+
+# CR-RC weighting of 1/f^alpha: pi (1 - alpha) / 4 / sin(pi (1 - alpha) / 2)
+proc hand_weighting {alpha} {
+    set z [expr {acos(-1) * (1 - $alpha) / 2}]
+    return [expr {abs($z) < 1e-12 ? 0.5 : $z / 2 / sin($z)}]
+}
+
+case enc_indices_by_hand {
+    # no pole and alpha = 1: the textbook e^2/8 and e^2/2
+    foreach {name value hand} [list \
+            white [iss::enc::white_index 0] [expr {exp(2) / 8}] \
+            parallel [iss::enc::parallel_index 0] [expr {exp(2) / 8}] \
+            "1/f, alpha 1" [iss::enc::flicker_index 1.0 0 50e-9] [expr {exp(2) / 2}]] {
+        puts [format "    %s index %.15g, textbook %.15g" $name $value $hand]
+        expect {abs($value / $hand - 1) < 1e-12} "$name index $value, textbook $hand"
+    }
+
+    # the kit's exponents
+    foreach alpha {0.88 0.89 0.5 1.5} {
+        set hand [expr {exp(2) * (2 * acos(-1) * 50e-9) ** ($alpha - 1) * [hand_weighting $alpha]}]
+        expect_within "1/f index at alpha $alpha, 50 ns" [iss::enc::flicker_index $alpha 0 50e-9] $hand 0.01
+    }
+
+    # peak and weighting behind a pole, the equal case included
+    foreach ratio {0.05 0.2 0.99999 1.0 2.0} {
+        set hand [expr {$ratio == 1.0 ? 2 * exp(-2) : [hand_peak $ratio]}]
+        expect_within "peak at r = $ratio" [iss::enc::peak $ratio] $hand 1e-4
+        expect_within "white weighting at r = $ratio" [iss::enc::weighting 0.0 $ratio] \
+            [expr {acos(-1) / 4 / (1 + $ratio) ** 2}] 1e-9
+    }
+}
+
+case enc_flicker_exponent_by_hand {
+    # the synthetic fits at alpha = 0.88: K_f 1e-25 J, C_ox 2.5 fF/um2,
+    # C_G of the hand EKV at IC 1
+    set folder [file join $::encDir alpha]
+    file mkdir $folder
+    foreach device {pfet_g5v0d10v5 nfet_g5v0d10v5} {
+        write_text [file join $folder $device.json] \
+            [string map {{"alpha": 1} {"alpha": 0.88}} [read_text [file join tests cases enc_fit_$device.json]]]
+    }
+    foreach tp {50e-9 5e-6} {
+        set row [lindex [enc_rows [enc_run [list -cd 100f -tp $tp -id 4u -L 1 -W 20 -excess 1 -ifb 0 -fits $folder]]] 0]
+        set hand [hand_enc 1.0 1.5 0.025865 2.5e-15 2e-16 1 20 4e-6 100e-15 $tp 1e-25 0.5 1.0]
+        set total [expr {100e-15 + [dict get $hand cg]}]
+        set index [expr {exp(2) * (2 * acos(-1) * $tp) ** -0.12 * [hand_weighting 0.88]}]
+        set flicker [expr {$total * sqrt(1e-25 / (2.5e-15 * 20) * $index) / 1.602176634e-19}]
+        puts "    T_p $tp s: 1/f by hand $flicker e-, 1/f^1 by hand [dict get $hand flicker] e-"
+        expect_within "1/f term at alpha 0.88, T_p $tp s" [dict get $row flicker] $flicker 0.01
+        expect {abs([dict get $row alpha] - 0.88) < 1e-3} "exponent [dict get $row alpha] printed"
+    }
+
+    # a fit of an older iss fit ekv is refused
+    write_text [file join $folder pfet_g5v0d10v5.json] \
+        [regsub -all {, "alpha": 1} [read_text [file join tests cases enc_fit_pfet_g5v0d10v5.json]] {}]
+    expect_failure [iss_run [list enc -cd 100f -tp 50n -id 4u -L 1 -W 20 -fits $folder]] \
+        {older iss fit ekv: run iss fit ekv again}
+}
+
+case enc_pole_by_hand {
+    set fits [enc_fits]
+    set base {-cd 100f -tp 50n -id 4u -L 1 -W 20 -excess 1 -ileak 10n}
+    set ideal [enc_run [concat $base -fits $fits]]
+    expect {[regexp {amplifier taken as ideal} $ideal]} "the header does not say that the amplifier is ideal"
+    set output [enc_run [concat $base -tau 10n -fits $fits]]
+    expect {[regexp {closed-loop time constant of the amplifier 10 ns} $output]} "the header does not give the pole"
+    set without [lindex [enc_rows $ideal] 0]
+    set with [lindex [enc_rows $output] 0]
+    foreach kind {white parallel} {
+        set ratio [expr {[dict get $with $kind] / [dict get $without $kind]}]
+        set hand [hand_pole_ratio $kind 0.2]
+        puts "    $kind term lowered to $ratio, by hand $hand"
+        expect_within "$kind term with a 10 ns pole over 50 ns" $ratio $hand 0.005
+    }
+    expect_failure [iss_run [concat enc $base -tau -1n -fits $fits]] {-tau must not be negative}
+    expect_failure [iss_run [concat enc $base -tau 1x0n -fits $fits]] {-tau '1x0n' is not a number}
+}
+
+case noise_bench_closed_loop_pole {
+    # the stand-ins hold only the 4kT Rn of 513k in series
+    set ideal [figure [run_deck [stand_in_deck noise csa_noise_ideal_loop.spice noise_ideal_loop]] enc_e]
+    set hand [hand_integrator 513e3 1e30 100e-15 20e-15 50e-9]
+    puts "    ideal loop: enc_e $ideal e-, hand $hand e-"
+    expect_within "enc_e of the ideal loop" $ideal $hand 0.01
+
+    set pole [figure [run_deck [stand_in_deck noise csa_noise_pole_10ns.spice noise_pole_10ns]] enc_e]
+    set ratio [expr {$pole / $ideal}]
+    set hand [hand_pole_ratio white 0.2]
+    puts "    10 ns pole: enc_e $pole e-, lowered to $ratio, by hand $hand"
+    expect_within "white ENC with a 10 ns pole over 50 ns" $ratio $hand 0.02
+}
+
 case noise_bench_ideal_integrator {
     set hand [hand_integrator 56e3 1e9 100e-15 20e-15 50e-9]
     puts "  stand-in with 56 k of input noise, hand ENC $hand e-"
@@ -231,7 +356,8 @@ case noise_bench_fails_without_noise {
     }
 }
 
-# Corners of the locked limits file: list of name, process, vdd and temp
+# Corners of the locked limits file: list of name, process, vdd, temp and
+# the MIM corner
 proc limit_corners {} {
     set corners {}
     set entry {}
@@ -243,8 +369,8 @@ proc limit_corners {} {
             set entry {}
         }
         if {[string match {\[\[corner\]\]*} $line]} {
-            set entry [dict create name {} process {} vdd {} temp {}]
-        } elseif {[llength $entry] && [regexp {^\s*(name|process|vdd|temp)\s*=\s*"?([^"]*)"?\s*$} $line -> key value]} {
+            set entry [dict create name {} process {} vdd {} temp {} cap nom]
+        } elseif {[llength $entry] && [regexp {^\s*(name|process|vdd|temp|cap)\s*=\s*"?([^"]*)"?\s*$} $line -> key value]} {
             dict set entry $key $value
         }
     }
@@ -339,45 +465,109 @@ case noise_sign_per_device {
     expect {[run_failed $run enc_e]} "the bench printed enc_e with negative total noise"
 }
 
+# MIM capacitance per area (F/um2) and the edge growth (m) of one cap
+# corner, from the kit's parameters: C = Ca (w + dw) (l + dw)
+proc mim_corner {cap} {
+    set file [file join $::env(PDK_ROOT) sky130A libs.tech combined continuous parameters_cap_$cap.spice]
+    set text [read_text $file]
+    set values {}
+    foreach name {ca dw} {
+        if {![regexp "sw_cap_mim_$name = \\{(\[-+0-9.e\]+)\\+corner_factor\\*(\[-+0-9.e\]+)\\}" $text -> nominal shift]} {
+            error "no sw_cap_mim_$name in $file"
+        }
+        lappend values [expr {$nominal + $shift}]
+    }
+    return $values
+}
+
+# Closed-loop time constant of a single-stage CSA: load plus CF in
+# series with the rest of the input, over the feedback factor times gm
+proc loop_tau {gm total cf load} {
+    return [expr {($load + $cf * ($total - $cf) / $total) * $total / ($cf * $gm)}]
+}
+
+# Noise bench on the schematic at every corner and both pads, by signoff:
+# dict of "corner cd" and enc_e
+proc bench_enc {} {
+    if {![info exists ::benchEnc]} {
+        set run [run_command signoff sim signoff/csa.toml noise --schematic --at cd=100f,400f]
+        if {[dict get $run status] != 0} {
+            error "signoff sim failed: [dict get $run output]"
+        }
+        set ::benchEnc {}
+        foreach line [split [dict get $run output] \n] {
+            if {[regexp {^noise (\S+) cd=(\d+)f: .*\menc_e=([-+0-9.eE]+)} $line -> corner cd enc]} {
+                dict set ::benchEnc "$corner $cd" $enc
+            }
+        }
+    }
+    return $::benchEnc
+}
+
 case enc_prediction_against_bench {
     set sizes [csa_params]
     set width [dict get $sizes M1_W]
     set length [dict get $sizes M1_L]
     set current [dict get $sizes I1]
+    set side [dict get $sizes CF_SIDE]
     set sink [list [expr {[dict get $sizes M3_W] * [dict get $sizes M3_M]}] [dict get $sizes M3_L] \
         "[dict get $sizes I3]u"]
+    set bench [bench_enc]
+    set worst 0
+    set table {}
+    foreach corner [limit_corners] {
+        lassign $corner name process vdd celsius cap
 
-    # CF by the kit's MIM form, 2.0 fF/um2 over the side plus 0.15 um
-    set cf [expr {2.0 * ([dict get $sizes CF_SIDE] + 0.15) ** 2}]
-    set tt [lsearch -inline -index 0 [limit_corners] tt]
-    foreach cd {100 400} {
-        set output [enc_run [list -cd ${cd}f -tp 50n -id ${current}u -L $length -W $width \
-            -cf ${cf}f -sink $sink]]
-        set predicted [lindex [enc_rows $output] 0]
+        # CF by the kit's MIM form at the corner's cap corner
+        lassign [mim_corner $cap] ca dw
+        set cf [expr {$ca * ($side + $dw * 1e6) ** 2 * 1e15}]
+        foreach cd {100 400} {
+            set base [list -cd ${cd}f -tp 50n -id ${current}u -L $length -W $width -cf ${cf}f -sink $sink \
+                -corner $process -temp $celsius]
+            set ideal [lindex [enc_rows [enc_run $base]] 0]
 
-        # The bench on the schematic netlist, with the operating point of M1.
-        # BSIM4's cgg leaves out the overlaps, so add the model's cgso and cgdo.
-        set device "m.xdut.xm1.msky130_fd_pr__pfet_g5v0d10v5"
-        set deck [kit_noise_deck enc_$cd $tt build/netlist/csa.spice [list \
-            {^\.param cd=} ".param cd=${cd}f tp=50n" \
-            {^set sqrnoise$} [join [list "set sqrnoise" op "let m1_gm = @$device\[gm\]" \
-                "let m1_cgg = @$device\[cgg\]" "let m1_id = @$device\[id\]" "print m1_gm m1_cgg m1_id" \
-                "showmod $device : cgso cgdo"] \n]]]
-        set run [run_deck $deck {}]
-        set bench [figure $run enc_e]
-        set gm [expr {[figure $run m1_gm] * 1e6}]
-        figure $run m1_id
-        expect {[regexp {cgso\s+(\S+)} [dict get $run output] -> cgso]
-            && [regexp {cgdo\s+(\S+)} [dict get $run output] -> cgdo]} "no overlap capacitance of M1 in the output"
-        set cg [expr {([figure $run m1_cgg] + ($cgso + $cgdo) * $width * 1e-6) * 1e15}]
-        puts "    C_D $cd fF: predicted [dict get $predicted enc] e-, bench $bench e-;\
-            gm [dict get $predicted gm] uS against $gm uS, C_G [dict get $predicted cg] fF against $cg fF"
-        expect_within "predicted ENC at $cd fF" [dict get $predicted enc] $bench 0.25
-        if {$cd == 100} {
-            expect_within "predicted gm of M1" [dict get $predicted gm] $gm 0.25
-            expect_within "predicted C_G of M1" [dict get $predicted cg] $cg 0.25
+            # the pole of the loop, from the fit's own gm and C_G, with 50 fF on out
+            set total [expr {($cd + $cf + [dict get $ideal cg]) * 1e-15}]
+            set tau [loop_tau [expr {[dict get $ideal gm] * 1e-6}] $total [expr {$cf * 1e-15}] 50e-15]
+            set predicted [lindex [enc_rows [enc_run [concat $base -tau $tau]]] 0]
+            expect {[dict exists $bench "$name $cd"]} "signoff sim gave no enc_e at $name, $cd fF"
+            set measured [dict get $bench "$name $cd"]
+            set error [expr {[dict get $predicted enc] / $measured - 1}]
+            set worst [expr {max($worst, abs($error))}]
+            lappend table [format "    %-8s %3d fF  CF %5.2f fF  tau %5.2f ns  ideal %6.1f  with the pole %6.1f  bench %6.1f  %+5.1f%%" \
+                $name $cd $cf [expr {$tau * 1e9}] [dict get $ideal enc] [dict get $predicted enc] $measured \
+                [expr {100 * $error}]]
+            expect_within "predicted ENC at $name, $cd fF" [dict get $predicted enc] $measured 0.25
         }
     }
+    puts [join $table \n]
+    puts "    largest difference [format %.1f [expr {100 * $worst}]]%"
+}
+
+case enc_operating_point_of_m1 {
+    set sizes [csa_params]
+    set width [dict get $sizes M1_W]
+    set cf [expr {2.0 * ([dict get $sizes CF_SIDE] + 0.15) ** 2}]
+    set predicted [lindex [enc_rows [enc_run [list -cd 100f -tp 50n -id [dict get $sizes I1]u \
+        -L [dict get $sizes M1_L] -W $width -cf ${cf}f -sink {10 4 5u}]]] 0]
+
+    # The bench on the schematic netlist at tt, with the operating point of
+    # M1. BSIM4's cgg leaves out the overlaps, so add the model's cgso and cgdo.
+    set tt [lsearch -inline -index 0 [limit_corners] tt]
+    set device "m.xdut.xm1.msky130_fd_pr__pfet_g5v0d10v5"
+    set deck [kit_noise_deck enc_op $tt build/netlist/csa.spice [list \
+        {^set sqrnoise$} [join [list "set sqrnoise" op "let m1_gm = @$device\[gm\]" \
+            "let m1_cgg = @$device\[cgg\]" "let m1_id = @$device\[id\]" "print m1_gm m1_cgg m1_id" \
+            "showmod $device : cgso cgdo"] \n]]]
+    set run [run_deck $deck {}]
+    set gm [expr {[figure $run m1_gm] * 1e6}]
+    figure $run m1_id
+    expect {[regexp {cgso\s+(\S+)} [dict get $run output] -> cgso]
+        && [regexp {cgdo\s+(\S+)} [dict get $run output] -> cgdo]} "no overlap capacitance of M1 in the output"
+    set cg [expr {([figure $run m1_cgg] + ($cgso + $cgdo) * $width * 1e-6) * 1e15}]
+    puts "    gm [dict get $predicted gm] uS against $gm uS, C_G [dict get $predicted cg] fF against $cg fF"
+    expect_within "predicted gm of M1" [dict get $predicted gm] $gm 0.25
+    expect_within "predicted C_G of M1" [dict get $predicted cg] $cg 0.25
 }
 
 case enc_plot_marks_both_optima {

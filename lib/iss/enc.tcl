@@ -254,7 +254,7 @@ proc iss::enc::weighting {alpha ratio} {
 }
 
 # Step response of the CR-RC behind the pole at time t, both in shaping
-# times: the inverse of 1 / ((1 + s)^2 (1 + r s)) / s times s
+# times (the inverse transform of 1 / ((1 + s)^2 (1 + r s))), and its slope
 proc iss::enc::step_response {ratio time} {
     if {$ratio == 0} {
         return [expr {$time * exp(-$time)}]
@@ -267,35 +267,33 @@ proc iss::enc::step_response {ratio time} {
     return [expr {$b * ($a * (exp(-$b * $time) - exp(-$time)) + $time * exp(-$time) / ($b - 1.0))}]
 }
 
-# Peak of the step response, 1/e without the pole
+proc iss::enc::step_slope {ratio time} {
+    set b [expr {1.0 / $ratio}]
+    if {abs($b - 1.0) < 1e-4} {
+        return [expr {$time * (2.0 - $time) * exp(-$time) / 2.0}]
+    }
+    set a [expr {1.0 / ($b - 1.0) ** 2}]
+    return [expr {$b * ($a * (exp(-$time) - $b * exp(-$b * $time)) + (1.0 - $time) * exp(-$time) / ($b - 1.0))}]
+}
+
+# Peak of the step response, 1/e without the pole. A pole only delays
+# the peak, so it lies after one shaping time.
 proc iss::enc::peak {ratio} {
     variable peaks
+    if {$ratio == 0} {
+        return [expr {exp(-1.0)}]
+    }
     if {[info exists peaks($ratio)]} {
         return $peaks($ratio)
     }
-    set end [expr {20.0 * (1.0 + $ratio)}]
-    set count 400
-    set best 1
-    set highest -1.0
-    for {set i 1} {$i <= $count} {incr i} {
-        set value [step_response $ratio [expr {$end * $i / $count}]]
-        if {$value > $highest} {
-            set highest $value
-            set best $i
-        }
-    }
-
-    # golden section between the neighbours of the best grid point
-    set low [expr {$end * ($best - 1) / $count}]
-    set high [expr {$end * ($best + 1) / $count}]
-    set golden [expr {(sqrt(5.0) - 1.0) / 2.0}]
-    for {set step 0} {$step < 80} {incr step} {
-        set left [expr {$high - $golden * ($high - $low)}]
-        set right [expr {$low + $golden * ($high - $low)}]
-        if {[step_response $ratio $left] < [step_response $ratio $right]} {
-            set low $left
+    set low 1.0
+    set high [expr {20.0 * (1.0 + $ratio)}]
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[step_slope $ratio $middle] > 0} {
+            set low $middle
         } else {
-            set high $right
+            set high $middle
         }
     }
     return [set peaks($ratio) [step_response $ratio [expr {($low + $high) / 2.0}]]]

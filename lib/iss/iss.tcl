@@ -101,7 +101,7 @@ proc iss::main {arguments} {
             enc {iss::enc::command $arguments}
             plot {iss::plot::command $arguments}
             size - check {
-                iss::fail "iss $command [lindex $arguments 0] is not built yet"
+                iss::fail "$command [lindex $arguments 0] is not built yet"
             }
             "" - help - -h - --help {puts [iss::usage]}
             default {iss::fail "unknown command '$command'\n[iss::usage]"}

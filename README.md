@@ -62,6 +62,18 @@ A bench stops with an `Error:` line, and prints no figure, when its step does no
 | `bias_mirror_halved_rise` | M3 half as wide, so M1 falls to 1.5 uA | `rise_time` |
 | `bias_mirror_halved_enc` | the same patch | `enc_100f`, expected to miss (see `signoff/pending`) |
 
+## Using iss
+
+`bin/iss` sizes the CSA from the kit's own models. With `bin` on your PATH (`export PATH=$PWD/bin:$PATH`), the tool is used in five steps, each of which reads the files of the one before:
+
+    iss characterise -dev pfet_g5v0d10v5 -L {0.5 1 2 4} -corners {tt ss ff}
+    iss fit ekv -dev pfet_g5v0d10v5
+    iss enc -cd 100f -tp 50n -id 8u -L 1 -W {5 10 20 40}
+    iss size csa -cd 100f -tp 50n -spec specs/csa.yaml -minimise area
+    iss check csa
+
+A list can be given in braces or in quotes (`-L {0.5 1 2 4}` or `-L "0.5 1 2 4"`), in bash as in a Tcl shell. The last two steps are not built yet, and they stop with a message that says so. The sections below describe each step.
+
 ## Device tables
 
 The sizing tool `bin/iss` starts from tables of the kit's own models. `iss characterise` sweeps the gate of one device at a drain-source voltage of half the supply, for every length you ask for, and writes one table per corner and temperature:
@@ -82,8 +94,9 @@ A table has one row per gate voltage in steps of 10 mV. Its header names the dev
 | `cgg_per_w` | F/um | gate capacitance with its overlaps, per width |
 | `sv_1hz` | V^2/Hz | 1/f input noise at 1 Hz |
 | `sv_white` | V^2/Hz | white input noise |
+| `flicker_alpha` | | exponent of the 1/f noise, S(f) = S(1 Hz) / f^alpha |
 
-The noise columns are filled every 50 mV where the current is at least 0.1 nA/um and are blank elsewhere. They are the drain noise divided by gm squared, for the table's own width (`w_um`, 12 um in one finger unless you give `-w`), so scale them by that width over yours.
+The noise columns are filled every 50 mV where the current is at least 0.1 nA/um and are blank elsewhere. They are the drain noise divided by gm squared, for the table's own width (`w_um`, 12 um in one finger unless you give `-w`), so scale them by that width over yours. The noise is taken by decades from 10 mHz to 100 MHz. The white floor is the least of the top three decades, and the 1/f part is what lies above it. The exponent is measured over the two decades below the highest frequency of 100 Hz or less where the 1/f part is at least ten times the floor, and a slope outside 0.5 to 1.5 stops the run. The kit's thick-oxide devices give 0.88 (pfet) and 0.89 (nfet) at every point, so their noise falls by a factor of 7.6 per decade, not 10.
 
 Note that the kit's gds per width and threshold depend on the width and the finger count below about 10 um of total width. A table taken at 12 um describes wide devices, and you should characterise at your own width for a narrow one.
 
@@ -97,15 +110,19 @@ Note that the kit's gds per width and threshold depend on the width and the fing
 
 It fits the slope factor n and the specific current per square I_spec for each length, corner and temperature, and one C_ox and C_ov for each corner and temperature over all lengths. It prints a table of the parameters and then every range of the inversion coefficient IC where the fitted gm/ID or Cgg/W differs from the table by more than 10%. The fit runs from 0.1 nA/um up to the point where gm/ID has fallen to a tenth of its largest value, and the deviations are reported over the whole table above 0.1 nA/um.
 
-`build/fits/DEVICE.json` holds, for each corner and temperature, C_ox (F/um^2), C_ov (F/um) and U_T, and for each length n, I_spec (A), the IC range of the fit, the ranges beyond 10% and the noise points. Each noise point gives IC, K_f (J, with S_v = K_f / (C_ox W L f)) and the white-noise factor S_white gm / 4kT. `iss plot fits -dev DEVICE [-corner C] [-temp T]` draws the table against the fit over IC. The fits at tt, where they miss and why, are in `doc/reports/ekv_fit.md`.
+`build/fits/DEVICE.json` holds, for each corner and temperature, C_ox (F/um^2), C_ov (F/um) and U_T, and for each length n, I_spec (A), the IC range of the fit, the ranges beyond 10% and the noise points. Each noise point gives IC, K_f (with S_v = K_f / (C_ox W L f^alpha) and f in Hz), the flicker exponent alpha and the white-noise factor S_white gm / 4kT. A fit file without the exponent was written by an older `iss fit ekv`, and `iss enc` refuses it. `iss plot fits -dev DEVICE [-corner C] [-temp T]` draws the table against the fit over IC. The fits at tt, where they miss and why, are in `doc/reports/ekv_fit.md`.
 
 ## Equivalent noise charge
 
 `iss enc` predicts the ENC of an input device behind an ideal CR-RC shaper from the fits of `iss fit ekv`:
 
-    bin/iss enc -cd 100f -tp 50n -id 8u -L 1 -W "5 10 20 40"
+    bin/iss enc -cd 100f -tp 50n -id 8u -L 1 -W "5 10 20 40" [-tau 9n]
 
-It takes the all-region expression of the reference thesis (chapter 4, the equation of the total ENC), with the CR-RC indices e^2/8 for the white series and the parallel noise and e^2/2 for the 1/f noise. The total capacitance at the input is C_D, the gate capacitance C_G of the fit, and whatever you give with `-cf` (the feedback capacitor and wiring). For each width it prints IC, C_G, gm, the excess factor, the white, 1/f and parallel terms and the total in e- rms, and marks the width of least ENC. Below the table it gives the textbook optima C_G = C_D/3 (white noise) and C_G = C_D (1/f noise) with their widths and ENC, where C_D includes `-cf`.
+It takes the all-region expression of the reference thesis (chapter 4, the equation of the total ENC) with the 1/f spectrum K_f / (C_ox W L f^alpha) of the fit. The CR-RC indices are computed by integrating the shaper's weighting numerically. Without `-tau` they are e^2/8 for the white series and the parallel noise, and for the 1/f noise e^2 (2 pi T_p)^(alpha - 1) J(alpha), with J(alpha) the integral of x^(2 - alpha) / (1 + x^2)^2 from 0 to infinity. This is e^2/2 at alpha = 1 and 6.1 times that at alpha = 0.88 and 50 ns.
+
+`-tau` gives the time constant of the amplifier's own closed loop. The signal, the series noise and the parallel noise all pass through that pole, so `iss enc` integrates every term through the shaper and the pole and divides by the lower shaped peak. A pole of a fifth of the peaking time lowers the white term by 14.5%. Without `-tau` the header says that the amplifier is taken as ideal.
+
+The total capacitance at the input is C_D, the gate capacitance C_G of the fit, and whatever you give with `-cf` (the feedback capacitor and wiring). For each width it prints IC, C_G, gm, the excess factor, the flicker exponent, the white, 1/f and parallel terms and the total in e- rms, and marks the width of least ENC. Below the table it gives the textbook optima C_G = C_D/3 (white noise) and C_G = C_D (1/f noise) with their widths and ENC, where C_D includes `-cf`.
 
 | Option | Default | Meaning |
 |---|---|---|
@@ -116,6 +133,7 @@ It takes the all-region expression of the reference thesis (chapter 4, the equat
 | `-ifb`, `-ileak` | `0.1n`, `0` | feedback and leakage current, whose 2qI is the parallel noise |
 | `-sink {W L ID}` | none | the fold sink, a device of the other polarity, whose white drain noise sets the excess factor from its own fit |
 | `-excess F` | `1.15` | the excess factor when no sink is given |
+| `-tau` | `0` | closed-loop time constant of the amplifier, 0 for an ideal one |
 | `-fits` | `build/fits` | folder of the fits |
 
 Every value takes SPICE suffixes (`100f`, `50n`, `8u`). A width, length or current outside the tables is an error, not an extrapolation. Lengths must be characterised ones, and the IC of every width must lie within the noise points of the fit. `iss plot enc -cd C -tp T -id I [-sink ...]` draws ENC against width at every characterised length with both optima marked. `make plots` draws it for 100 fF and 400 fF with the input current and fold sink of the CSA.

@@ -92,4 +92,4 @@ The fit's gm and Cgg at the four points of the diode decks of the characterisati
 
 ## Noise
 
-At tt, 27 C and L = 1 um, K_f of the pfet is 0.9e-25 J from weak inversion up to IC = 1 and rises to 2.5e-25 J at IC = 13. K_f of the nfet is 1.5e-24 J to 2.9e-24 J, about 15 times that of the pfet. The pfet's white-noise factor S_white gm / 4kT is 0.33 in weak inversion and 0.6 in strong inversion. Shot noise 2qI_D would give n/2 in weak inversion, 0.93 with the table's gm/ID of 20.7 /V at IC = 0.013, so the kit's pfet model gives 0.35 times the shot noise there (read from the same table row, vgs = 0.85 V). The factor is stored as the table gives it, so that `iss enc` predicts what the noise bench will measure with the same models.
+Both devices have a flicker exponent below one, 0.88 for the pfet and 0.89 for the nfet at every noise point, so K_f is the coefficient of S_v = K_f / (C_ox W L f^alpha) with f in Hz. At tt, 27 C and L = 1 um, K_f of the pfet is 0.9e-25 J from weak inversion up to IC = 1 and rises to 2.5e-25 J at IC = 13. K_f of the nfet is 1.5e-24 J to 2.9e-24 J, about 15 times that of the pfet. The pfet's white-noise factor S_white gm / 4kT is 0.33 in weak inversion and 0.6 in strong inversion. Shot noise 2qI_D would give n/2 in weak inversion, 0.93 with the table's gm/ID of 20.7 /V at IC = 0.013, so the kit's pfet model gives 0.35 times the shot noise there (read from the same table row, vgs = 0.85 V). The factor is stored as the table gives it, so that `iss enc` predicts what the noise bench will measure with the same models.
