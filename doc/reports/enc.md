@@ -41,6 +41,8 @@ Both thick-oxide devices have a flicker exponent below one, and `iss characteris
 
 The total moves by less than 1% at 50 ns, but the 1/f term sets the optimum C_G = C_D and every long peaking time.
 
+The 1/f term is held against a deck of one nfet_g5v0d10v5 behind a CR-RC shaper of noiseless elements (`tests/cases/flicker_nfet.spice`, the test `flicker_term_against_one_nfet`). The device is 14/1 um at 10 uA (IC 0.96) with its drain at 1.65 V, at tt and 27 C, and the shaper peaks at 5 us, where the 1/f noise is more than three times the white noise. With C_D = 100 fF and C_G from the deck's operating point, the deck gives 17.46 e- in total. Its 1/f part, the total less the white term of `iss enc` in quadrature, is 16.73 e-, and `iss enc` gives 17.21 e- (+2.9%). ngspice's per-source summary of the same deck puts 16.86 e- in the device's 1/f generator.
+
 ## M1 at its operating point
 
 The operating point is ngspice's for M1 in the same bench at tt, as the test `enc_operating_point_of_m1` reads it. BSIM4's `cgg` leaves out the overlap capacitance, so the model's `cgso` and `cgdo` (0.194 fF/um each) times the width are added to it.
