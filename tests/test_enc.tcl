@@ -547,7 +547,8 @@ case enc_prediction_against_bench {
 case enc_operating_point_of_m1 {
     set sizes [csa_params]
     set width [dict get $sizes M1_W]
-    set cf [expr {2.0 * ([dict get $sizes CF_SIDE] + 0.15) ** 2}]
+    lassign [mim_corner nom] ca dw
+    set cf [expr {$ca * ([dict get $sizes CF_SIDE] + $dw * 1e6) ** 2 * 1e15}]
     set predicted [lindex [enc_rows [enc_run [list -cd 100f -tp 50n -id [dict get $sizes I1]u \
         -L [dict get $sizes M1_L] -W $width -cf ${cf}f -sink {10 4 5u}]]] 0]
 

@@ -35,11 +35,13 @@ case readme_usage_runs_as_typed {
         puts [join [lrange [split [dict get $run output] \n] 0 5] \n]
         expect {[dict get $run status] == 0} "'$line' failed: [dict get $run output]"
     }
+
+    # the iss enc line ran last
+    set rows [enc_rows [dict get $run output]]
     foreach corner {tt ss ff} {
         set table [iss::table::read [file join $folder build tables pfet_g5v0d10v5 ${corner}_27.csv]]
         expect {[iss::table::lengths $table] eq {0.5 1 2 4}} "lengths [iss::table::lengths $table] at $corner"
     }
-    set rows [enc_rows [dict get [usage_run $folder [lindex $usageLines 2]] output]]
     expect {[lmap row $rows {dict get $row w_um}] eq {5.00 10.00 20.00 40.00}} "widths of iss enc: [lmap row $rows {dict get $row w_um}]"
 
     # the last two say that they are not built, and do not read their options
