@@ -135,7 +135,7 @@ N 1960 -250 1960 -220 {}
 C {lab_pin.sym} 1960 -220 0 1 {name=l49 sig_type=std_logic lab=vcp}
 N 1960 -280 2000 -280 {}
 C {lab_pin.sym} 2000 -280 0 1 {name=l50 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 140 0 0 0 {name=MC W="tcleval($MC_W)" L="tcleval($MC_L)" mult="tcleval($MC_M)" model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 140 0 0 0 {name=MC W="tcleval($MC_W)" L="tcleval($MC_L)" mult="tcleval($MC_M)" spice_ignore="tcleval([expr !$MC_M])" model=nfet_g5v0d10v5 spiceprefix=X}
 N 120 0 80 0 {}
 C {lab_pin.sym} 80 0 0 0 {name=l51 sig_type=std_logic lab=ibias}
 N 160 -30 160 -60 {}

@@ -162,7 +162,9 @@ mos p MB4 1040 -280 vcn vbp vdd vdd [sizes MB4]
 mos n MB5 1340 -280 vcn vcn vss vss [sizes MB5]
 mos n MB6 1640 -280 vcp ibias vss vss [sizes MB6]
 mos p MB7 1940 -280 vcp vcp vdd vdd [sizes MB7]
-mos n MC 140 0 vss ibias vss vss [sizes MC {mult M}]
+# xschem evaluates spice_ignore when it writes the netlist, so MC_M = 0
+# leaves MC out and params.tcl stays the only store of its size
+mos n MC 140 0 vss ibias vss vss "[sizes MC {mult M}] spice_ignore=\"tcleval(\[expr !\$MC_M\])\""
 
 # replica and reset
 frame 2120 -1000 3360 -560 "replica and reset"

@@ -54,10 +54,19 @@ array set R [list \
 # Read the sizes
 set here [file dirname [file normalize [info script]]]
 set sizes [interp create]
-$sizes eval [list source [file join $here params.tcl]]
+if {[catch {$sizes eval [list source [file join $here params.tcl]]} err]} {
+    puts stderr "layout.tcl: params.tcl: $err"
+    exit 1
+}
 proc size {name} {
     global sizes
     return [expr {double([$sizes eval [list set $name]])}]
+}
+proc setting {name choices} {
+    global sizes
+    set value [$sizes eval [list set $name]]
+    if {$value ni $choices} {error "$name is $value, not one of $choices"}
+    return $value
 }
 
 # Measure a cell's box and the box of each of its layers
@@ -156,6 +165,7 @@ proc run {} {
     set M2_NF [expr {int($M2_NF)}]
     set M3_M [expr {int($M3_M)}]
     set MC_M [expr {int($MC_M)}]
+    set MC_PLACE [setting MC_PLACE {row sink}]
     set letters {A B C D E F G H I J}
 
     # List the rows, top to bottom, PMOS rows first
@@ -204,12 +214,17 @@ proc run {} {
             [unit MB1 $nfet $MB1_W $MB1_L 1 up {vss ibias} ibias] \
             [unit MB2 $nfet $MB2_W $MB2_L 1 up {vbp vss} ibias] \
             [unit MB6 $nfet $MB6_W $MB6_L 1 up {vss vcp} ibias] \
-            [unit MB8 $nfet $MB8_W $MB8_L 1 up {vrep vss} ibias]]] \
+            [unit MB8 $nfet $MB8_W $MB8_L 1 up {vrep vss} ibias]] \
+            [expr {$MC_PLACE eq "sink" ? $mcunits : {}}]] \
         [concat [list nmos] \
             [chain MD1 $letters $nfet $DN1_W $DN1_L up vd1 vss ibias \
                 {d1a d1b d1c d1d d1e d1f d1g d1h d1i}]] \
-        [concat [list nmos] $mcunits] \
     ]
+
+    # Give MC a row of its own unless it sits in the sink row or is left out
+    if {$MC_PLACE eq "row" && $MC_M > 0} {
+        lappend rows [concat [list nmos] $mcunits]
+    }
     return [build $rows $CF_SIDE]
 }
 
@@ -353,10 +368,13 @@ proc build {rows cf_side} {
     if {$cfrow < 0} {error "no slot for CF"}
 
     # Drop nets that live inside one shared contact
+    # An out contact stays even when it is the only one, as it is with a
+    # single-finger M2, because the out column ties it to CF.
     foreach term $terminals {dict incr count [lindex $term 0]}
     set kept {}
     foreach term $terminals {
-        if {[dict get $count [lindex $term 0]] > 1} {lappend kept $term}
+        set net [lindex $term 0]
+        if {[dict get $count $net] > 1 || $net eq "out"} {lappend kept $term}
     }
     set terminals $kept
 

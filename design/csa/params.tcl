@@ -39,6 +39,7 @@ set MB3_L 4.0
 set MC_W 10.0
 set MC_L 20.0
 set MC_M 2
+set MC_PLACE row ;# row: a row of its own, sink: after the sink units
 
 # cascode bias generators
 set MB4_W 1.0

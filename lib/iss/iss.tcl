@@ -7,7 +7,7 @@ namespace eval iss {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {kit ngspice table characterise fit enc plot spec} {
+foreach part {kit ngspice table characterise fit enc plot spec area} {
     source [file join $iss::home $part.tcl]
 }
 

@@ -1,0 +1,242 @@
+# Area model tests
+
+lappend auto_path [file join $root lib]
+package require iss
+
+set areaDir [file normalize [file join build tests area]]
+
+# Write a copy of params.tcl with some literal sizes replaced, and return its path
+# A size that params.tcl derives from another (MB2_L from MB1_L, say) is
+# left to follow it.
+proc area_variant {name changes} {
+    set text [read_text design/csa/params.tcl]
+    foreach {size value} $changes {
+        set pattern "^set $size (?:\[-0-9.\]+|row|sink)(\[ \t\]*(;#\[^\n\]*)?)$"
+        set count [regsub -line $pattern $text "set $size $value\\1" text]
+        if {$count == 0 && $size ni {MB2_L MB6_L DN1_L}} {
+            error "params.tcl has no literal line for $size"
+        }
+    }
+    set file [file join $::areaDir $name params.tcl]
+    write_text $file $text
+    return $file
+}
+
+# Sizes of one device of a netlist, continuation lines joined: dict of its parameters
+proc area_netlist_device {netlist name} {
+    set text [string map {"\n+" " "} [read_text $netlist]]
+    foreach line [split $text \n] {
+        if {[string toupper [lindex $line 0]] ne $name} continue
+        set sizes {}
+        foreach word [lrange $line 1 end] {
+            if {[regexp {^([A-Za-z]+)=(.+)$} $word -> key value]} {
+                dict set sizes [string tolower $key] $value
+            }
+        }
+        return $sizes
+    }
+    return {}
+}
+
+# Sink and reference length, with the mirrors on ibias that follow it
+proc area_sink {length} {
+    return [list M3_L $length MB1_L $length MB2_L $length MB6_L $length DN1_L $length]
+}
+
+# Run a script and return the ISS error message, or fail when it passes
+proc area_failure {script} {
+    if {![catch {uplevel 1 $script} message options]} {
+        error "passed: $script"
+    }
+    if {[dict get $options -errorcode] ne "ISS"} {
+        error "failed without an iss message: $message"
+    }
+    return $message
+}
+
+# The model reproduces the layout script's arithmetic and the generator's
+# closed forms, so it meets Magic to the 5 nm grid. A tolerance of 0.1%
+# still catches the least real miss, one track of 0.5 um across a side of
+# about 50 um (1%).
+case area_today_meets_magic {
+    set file design/csa/params.tcl
+    set model [dict get [iss::area::estimate [csa_params $file]] area]
+    set drawn [iss::area::magic $file [file join $::areaDir today]]
+    puts [format "  today: model %.1f um2, Magic %.1f um2" $model $drawn]
+    expect {[iss::area::agrees $model $drawn]} "the model gives $model um2, Magic $drawn um2"
+}
+
+case area_candidates_meet_magic {
+    set candidates [list \
+        mc_none {MC_M 0} \
+        sink_8_by_6 [concat [area_sink 8.0] {M3_M 6}] \
+        m1_2um_12 {M1_L 2.0 M1_NF 12 M1_W 24.0} \
+        mc_in_sink {MC_PLACE sink MC_M 3 MC_W 2.0 MC_L 8.0} \
+        m2_one_finger {M2_W 4.0 M2_NF 1} \
+    ]
+    set models {}
+    set drawings {}
+    foreach {name changes} $candidates {
+        set file [area_variant $name $changes]
+        set model [dict get [iss::area::estimate [csa_params $file]] area]
+        set drawn [iss::area::magic $file [file join $::areaDir $name]]
+        puts [format "  %-14s model %7.1f um2, Magic %7.1f um2" $name $model $drawn]
+        expect {[iss::area::agrees $model $drawn]} "$name: the model gives $model um2, Magic $drawn um2"
+        lappend models $name $model
+        lappend drawings $name $drawn
+    }
+    set by_model [dict keys [lsort -real -stride 2 -index 1 $models]]
+    set by_magic [dict keys [lsort -real -stride 2 -index 1 $drawings]]
+    expect {$by_model eq $by_magic} "the model ranks $by_model, Magic $by_magic"
+}
+
+# The review's cases, by the model alone
+# The review measured Magic's box (0.165 um inside the GDS box on every
+# side) with MC's empty row and its channel of 0.6 um still drawn, which
+# the layout script now leaves out when MC_M is 0.
+case area_review_cases_ranked {
+    set today [iss::area::estimate [csa_params]]
+    set area [dict get $today area]
+    set half [iss::area::estimate [csa_params [area_variant mc_half {MC_M 1}]]]
+    set none [iss::area::estimate [csa_params [area_variant mc_none {MC_M 0}]]]
+    set sixth [iss::area::estimate [csa_params [area_variant sink_m6 {M3_M 6}]]]
+
+    set saved [expr {$area - [dict get $half area]}]
+    puts [format "  halving MC saves %.1f um2" $saved]
+    expect {abs($saved) < 0.05} "halving MC saves $saved um2, not nothing"
+
+    set added [expr {[dict get $sixth area] - $area}]
+    puts [format "  a sixth sink unit adds %.1f um2" $added]
+    expect {abs($added) < 0.05} "a sixth sink unit adds $added um2, not nothing"
+
+    set saved [expr {$area - [dict get $none area]}]
+    set magic_width [expr {[dict get $today width] - 0.33}]
+    set magic_saved [expr {($magic_width) * ([dict get $today height] - [dict get $none height])
+        - 0.6 * $magic_width}]
+    puts [format "  removing MC saves %.1f um2, %.1f um2 on Magic's box with its empty row" \
+        $saved $magic_saved]
+    expect {[dict get $none width] == [dict get $today width]} "removing MC changes the width"
+    expect {abs($magic_saved - 587) < 1} "removing MC saves $magic_saved um2 on the review's terms, not 587"
+}
+
+case area_agrees_at_tolerance {
+    set limit $iss::area::tolerance
+    foreach {factor verdict} [list [expr {1 + 0.99 * $limit}] 1 [expr {1 + 1.01 * $limit}] 0 \
+                                   [expr {1 - 0.99 * $limit}] 1 [expr {1 - 1.01 * $limit}] 0] {
+        set got [iss::area::agrees [expr {2400.0 * $factor}] 2400.0]
+        expect {$got == $verdict} "a model $factor times the drawn area gives $got"
+    }
+    area_failure {iss::area::agrees 2400.0 0}
+    area_failure {iss::area::agrees abc 2400.0}
+}
+
+case area_magic_fails_on_bad_params {
+    set file [file join $::areaDir garbled params.tcl]
+    write_text $file "[read_text design/csa/params.tcl]\nset M1_W \[expr \{20 +\]\n"
+    set message [area_failure {iss::area::magic $file [file join $::areaDir garbled]}]
+    puts "  garbled: [lindex [split $message \n] 0]"
+
+    set message [area_failure {iss::area::magic [file join $::areaDir nothing params.tcl] [file join $::areaDir nothing]}]
+    puts "  missing: $message"
+    expect {[string match "no params file*" $message]} "a missing file fails with '$message'"
+}
+
+case area_estimate_names_missing_size {
+    set sizes [csa_params]
+    foreach name {M3_L MC_PLACE} {
+        set message [area_failure {iss::area::estimate [dict remove $sizes $name]}]
+        puts "  without $name: $message"
+        expect {[string first $name $message] >= 0} "the message '$message' does not name $name"
+    }
+    foreach {name value} {M1_L abc M1_L -1 M1_NF 2.5 MC_M -1 MC_PLACE middle} {
+        set message [area_failure {iss::area::estimate [dict replace $sizes $name $value]}]
+        puts "  $name = $value: $message"
+        expect {[string first $name $message] >= 0} "the message '$message' does not name $name"
+    }
+}
+
+# The sizer calls the model for every candidate of its grid
+case area_estimate_is_fast {
+    set first [csa_params]
+    set second [csa_params [area_variant fast {CF_SIDE 3.2 M1_NF 10 M1_W 20.0}]]
+    array unset iss::area::placed
+    set cold [lindex [time {iss::area::estimate $first} 1] 0]
+    iss::area::estimate $second
+    set warm [lindex [time {iss::area::estimate $first; iss::area::estimate $second} 250] 0]
+    set warm [expr {$warm / 2.0}]
+    puts [format "  %.0f us for a new layout, %.0f us for one of known rows" $cold $warm]
+    expect {$warm < 1000} "one estimate takes $warm us"
+}
+
+# The generated cells as Magic draws them
+case area_cells_match_generator {
+    set cells {
+        nfet 2.0 0.5 1 up  nfet 0.42 17.92 1 up  nfet 10.0 20.0 1 up  nfet 4.0 0.5 2 down
+        nfet 0.6666666666666666 4.4833 1 up  nfet 0.5 8.0 1 down  pfet 2.0 1.0 8 down
+        pfet 2.0 2.0 16 down  pfet 0.5 8.0 1 down  pfet 3.0 4.0 1 up  pfet 1.0 2.0 1 up
+    }
+    set work [file join $::areaDir cells]
+    file mkdir $work
+    set script [file join $work probe.tcl]
+    write_text $script [string map [list @CELLS@ [list $cells]] {
+        load probe
+        set out [open cells.txt w]
+        foreach {model w l nf gateside} @CELLS@ {
+            set cell [magic::gencell_makecell sky130::sky130_fd_pr__${model}_g5v0d10v5 \
+                w $w l $l nf $nf m 1 guard 0 topc [expr {$gateside eq "up"}] \
+                botc [expr {$gateside eq "down"}] diffcov 100 polycov 100 \
+                viasrc 100 viadrn 100 viagate 100]
+            load $cell
+            select top cell
+            set cellbox [box values]
+            select area [expr {$model eq "nfet" ? "mvnfet" : "mvpfet"}]
+            set gate [select bbox]
+            select clear
+            box values {*}$cellbox
+            select area [expr {$model eq "nfet" ? "mvndc" : "mvpdc"}]
+            set cont [select bbox]
+            set cy [expr {([lindex $gate 1] + [lindex $gate 3]) / 2}]
+            set pitch [expr {([lindex $cont 2] - [lindex $cont 0] - 34) / $nf}]
+            puts $out [list $pitch [expr {$nf * $pitch / 2 + 29}] \
+                [expr {[lindex $cellbox 3] - $cy}] [expr {$cy - [lindex $cellbox 1]}]]
+            load probe
+        }
+        close $out
+        quit -noprompt
+    }]
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    file delete -force [file join $work cells.txt]
+    exec sh -c "cd $work && magic -dnull -noconsole -rcfile $rc probe.tcl < /dev/null > magic.out 2>&1"
+    set drawn [split [string trim [read_text [file join $work cells.txt]]] \n]
+    expect {[llength $drawn] == [llength $cells] / 5} "Magic measured [llength $drawn] cells"
+    foreach {model w l nf gateside} $cells measured $drawn {
+        lassign $measured pitch half top bottom
+        lassign [iss::area::cell $model $w $l $nf $gateside] model_half model_pitch model_top model_bottom
+        set got [list $model_pitch $model_half $model_top $model_bottom]
+        expect {$got eq $measured} "$model $w/$l nf=$nf $gateside: Magic $measured, model $got"
+    }
+    puts "  [llength $drawn] cells: pitch, half width, top and bottom agree"
+}
+
+# MC_M = 0 leaves MC out of both views, and the sink placement draws its units
+case area_mc_follows_params {
+    set nfet sky130_fd_pr__nfet_g5v0d10v5
+    set copy [project_copy area_mc_none]
+    set_param $copy/design/csa/params.tcl MC_M 0
+    exec make -C $copy netlist layout >@ stdout 2>@ stderr
+    set device [area_netlist_device $copy/build/netlist/csa.spice XMC]
+    expect {$device eq {}} "the netlist with MC_M 0 still has XMC $device"
+    set n [count_devices [layout_devices $copy/build/layout/csa.gds] $nfet 10.0 20.0]
+    expect {$n == 0} "the layout with MC_M 0 has $n MC units"
+
+    set copy [project_copy area_mc_sink]
+    foreach {name value} {MC_PLACE sink MC_M 4 MC_W 2.0 MC_L 8.0} {
+        set_param $copy/design/csa/params.tcl $name $value
+    }
+    exec make -C $copy netlist layout >@ stdout 2>@ stderr
+    set device [area_netlist_device $copy/build/netlist/csa.spice XMC]
+    expect {$device ne {} && [dict get $device w] == 2.0 && [dict get $device l] == 8.0 && [dict get $device m] == 4} \
+        "XMC in the sink placement is $device"
+    set n [count_devices [layout_devices $copy/build/layout/csa.gds] $nfet 2.0 8.0]
+    expect {$n == 4} "the layout in the sink placement has $n units of 2/8"
+}
