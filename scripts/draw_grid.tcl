@@ -137,7 +137,12 @@ foreach {name changes} $points {
     incr count
 
     # Check that the GDS box is Magic's box grown by 0.165 um
-    regexp {csa bbox_um = (\S+) (\S+) (\S+) (\S+)} [read_text [file join $work magic.log]] -> x0 y0 x1 y1
+    if {![regexp {csa bbox_um = (\S+) (\S+) (\S+) (\S+)} [read_text [file join $work magic.log]] \
+            -> x0 y0 x1 y1]} {
+        puts [format "%-22s Magic reported no box" $name]
+        lappend failed $name
+        continue
+    }
     set gds [iss::area::gds_box [file join $work csa.gds]]
     foreach edge [list [expr {$x0 - 0.165}] [expr {$y0 - 0.165}] [expr {$x1 + 0.165}] [expr {$y1 + 0.165}]] \
             gds_edge $gds {

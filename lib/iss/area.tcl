@@ -166,11 +166,6 @@ proc iss::area::chain {model w l gateside from to gate nodes} {
 # Estimate the GDS box of the layout from a dict of sizes
 proc iss::area::estimate {sizes} {
     variable R
-    # The model follows the script's own arithmetic on the same grid, so it
-    # should meet Magic's box to rounding. This bound is what the tests and
-    # the grid run hold it to.
-    variable tolerance 0.001
-
     variable placed
     set rows [rows [check $sizes]]
 
