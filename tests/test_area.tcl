@@ -90,7 +90,7 @@ case area_candidates_meet_magic {
     expect {$by_model eq $by_magic} "the model ranks $by_model, Magic $by_magic"
 }
 
-# The review's cases, by the model alone
+# The review's cases, by the model alone, on the first block's sizes
 # The review measured Magic's box (0.165 um inside the GDS box on every
 # side) with MC's empty row and its channel of 0.6 um still drawn, which
 # the layout script now leaves out when MC_M is 0.
@@ -111,12 +111,25 @@ case area_review_cases_ranked {
 
     set saved [expr {$area - [dict get $none area]}]
     set magic_width [expr {[dict get $today width] - 0.33}]
-    set magic_saved [expr {($magic_width) * ([dict get $today height] - [dict get $none height])
+    set magic_saved [expr {$magic_width * ([dict get $today height] - [dict get $none height])
         - 0.6 * $magic_width}]
     puts [format "  removing MC saves %.1f um2, %.1f um2 on Magic's box with its empty row" \
         $saved $magic_saved]
     expect {[dict get $none width] == [dict get $today width]} "removing MC changes the width"
     expect {abs($magic_saved - 587) < 1} "removing MC saves $magic_saved um2 on the review's terms, not 587"
+
+    # The review lengthened the sink, its reference and MB8 alone, and M1 with its replica
+    set magic_area [expr {$magic_width * ([dict get $today height] - 0.33)}]
+    foreach {what changes review} {
+        "a sink and reference at L = 8 um" {M3_L 8.0 MB1_L 8.0 MB8_L 8.0 MB8_W 1.0 MB2_L 4.0 MB6_L 4.0 DN1_L 4.0} 940
+        "M1 at L = 4 um" {M1_L 4.0 MIR_L 4.0} 1245
+    } {
+        set longer [iss::area::estimate [dict merge [csa_params] $changes]]
+        set added [expr {([dict get $longer width] - 0.33) * ([dict get $longer height] - 0.33)
+            - $magic_area}]
+        puts [format "  %s adds %.1f um2 on Magic's box" $what $added]
+        expect {abs($added - $review) < 1} "$what adds $added um2, not $review"
+    }
 }
 
 case area_agrees_at_tolerance {
