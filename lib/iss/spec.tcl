@@ -339,3 +339,166 @@ proc iss::spec::reported {spec} {
     }
     return $reasons
 }
+
+# Read the locked toml files through python3's tomllib: dict of kit, corners, rows
+# Rows of later files add to those of earlier ones, and a name given twice is an error.
+proc iss::spec::locked {files} {
+    set script {
+import json, sys, tomllib
+kit, corners, rows = None, [], {}
+for path in sys.argv[1:]:
+    with open(path, "rb") as f:
+        data = tomllib.load(f)
+    kit = data.get("kit", kit)
+    corners += data.get("corner", [])
+    for row in data.get("spec", []):
+        if row["name"] in rows:
+            sys.exit(f"{path}: row {row['name']} is given twice")
+        rows[row["name"]] = row
+if kit is None or not corners or not rows:
+    sys.exit("no kit, corner or spec row in " + " ".join(sys.argv[1:]))
+print(json.dumps({"kit": kit, "corners": corners, "rows": rows}))
+}
+    package require json
+    foreach file $files {
+        if {![file readable $file]} {
+            iss::fail "no locked limits at $file"
+        }
+    }
+    if {[catch {exec python3 -c $script {*}$files 2>@1} text]} {
+        iss::fail "the locked limits do not read: $text"
+    }
+    return [json::json2dict $text]
+}
+
+# Two values are the same as numbers when both are numbers, else as text
+proc iss::spec::same {a b} {
+    if {[string is double -strict $a] && [string is double -strict $b]} {
+        return [expr {$a == $b}]
+    }
+    return [expr {$a eq $b}]
+}
+
+# Differences between a spec read by iss::spec::read and the locked rows
+proc iss::spec::differences {spec locked {report 0}} {
+    set differences {}
+
+    # kit
+    if {[dict get $spec kit] ne [dict get $locked kit]} {
+        lappend differences "kit: spec [dict get $spec kit], locked [dict get $locked kit]"
+    }
+
+    # corners by name
+    set cornerKeys {name process vdd temp res cap}
+    set specCorners {}
+    foreach corner [dict get $spec corners] {
+        dict set specCorners [dict get $corner name] $corner
+    }
+    set lockedCorners {}
+    foreach corner [dict get $locked corners] {
+        dict for {key value} $corner {
+            if {$key ni $cornerKeys} {
+                lappend differences "corner [dict get $corner name]: locked key '$key' has no place in the spec file"
+            }
+        }
+        dict set lockedCorners [dict get $corner name] $corner
+    }
+    foreach name [lsort -unique [concat [dict keys $specCorners] [dict keys $lockedCorners]]] {
+        if {![dict exists $lockedCorners $name]} {
+            lappend differences "corner $name: in the spec file only"
+            if {$report} {puts "  corner $name: in the spec file only"}
+            continue
+        }
+        if {![dict exists $specCorners $name]} {
+            lappend differences "corner $name: in the locked limits only"
+            if {$report} {puts "  corner $name: in the locked limits only"}
+            continue
+        }
+        set count [llength $differences]
+        foreach key {process vdd temp res cap} {
+            set mine [dict get $specCorners $name $key]
+            set theirs nominal
+            if {[dict exists $lockedCorners $name $key]} {
+                set theirs [dict get $lockedCorners $name $key]
+            }
+            if {![same $mine $theirs]} {
+                lappend differences "corner $name: $key is '$mine' in the spec file, '$theirs' locked"
+            }
+        }
+        set found [expr {[llength $differences] - $count}]
+        if {$found} {
+            if {$report} {puts "  corner $name: differs ($found)"}
+        } else {
+            if {$report} {puts "  corner $name: same"}
+        }
+    }
+
+    # rows by name
+    set rowKeys {name figure min max unit at stretch samples statistic about}
+    set specRows [dict get $spec rows]
+    set lockedRows [dict get $locked rows]
+    foreach name [lsort -unique [concat [dict keys $specRows] [dict keys $lockedRows]]] {
+        if {![dict exists $lockedRows $name]} {
+            lappend differences "row $name: in the spec file only"
+            if {$report} {puts "  row $name: in the spec file only"}
+            continue
+        }
+        if {![dict exists $specRows $name]} {
+            lappend differences "row $name: in the locked limits only"
+            if {$report} {puts "  row $name: in the locked limits only"}
+            continue
+        }
+        set count [llength $differences]
+        set mine [dict get $specRows $name]
+        set theirs [dict get $lockedRows $name]
+        dict for {key value} $theirs {
+            if {$key ni $rowKeys} {
+                lappend differences "row $name: locked key '$key' has no place in the spec file"
+            }
+        }
+
+        # fields, absent as empty
+        foreach key {figure min max unit samples statistic} {
+            set locked {}
+            if {[dict exists $theirs $key]} {
+                set locked [dict get $theirs $key]
+            }
+            if {![same [dict get $mine $key] $locked]} {
+                lappend differences "row $name: $key is '[dict get $mine $key]' in the spec file, '$locked' locked"
+            }
+        }
+
+        # kind from the stretch flag
+        set kind binding
+        if {[dict exists $theirs stretch] && [dict get $theirs stretch]} {
+            set kind stretch
+        }
+        if {[dict get $mine kind] ne $kind} {
+            lappend differences "row $name: kind is [dict get $mine kind] in the spec file, $kind locked"
+        }
+
+        # conditions, key by key
+        set at {}
+        if {[dict exists $theirs at]} {
+            set at [dict get $theirs at]
+        }
+        set mineAt [dict get $mine at]
+        if {[lsort [dict keys $mineAt]] ne [lsort [dict keys $at]]} {
+            lappend differences "row $name: at is '$mineAt' in the spec file, '$at' locked"
+        } else {
+            dict for {key value} $at {
+                if {[dict get $mineAt $key] ne $value} {
+                    lappend differences "row $name: at $key is '[dict get $mineAt $key]' in the spec file, '$value' locked"
+                }
+            }
+        }
+
+        set found [expr {[llength $differences] - $count}]
+        if {$found} {
+            if {$report} {puts "  row $name: differs ($found)"}
+        } else {
+            if {$report} {puts "  row $name: same"}
+        }
+    }
+    return $differences
+}
