@@ -4,12 +4,13 @@ lappend auto_path [file join $root lib]
 package require iss
 
 set areaDir [file normalize [file join build tests area]]
+set firstBlock tests/cases/params_first_block.tcl
 
 # Write a copy of params.tcl with some literal sizes replaced, and return its path
 # A size that params.tcl derives from another (MB2_L from MB1_L, say) is
 # left to follow it.
-proc area_variant {name changes} {
-    set text [read_text design/csa/params.tcl]
+proc area_variant {name changes {base design/csa/params.tcl}} {
+    set text [read_text $base]
     foreach {size value} $changes {
         set pattern "^set $size (?:\[-0-9.\]+|row|sink)(\[ \t\]*(;#\[^\n\]*)?)$"
         set count [regsub -line $pattern $text "set $size $value\\1" text]
@@ -95,11 +96,11 @@ case area_candidates_meet_magic {
 # side) with MC's empty row and its channel of 0.6 um still drawn, which
 # the layout script now leaves out when MC_M is 0.
 case area_review_cases_ranked {
-    set today [iss::area::estimate [csa_params]]
+    set today [iss::area::estimate [csa_params $::firstBlock]]
     set area [dict get $today area]
-    set half [iss::area::estimate [csa_params [area_variant mc_half {MC_M 1}]]]
-    set none [iss::area::estimate [csa_params [area_variant mc_none {MC_M 0}]]]
-    set sixth [iss::area::estimate [csa_params [area_variant sink_m6 {M3_M 6}]]]
+    set half [iss::area::estimate [csa_params [area_variant mc_half {MC_M 1} $::firstBlock]]]
+    set none [iss::area::estimate [csa_params [area_variant mc_none {MC_M 0} $::firstBlock]]]
+    set sixth [iss::area::estimate [csa_params [area_variant sink_m6 {M3_M 6} $::firstBlock]]]
 
     set saved [expr {$area - [dict get $half area]}]
     puts [format "  halving MC saves %.1f um2" $saved]
@@ -124,7 +125,7 @@ case area_review_cases_ranked {
         "a sink and reference at L = 8 um" {M3_L 8.0 MB1_L 8.0 MB8_L 8.0 MB8_W 1.0 MB2_L 4.0 MB6_L 4.0 DN1_L 4.0} 940
         "M1 at L = 4 um" {M1_L 4.0 MIR_L 4.0} 1245
     } {
-        set longer [iss::area::estimate [dict merge [csa_params] $changes]]
+        set longer [iss::area::estimate [dict merge [csa_params $::firstBlock] $changes]]
         set added [expr {([dict get $longer width] - 0.33) * ([dict get $longer height] - 0.33)
             - $magic_area}]
         puts [format "  %s adds %.1f um2 on Magic's box" $what $added]

@@ -52,7 +52,7 @@ N 1300 -750 1300 -720 {}
 C {lab_pin.sym} 1300 -720 0 1 {name=l14 sig_type=std_logic lab=out}
 P 4 5 1440 -1000 2080 -1000 2080 -560 1440 -560 1440 -1000 {dash=5}
 T {output branch} 1450 -990 0 0 0.5 0.5 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1580 -780 0 0 {name=M4 W="tcleval($M4_W)" L="tcleval($M4_L)" model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1580 -780 0 0 {name=M4 W="tcleval($M4_W)" L="tcleval($M4_L)" mult="tcleval($M4_M)" model=pfet_g5v0d10v5 spiceprefix=X}
 N 1560 -780 1520 -780 {}
 C {lab_pin.sym} 1520 -780 0 0 {name=l15 sig_type=std_logic lab=vbp}
 N 1600 -810 1600 -840 {}

@@ -150,7 +150,7 @@ label 1300 -720 out
 
 # output branch
 frame 1440 -1000 2080 -560 "output branch"
-mos p M4 1580 -780 y vbp vdd vdd [sizes M4]
+mos p M4 1580 -780 y vbp vdd vdd [sizes M4 {mult M}]
 mos p M5 1880 -780 out vcp y vdd [sizes M5]
 
 # bias

@@ -154,7 +154,7 @@ proc run {} {
 
     set nfet nfet_g5v0d10v5
     set pfet pfet_g5v0d10v5
-    foreach name {M1_W M1_L M1_NF M2_W M2_L M2_NF M3_W M3_L M3_M M4_W M4_L
+    foreach name {M1_W M1_L M1_NF M2_W M2_L M2_NF M3_W M3_L M3_M M4_W M4_L M4_M
                   M5_W M5_L MB1_W MB1_L MB2_W MB2_L MB3_W MB3_L MB4_W MB4_L
                   MB5_W MB5_L MB6_W MB6_L MB7_W MB7_L MB8_W MB8_L MIR_W MIR_L
                   MF_W MF_L MFR_W MFR_L CF_SIDE DN1_W DN1_L DP_W DP_L DN_W DN_L
@@ -164,6 +164,7 @@ proc run {} {
     set M1_NF [expr {int($M1_NF)}]
     set M2_NF [expr {int($M2_NF)}]
     set M3_M [expr {int($M3_M)}]
+    set M4_M [expr {int($M4_M)}]
     set MC_M [expr {int($MC_M)}]
     set MC_PLACE [setting MC_PLACE {row sink}]
     set letters {A B C D E F G H I J}
@@ -173,6 +174,12 @@ proc run {} {
     for {set k 0} {$k < $M3_M} {incr k} {
         lappend m3units [unit M3_[expr {$k + 1}] $nfet $M3_W $M3_L 1 up \
             [expr {$k % 2 ? {vss x} : {x vss}}] ibias]
+    }
+
+    set m4units {}
+    for {set k 0} {$k < $M4_M} {incr k} {
+        lappend m4units [unit M4_[expr {$k + 1}] $pfet $M4_W $M4_L 1 up \
+            [expr {$k % 2 ? {vdd y} : {y vdd}}] vbp]
     }
 
     set mcunits {}
@@ -187,18 +194,18 @@ proc run {} {
     }
 
     set rows [list \
-        [list pmos \
+        [concat [list pmos \
             [unit MIR $pfet $MIR_W $MIR_L 1 down {vrep vdd} vrep] \
             [unit M1 $pfet [expr {$M1_W / $M1_NF}] $M1_L $M1_NF down \
                 [alternate vdd x $M1_NF] in] \
             [unit MFR $pfet $MFR_W $MFR_L 1 down {vrep vgf} vgf] \
             [unit MF $pfet $MF_W $MF_L 1 up {in out} vgf] \
             CF \
-            [unit M5 $pfet $M5_W $M5_L 1 up {out y} vcp] \
-            [unit M4 $pfet $M4_W $M4_L 1 up {y vdd} vbp] \
+            [unit M5 $pfet $M5_W $M5_L 1 up {out y} vcp]] \
+            $m4units [list \
             [unit MB3 $pfet $MB3_W $MB3_L 1 down {vbp vdd} vbp] \
             [unit MB4 $pfet $MB4_W $MB4_L 1 down {vdd vcn} vbp] \
-            [unit MB7 $pfet $MB7_W $MB7_L 1 down {vdd vcp} vcp]] \
+            [unit MB7 $pfet $MB7_W $MB7_L 1 down {vdd vcp} vcp]]] \
         [concat [list pmos] \
             [chain MD3 [lreverse $letters] $pfet $DP_W $DP_L up vd3 vdd vd1 \
                 {d3i d3h d3g d3f d3e d3d d3c d3b d3a}] \

@@ -3,7 +3,7 @@
 namespace eval iss::area {
     # sizes that the layout script reads
     variable names {
-        M1_W M1_L M1_NF M2_W M2_L M2_NF M3_W M3_L M3_M M4_W M4_L M5_W M5_L
+        M1_W M1_L M1_NF M2_W M2_L M2_NF M3_W M3_L M3_M M4_W M4_L M4_M M5_W M5_L
         MB1_W MB1_L MB2_W MB2_L MB3_W MB3_L MB4_W MB4_L MB5_W MB5_L
         MB6_W MB6_L MB7_W MB7_L MB8_W MB8_L MIR_W MIR_L MF_W MF_L MFR_W MFR_L
         CF_SIDE DN1_W DN1_L DP_W DP_L DN_W DN_L MC_W MC_L MC_M
@@ -84,7 +84,7 @@ proc iss::area::check {sizes} {
     if {[llength $missing]} {
         iss::fail "the sizes lack [join $missing {, }]"
     }
-    foreach name {M1_NF M2_NF M3_M MC_M} {
+    foreach name {M1_NF M2_NF M3_M M4_M MC_M} {
         set value [dict get $checked $name]
         if {$value != round($value) || $value < 0} {
             iss::fail "size $name is [dict get $sizes $name], not a count"
@@ -102,6 +102,10 @@ proc iss::area::rows {sizes} {
     for {set k 0} {$k < $M3_M} {incr k} {
         lappend m3units [list nfet $M3_W $M3_L 1 up [expr {$k % 2 ? {vss x} : {x vss}}] ibias]
     }
+    set m4units {}
+    for {set k 0} {$k < $M4_M} {incr k} {
+        lappend m4units [list pfet $M4_W $M4_L 1 up [expr {$k % 2 ? {vdd y} : {y vdd}}] vbp]
+    }
     set mcunits {}
     for {set k 0} {$k < $MC_M} {incr k} {
         lappend mcunits [list nfet $MC_W $MC_L 1 up {vss vss} ibias]
@@ -112,17 +116,17 @@ proc iss::area::rows {sizes} {
     }
 
     set rows [list \
-        [list pmos \
+        [concat [list pmos \
             [list pfet $MIR_W $MIR_L 1 down {vrep vdd} vrep] \
             [list pfet [expr {$M1_W / $M1_NF}] $M1_L $M1_NF down [alternate vdd x $M1_NF] in] \
             [list pfet $MFR_W $MFR_L 1 down {vrep vgf} vgf] \
             [list pfet $MF_W $MF_L 1 up {in out} vgf] \
             [list CF $CF_SIDE] \
-            [list pfet $M5_W $M5_L 1 up {out y} vcp] \
-            [list pfet $M4_W $M4_L 1 up {y vdd} vbp] \
+            [list pfet $M5_W $M5_L 1 up {out y} vcp]] \
+            $m4units [list \
             [list pfet $MB3_W $MB3_L 1 down {vbp vdd} vbp] \
             [list pfet $MB4_W $MB4_L 1 down {vdd vcn} vbp] \
-            [list pfet $MB7_W $MB7_L 1 down {vdd vcp} vcp]] \
+            [list pfet $MB7_W $MB7_L 1 down {vdd vcp} vcp]]] \
         [concat [list pmos] \
             [chain pfet $DP_W $DP_L up vd3 vdd vd1 {d3i d3h d3g d3f d3e d3d d3c d3b d3a}] \
             $md2units] \
