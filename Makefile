@@ -19,9 +19,9 @@ TABLE_LENGTHS := 0.5 1 2 4 8
 TABLE_CORNERS := tt ss ff
 TABLE_TEMPS := -40 27 85
 
-.PHONY: all netlist benches layout tables fits plots test signoff clean
+.PHONY: all netlist benches layout tables fits finger plots test signoff clean
 
-all: netlist benches layout tables fits plots
+all: netlist benches layout tables fits finger plots
 
 # schematic netlist
 # A tcleval() that fails leaves "?" in place of its value and xschem goes
@@ -65,6 +65,17 @@ fits: $(DEVICES:%=$(BUILD)/fits/%.json)
 
 $(BUILD)/fits/%.json: $(BUILD)/tables/%/tt_27.csv $(ISS)
 	bin/iss fit ekv -dev $* -tables $(BUILD)/tables -out $(BUILD)/fits
+
+# tables and fits at the finger width that the layout draws, for iss size
+FINGER_W := 2
+finger: $(DEVICES:%=$(BUILD)/finger/fits/%.json)
+
+$(BUILD)/finger/tables/%/tt_27.csv: $(ISS)
+	bin/iss characterise -dev $* -L "$(TABLE_LENGTHS)" -corners "$(TABLE_CORNERS)" \
+		-temps "$(TABLE_TEMPS)" -w $(FINGER_W) -out $(BUILD)/finger/tables
+
+$(BUILD)/finger/fits/%.json: $(BUILD)/finger/tables/%/tt_27.csv $(ISS)
+	bin/iss fit ekv -dev $* -tables $(BUILD)/finger/tables -out $(BUILD)/finger/fits
 
 # gm/ID and Cgg plots of the typical tables, the fits against them, and
 # the ENC of the input device at both ends of the pad range

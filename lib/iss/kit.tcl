@@ -78,3 +78,28 @@ proc iss::kit::temperature {value} {
     }
     return $value
 }
+
+# Return {ca dw} of the MIM capacitor at a cap corner: C = ca (w + dw)(l + dw)
+# with ca in F/um^2, w and l in um and dw in m
+proc iss::kit::mim {cap} {
+    set names {nominal nom nom nom high high low low}
+    if {![dict exists $names $cap]} {
+        iss::fail "unknown cap corner '$cap' (known: nominal, high, low)"
+    }
+    set file [file join [file dirname [library]] continuous parameters_cap_[dict get $names $cap].spice]
+    if {![file readable $file]} {
+        iss::fail "no MIM parameters at $file"
+    }
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+    set values {}
+    foreach name {ca dw} {
+        if {![regexp "sw_cap_mim_$name = \\{(\[-+0-9.e\]+)\\+corner_factor\\*(\[-+0-9.e\]+)\\}" \
+                $text -> nominal shift]} {
+            iss::fail "no sw_cap_mim_$name in $file"
+        }
+        lappend values [expr {$nominal + $shift}]
+    }
+    return $values
+}
