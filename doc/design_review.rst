@@ -19,12 +19,12 @@ First review of the plan
      - A CF of 3.1 um side gives 24.95 fF at the cap-high corners, so the charge gain falls to about 39.6 mV/fC at ss_cold and ss_hot, under the 40 mV/fC minimum.
      - critical
      - CF is sized from the corner equation of the kit's MIM model. ``in`` and ``out`` never run side by side in the layout. The extraction of the 3.04 um side still gave 0.53 fF from ``in`` to ``out``, nearly all of it the metal 4 of the top plate contact over the bottom plate, and the gain fell to 40.58 mV/fC at ss_hot. The side was then re-centred to 3.00 um (``CF_SIDE`` in ``design/csa/params.tcl``), which gives 41.56 to 57.89 mV/fC over the five corners in the same run.
-     - The charge_gain row at all five corners on the extracted netlist in ``signoff run``. The test that ``iss size`` keeps the gain inside 40 to 60 mV/fC at both cap corners is not built yet (``iss:size_csa``).
+     - The charge_gain row at all five corners on the extracted netlist in ``signoff run``, and ``size_gain_centred_at_cap_corners`` in ``tests/test_size.tcl``, which judges the committed sizes and requires the predicted gain inside 40 to 60 mV/fC at every corner and centred between the tightened limits. ``iss size csa`` now owns CF's side and centres it with the extracted coupling of ``specs/csa_extraction.txt``.
    * - R2
      - Halving every bias mirror moves ENC from 43 e- to only 50 e- at tt, so a fault planted that way can never fail enc_100f.
      - major
-     - The planted fault ``tests/faults/bias_mirror_halved.patch`` halves only the mirror that feeds M3 (``M3_W`` from 2 to 1 um), so M1 falls to 1.5 uA. Its ENC entry is kept and listed as an expected miss. The design is not weakened. The replica sink MB8 would then need 0.375 um, under the kit's least width, so ``params.tcl`` keeps it at 0.42 um and makes it longer at the same W/L.
-     - The faults check of ``signoff run``. In the run of the faults on commit 2ce79cc, ``bias_mirror_halved_rise`` was caught with 41.3 to 61.8 ns over the five corners (limit 40 ns), and ``bias_mirror_halved_enc`` was not: ENC rose from 72.9 to 99.7 e- to 98.3 to 150.2 e- (limit 300 e-). It stays open as ``csa:faults:bias_mirror_halved_enc`` in ``signoff/pending``.
+     - The planted fault ``tests/faults/bias_mirror_halved.patch`` halves only the mirror that feeds M3 (``M3_W`` halved after the anchor line of ``params.tcl``), so M1 loses more than half its current (from 4 to 1.5 uA on the first block). Its ENC entry is kept and listed as an expected miss. The design is not weakened. The replica sink MB8 would then need 0.375 um, under the kit's least width, so ``params.tcl`` keeps it at 0.42 um and makes it longer at the same W/L.
+     - The faults check of ``signoff run``. In the run of the faults on commit 2ce79cc, ``bias_mirror_halved_rise`` was caught with 41.3 to 61.8 ns over the five corners (limit 40 ns), and ``bias_mirror_halved_enc`` was not: ENC rose from 72.9 to 99.7 e- to 98.3 to 150.2 e- (limit 300 e-). On the re-sized block it reached 137.7 e- at ss_hot while its rise half was caught with 51.1 ns at ff_hot. It stays open as ``csa:faults:bias_mirror_halved_enc`` in ``signoff/pending``.
    * - R3
      - Sizes written into both ``params.tcl`` and the schematic let a fault patch reach the layout but not the netlist, so LVS fails before the named row is judged.
      - major
@@ -38,8 +38,8 @@ First review of the plan
    * - R5
      - The slowest corner for the rise time is ff_hot (26.1 ns), not ss_hot, because gm1 falls with temperature and the cap-low Cf lowers the feedback factor.
      - minor
-     - ``iss size`` will evaluate the rise time at every corner with that corner's Cf.
-     - The rise_time row at ff_hot in ``signoff run``. The sizer's test is not built yet (``iss:size_csa``).
+     - ``iss size csa`` evaluates the rise time at every corner with that corner's Cf.
+     - The rise_time row at ff_hot in ``signoff run``, and ``size_worst_rise_at_ff_hot_for_first_block`` in ``tests/test_size.tcl``, which finds the sizer's slowest corner at ff_hot for the first block's sizes.
    * - R6
      - A CACE run that installs but fails on a bad key falls through to the plain ngspice path and publishes a datasheet.
      - minor
@@ -70,6 +70,44 @@ Both cases held for the plan as written and both are mended in the block.
      - major
      - A divider of three stages (MD1 to MD5) takes 0.1 uA from the reference diode through ten units in series, divides it by 100 with a ten-unit parallel diode and a ten-unit series mirror, and sinks the last tenth through another series mirror. It adds 0.1 uA to the supply.
      - The same reset_decay row.
+
+Review of the sizing plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Rise time is corrected on the schematic but judged after extraction, which slows it by about a fifth at every corner, so a pick on the rise row at ff_hot misses 40 ns.
+     - critical
+     - ``specs/csa_extraction.txt`` holds a factor per row and corner (extracted over schematic) and the in-to-out coupling, written by ``scripts/extraction_factors.tcl`` from the hand-sized block's sign-off run. The sizer multiplies its models by them, and the spec file keeps 25% margin on both rise rows. The first block does not keep that margin at ff_hot (31.0 ns at full scale after extraction against 30 ns), so no candidate of its current and size meets it. The sizer raised M1's current to 5 uA and the block grew from 2399.3 to 2533.2 um^2.
+     - The rise_time row at ff_hot in ``signoff run`` on the re-sized block (24.69 ns, predicted 25.11 ns) and the table of predicted against extracted rows in ``doc/reports/sizing.md``.
+   * - S2
+     - With a new reference length the width-ratio formulas move every current on ``ibias``.
+     - critical
+     - Every mirror on ``ibias`` takes MB1's length and every current and the supply current are computed from W/L in ``lib/iss/params_derived.tcl``. M4 is built from units of MB3, because the kit's pfet of 2 um carried 28% less than twice the current of one of 1 um.
+     - ``currents_op_at_1um`` to ``currents_op_at_8um`` in ``tests/test_currents.tcl`` hold the formula currents against an op at every sink length of the grid. They miss 10% on ID1 at every length (body effect in the ten-unit stack, about -19%) and on I4 at 4 um and 8 um (-10.8% and -12.2%, the nfet width effect between MB2 and MB1), and are listed in ``tests/misses``. ``currents_follow_the_reference_length`` shows that a new MB1 length moves no current, and the reset_decay row holds in ``signoff run`` on the re-sized block (5.45 to 12.31 us).
+   * - S3
+     - A sum of footprints ranks candidates wrongly, because the row placement of ``layout.tcl`` sets the bounding box.
+     - major
+     - ``iss::area::estimate`` repeats the placement and routing of ``design/csa/layout.tcl``, and the shortlist is drawn in Magic, whose bounding box decides.
+     - ``tests/test_area.tcl`` (the model against Magic at six candidates and the review's five figures), ``scripts/draw_grid.tcl`` (67 grid points, worst model error 0.000%), the shortlist table of ``doc/reports/sizing.md``, and the area row of ``signoff run`` (2533.2 um^2, as predicted).
+   * - S4
+     - A series device into the gate of M3 adds noise instead of filtering it, because its channel is a distributed RC.
+     - major
+     - No series filter device is in the grid, since no bench has shown one that filters at every corner. MC stays, and the grid may shrink it, move it to the end of the sink row or drop it.
+     - The noise bench at the five corners on the re-sized block in ``signoff run`` (enc_100f 71.0 to 97.9 e-, enc_400f 190.6 to 250.9 e-).
+   * - S5
+     - Sizing inside CI breaks the time budget, the reproducibility and the fault patches.
+     - major
+     - The full sizing run (the search, ``make`` and ``signoff run``) is made outside CI and named in ``doc/reports/sizing.md``. The search alone runs in the tests with the committed extraction factors, and the fault patches insert relative overrides after the anchor line of ``params.tcl``.
+     - ``size_reproduces_params`` and ``size_same_params_twice`` in ``tests/test_size.tcl``, ``currents_fault_patches_apply`` in ``tests/test_currents.tcl``, and the four fault entries of ``signoff run`` on the re-sized block (three caught, ``bias_mirror_halved_enc`` the expected miss at 137.7 e-).
 
 Changes from the first sizes
 ----------------------------

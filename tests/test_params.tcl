@@ -101,7 +101,10 @@ case params_reach_netlist_and_layout {
     expect {[dict get $before l] == $M1_L} "XM1 has L=[dict get $before l], params.tcl says $M1_L"
     set devices [layout_devices build/layout/csa.gds]
     set n [count_devices $devices $pfet $finger $M1_L]
-    expect {$n >= $M1_NF} "the layout has $n pfets of $finger/$M1_L, M1 alone has $M1_NF"
+    expect {$n >= $M1_NF + 1} "the layout has $n pfets of $finger/$M1_L, M1 and its replica MIR alone have [expr {$M1_NF + 1}]"
+
+    # other pfets may share M1's finger size (M5 is 2/1 um)
+    set others [expr {$n - $M1_NF - 1}]
 
     puts "  raising M1_L from $M1_L to 2 in a copy"
     set copy [project_copy r3]
@@ -113,7 +116,7 @@ case params_reach_netlist_and_layout {
     set n [count_devices $devices $pfet $finger 2.0]
     expect {$n >= $M1_NF} "the copy's layout has $n pfets of $finger/2, M1 alone has $M1_NF"
     set n [count_devices $devices $pfet $finger $M1_L]
-    expect {$n == 0} "the copy's layout still has $n pfets of $finger/$M1_L"
+    expect {$n == $others} "the copy's layout still has $n pfets of $finger/$M1_L, where only $others other devices have that size"
 }
 
 case mir_follows_m1 {
@@ -136,11 +139,13 @@ case mir_follows_m1 {
 
 # MB8 keeps the kit's least width of 0.42 um and grows longer at the same W/L
 case mb8_keeps_least_width {
-    # M3_W sets I3 and so IMIR: 2.0 is the block, 1.072 puts MB8 at 0.42 um
-    # exactly, 1.07 just under it, and 1.0 is the halved mirror of the fault
+    # M3_W sets I3 and so IMIR on the first block's sizes: 2.0 is that
+    # block, 1.072 puts MB8 at 0.42 um exactly, 1.07 just under it, and 1.0
+    # is the halved mirror of the fault
     foreach {m3w width length} {2.0 1.0 4.0  1.072 0.42 4.0  1.07 0.42 4.01  1.0 0.42 4.48} {
         set copy [project_copy mb8]
         set file $copy/design/csa/params.tcl
+        file copy -force tests/cases/params_first_block.tcl $file
         set_param $file M3_W $m3w
         set sizes [csa_params $file]
         dict with sizes {}

@@ -44,14 +44,20 @@ case readme_usage_runs_as_typed {
     }
     expect {[lmap row $rows {dict get $row w_um}] eq {5.00 10.00 20.00 40.00}} "widths of iss enc: [lmap row $rows {dict get $row w_um}]"
 
-    # the last two say that they are not built, and do not read their options
-    foreach line [lrange $usageLines 3 4] {
-        set run [usage_run $folder $line]
-        puts "    exit [dict get $run status]: [dict get $run output]"
-        expect {[dict get $run status] != 0} "'$line' passed"
-        expect {[regexp -line {^iss: (size|check) csa is not built yet$} [dict get $run output]]
-            && ![regexp {option} [dict get $run output]]} "'$line' said: [dict get $run output]"
-    }
+    # the size line is the committed command at the default count, which
+    # size_reproduces_params runs
+    set committed [size_committed_command]
+    set typed [concat [lrange [lindex $usageLines 3] 3 end] -evals $iss::size::evalsDefault]
+    puts "    params.tcl was written by: iss size csa $committed"
+    expect {$committed eq $typed} "README's size line is not the command of params.tcl ($committed)"
+
+    # the last says that it is not built, and does not read its options
+    set line [lindex $usageLines 4]
+    set run [usage_run $folder $line]
+    puts "    exit [dict get $run status]: [dict get $run output]"
+    expect {[dict get $run status] != 0} "'$line' passed"
+    expect {[regexp -line {^iss: check csa is not built yet$} [dict get $run output]]
+        && ![regexp {option} [dict get $run output]]} "'$line' said: [dict get $run output]"
 }
 
 case list_options_in_every_form {

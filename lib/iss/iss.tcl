@@ -7,7 +7,7 @@ namespace eval iss {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {kit ngspice table characterise fit enc plot spec area} {
+foreach part {kit ngspice table characterise fit enc plot spec area csa size} {
     source [file join $iss::home $part.tcl]
 }
 
@@ -87,7 +87,7 @@ proc iss::usage {} {
         "  iss plot tables -dev DEVICE \[-corner C\] \[-temp T\] \[-tables DIR\] \[-out DIR\]"
         "  iss plot fits -dev DEVICE \[-corner C\] \[-temp T\] \[-tables DIR\] \[-fits DIR\] \[-out DIR\]"
         "  iss plot enc -cd C -tp T -id I \[-sink {W L I}\] \[-tau T\] \[-dev DEVICE\] \[-corner C\] \[-temp T\] \[-fits DIR\] \[-out DIR\]"
-        "  iss size csa -cd C -tp T -spec FILE -minimise area      (not built yet)"
+        "  iss size csa -cd C -tp T -spec FILE -minimise area \[-enc E\] \[-evals N\] \[-draw yes|no\] \[-out FILE\]"
         "  iss check csa                                           (not built yet)"
     } \n]
 }
@@ -100,7 +100,8 @@ proc iss::main {arguments} {
             fit {iss::fit::command $arguments}
             enc {iss::enc::command $arguments}
             plot {iss::plot::command $arguments}
-            size - check {
+            size {iss::size::command $arguments}
+            check {
                 iss::fail "$command [lindex $arguments 0] is not built yet"
             }
             "" - help - -h - --help {puts [iss::usage]}

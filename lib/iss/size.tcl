@@ -1,0 +1,702 @@
+# iss size csa
+
+namespace eval iss::size {
+    variable anchor "# ---- derived sizes below; fault patches add their overrides on the line after this one ----"
+    variable evalsDefault 8000
+    variable progressEvery 250
+    variable shortlistMax 6
+
+    # shortlist: feasible candidates within this fraction of the least model area
+    variable shortlistSpan 0.04
+
+    # the layout draws M1 and the sink units in fingers of this width, and
+    # the sizer's tables are characterised at it
+    variable finger 2.0
+
+    # search grid, coarse values first pass, fine values for the refinement
+    variable coarse {
+        M1_L   {0.5 1 2}
+        M1_NF  {2 4 6 8 10 12 14 16}
+        UNIT_L {1 2 4 8}
+        M3_M   {3 4 5 6 7 8}
+        M4_M   {1 2}
+        MC     {none row:1:10:10 row:1:10:20 row:2:10:20 sink:1:4 sink:2:4 sink:1:8 sink:2:8 sink:4:8}
+    }
+    variable fine {
+        M1_L   {0.5 1 2}
+        M1_NF  {2 3 4 5 6 7 8 9 10 11 12 13 14 15 16}
+        UNIT_L {1 2 4 8}
+        M3_M   {3 4 5 6 7 8}
+        M4_M   {1 2}
+        MC     {none sink:1:4 sink:2:4 sink:3:4 sink:4:4 sink:1:8 sink:2:8 sink:3:8 sink:4:8
+                row:1:5:10 row:1:10:10 row:1:5:20 row:2:5:20 row:1:10:20 row:2:10:20}
+    }
+
+    # sizes that the grid does not move
+    variable fixed {
+        IREF 1.0
+        M2_W 8.0 M2_L 0.5 M2_NF 2
+        M4_W 1.0 M4_L 4.0
+        M5_W 2.0 M5_L 1.0
+        MB2_W 1.0 MB3_W 1.0 MB3_L 4.0 MB4_W 1.0 MB4_L 4.0
+        MB5_W 0.5 MB5_L 8.0 MB6_W 1.0 MB7_W 0.5 MB7_L 8.0
+        MF_W 1.0 MF_L 2.0
+        DN1_W 2.0 DP_W 1.0 DP_L 2.0 DN_W 1.0 DN_L 2.0
+    }
+
+    # corners in the order that fails most candidates first
+    variable order {ff_hot ss_hot tt ss_cold ff_cold}
+}
+
+proc iss::size::command {arguments} {
+    set arguments [lassign $arguments block]
+    if {$block ne "csa"} {
+        iss::fail "size knows the block csa only, not '$block'"
+    }
+    variable evalsDefault
+    set options [iss::options $arguments [list \
+        -cd {} -tp {} -spec {} -minimise {} -enc none -evals $evalsDefault \
+        -fits build/finger/fits -tables build/finger/tables \
+        -extraction specs/csa_extraction.txt -out design/csa/params.tcl \
+        -derived lib/iss/params_derived.tcl -work build/size/csa -draw yes \
+        -locked {signoff/csa.limits.toml signoff/csa.toml}]]
+    if {[dict get $options -minimise] ne "area"} {
+        iss::fail "-minimise knows area only, not '[dict get $options -minimise]'"
+    }
+    set evals [dict get $options -evals]
+    if {![string is integer -strict $evals] || $evals < 1} {
+        iss::fail "-evals wants a positive count of evaluations, not '$evals'"
+    }
+    set draw [dict get $options -draw]
+    if {$draw ni {yes no}} {
+        iss::fail "-draw wants yes or no, not '$draw'"
+    }
+    set spec [iss::spec::read [dict get $options -spec]]
+
+    # hold the spec file to the locked limits
+    set differences [iss::spec::differences $spec [iss::spec::locked [dict get $options -locked]]]
+    if {[llength $differences]} {
+        iss::fail "[dict get $options -spec] differs from the locked limits: [join $differences {; }]"
+    }
+    if {[dict get $options -enc] ne "none"} {
+        set spec [iss::spec::tighten $spec [dict get $options -enc]]
+    }
+    set state [setup $spec $options]
+    set start [clock milliseconds]
+    set result [search $state $evals]
+    set pick [dict get $result pick]
+
+    # draw the shortlist and keep the least drawn area
+    if {$draw eq "yes"} {
+        set result [draw $state $result]
+        set pick [dict get $result pick]
+    }
+    dict set result seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    report $state $result
+    write_params $state [dict get $pick sizes] [dict get $options -out]
+    write_record $state $result [file join [dict get $options -work] pick.txt]
+    puts "wrote [dict get $options -out]"
+}
+
+# Load the spec, the corner models, the extraction factors and the
+# derived section of params.tcl
+proc iss::size::setup {spec options} {
+    set cd [iss::enc::positive [dict get $options -cd] -cd]
+    set tp [iss::enc::positive [dict get $options -tp] -tp]
+    set contexts {}
+    foreach corner [dict get $spec corners] {
+        dict set contexts [dict get $corner name] \
+            [iss::csa::corner_context $corner [dict get $options -fits] [dict get $options -tables]]
+    }
+    set extraction [read_extraction [dict get $options -extraction] [dict keys $contexts]]
+
+    # anchor the stack nodes at the last run's operating point
+    dict for {name context} $contexts {
+        dict set contexts $name anchor [dict create \
+            x [dict get $extraction row node_x $name] y [dict get $extraction row node_y $name] \
+            I4 [dict get $extraction reference_I4] IB4 [dict get $extraction reference_IB4] \
+            IB6 [dict get $extraction reference_IB6] MB5_L [dict get $extraction reference_MB5_L] \
+            MB7_L [dict get $extraction reference_MB7_L]]
+    }
+    set derived [read_derived [dict get $options -derived]]
+    set rows {}
+    foreach row [iss::spec::held $spec] {
+        dict set rows $row [iss::spec::limits $spec $row]
+    }
+    set words [list iss size csa]
+    foreach name {-cd -tp -spec -minimise -enc -evals} {
+        if {$name eq "-enc" && [dict get $options -enc] eq "none"} continue
+        lappend words $name [dict get $options $name]
+    }
+    return [dict create spec $spec cd $cd tp $tp contexts $contexts extraction $extraction \
+        derived $derived rows $rows options $options command [join $words " "] \
+        interp [interp create -safe]]
+}
+
+# Read the extraction factors of the last sign-off run
+proc iss::size::read_extraction {file corners} {
+    if {![file readable $file]} {
+        iss::fail "no extraction factors at $file (write them with scripts/extraction_factors.tcl)"
+    }
+    set channel [open $file]
+    set lines [split [read $channel] \n]
+    close $channel
+    set factors {}
+    set header {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set words [regexp -all -inline {\S+} $line]
+        set key [lindex $words 0]
+        if {$key in {params coupling_ff in_wiring_ff cf_side reference_I4 reference_IB4 reference_IB6 reference_MB5_L reference_MB7_L}} {
+            if {[llength $words] != 2} {iss::fail "$file:$number: '$line' is not '$key VALUE'"}
+            dict set factors $key [lindex $words 1]
+        } elseif {$key eq "corner"} {
+            set header [lrange $words 1 end]
+        } else {
+            if {![llength $header]} {iss::fail "$file:$number: factors before the corner line"}
+            if {[llength $words] != [llength $header] + 1} {
+                iss::fail "$file:$number: $key has [expr {[llength $words] - 1}] factors for [llength $header] corners"
+            }
+            foreach corner $header value [lrange $words 1 end] {
+                if {![string is double -strict $value] || $value <= 0} {
+                    iss::fail "$file:$number: factor '$value' of $key at $corner is not a positive number"
+                }
+                dict set factors row $key $corner $value
+            }
+        }
+    }
+    foreach key {coupling_ff cf_side reference_I4 reference_IB4 reference_IB6 reference_MB5_L reference_MB7_L} {
+        if {![dict exists $factors $key] || ![string is double -strict [dict get $factors $key]]} {
+            iss::fail "$file holds no number for $key"
+        }
+    }
+    foreach row {rise_time rise_time_full_scale charge_gain enc_100f enc_400f supply_current reset_decay
+                 node_x node_y} {
+        foreach corner $corners {
+            if {![dict exists $factors row $row $corner]} {
+                iss::fail "$file holds no factor of $row at $corner"
+            }
+        }
+    }
+    return $factors
+}
+
+# Read the derived section that follows the anchor in params.tcl
+proc iss::size::read_derived {file} {
+    if {![file readable $file]} {
+        iss::fail "no derived sizes at $file"
+    }
+    set channel [open $file]
+    set text [read $channel]
+    close $channel
+
+    # drop the file's own title line
+    set text [join [lrange [split $text \n] 1 end] \n]
+    return [string trimright $text]\n
+}
+
+# Sizes of one candidate: the grid point, the fixed sizes and a CF side
+proc iss::size::sizes_of {point side} {
+    variable fixed
+    variable finger
+    set sizes $fixed
+    dict set sizes M1_L [dict get $point M1_L]
+    dict set sizes M1_NF [dict get $point M1_NF]
+    dict set sizes M1_W [expr {$finger * [dict get $point M1_NF]}]
+    foreach name {M3 MB1} {
+        dict set sizes ${name}_W $finger
+        dict set sizes ${name}_L [dict get $point UNIT_L]
+    }
+    dict set sizes M3_M [dict get $point M3_M]
+    dict set sizes M4_M [dict get $point M4_M]
+    set mc [split [dict get $point MC] :]
+    switch -- [lindex $mc 0] {
+        none {dict set sizes MC_PLACE row; dict set sizes MC_M 0; dict set sizes MC_W 10.0; dict set sizes MC_L 20.0}
+        row {
+            lassign $mc place count width length
+            dict set sizes MC_PLACE row
+            dict set sizes MC_M $count
+            dict set sizes MC_W [format %.1f $width]
+            dict set sizes MC_L [format %.1f $length]
+        }
+        sink {
+            lassign $mc place count length
+            dict set sizes MC_PLACE sink
+            dict set sizes MC_M $count
+            dict set sizes MC_W $finger
+            dict set sizes MC_L [format %.1f $length]
+        }
+    }
+    dict set sizes CF_SIDE [format %.2f $side]
+    return $sizes
+}
+
+# Text of params.tcl for a set of sizes
+proc iss::size::params_text {state sizes} {
+    variable anchor
+    set value {{name} {
+        upvar sizes sizes
+        set v [dict get $sizes $name]
+        if {$name in {M1_NF M2_NF M3_M M4_M MC_M} || ![string is double -strict $v]} {
+            return "set $name $v"
+        }
+        return "set $name [format %.2f $v]"
+    }}
+    set lines [list "# Generated by iss size csa: [dict get $state command]" \
+        "#" \
+        "# Widths and lengths are in um, currents in uA. The schematic and the" \
+        "# layout script read this file, and no size is kept anywhere else. The" \
+        "# next run of iss size csa overwrites it." ""]
+    foreach {title names} {
+        "reference current into ibias" {IREF}
+        "input device" {M1_W M1_L M1_NF}
+        "fold cascode" {M2_W M2_L M2_NF}
+        "fold current sink, in units of the reference diode" {M3_W M3_L M3_M}
+        "output current source, in units of the PMOS reference diode, and its cascode" {M4_W M4_L M4_M M5_W M5_L}
+        "reference diode and the PMOS reference branch" {MB1_W MB1_L MB2_W MB3_W MB3_L}
+        "decoupling MOS capacitor on ibias, in its own row or at the end of the sink row" {MC_W MC_L MC_M MC_PLACE}
+        "cascode bias generators" {MB4_W MB4_L MB5_W MB5_L MB6_W MB7_W MB7_L}
+        "feedback reset" {MF_W MF_L}
+        "feedback capacitor, a square MIM" {CF_SIDE}
+        "replica divider units (10 in series or 10 in parallel per stage)" {DN1_W DP_W DP_L DN_W DN_L}
+    } {
+        lappend lines "# $title"
+        foreach name $names {
+            lappend lines [apply $value $name]
+        }
+        lappend lines ""
+    }
+    lappend lines $anchor
+    return "[join $lines \n]\n[dict get $state derived]"
+}
+
+# Evaluate params.tcl text: dict of every variable
+proc iss::size::evaluate {state text} {
+    set interpreter [dict get $state interp]
+    foreach name [$interpreter eval {info vars}] {
+        if {$name ni {tcl_version tcl_patchLevel tcl_platform tcl_interactive}} {
+            $interpreter eval [list unset -nocomplain $name]
+        }
+    }
+    if {[catch {$interpreter eval $text} message]} {
+        iss::fail "params.tcl does not evaluate: $message"
+    }
+    set values {}
+    foreach name [$interpreter eval {info vars}] {
+        if {[$interpreter eval [list array exists $name]]} continue
+        dict set values $name [$interpreter eval [list set $name]]
+    }
+    return $values
+}
+
+# Side of CF that centres the extracted gain between its limits at the
+# cap corners, in log, from the gains of a first pass
+proc iss::size::centre_side {state gains side} {
+    lassign [dict get $state rows charge_gain] low high
+    set extraction [dict get $state extraction]
+    set coupling [expr {[dict get $extraction coupling_ff] * 1e-15}]
+    set scales {}
+    dict for {corner gain} $gains {
+        set context [dict get $state contexts $corner]
+        set cf [iss::csa::cf $context $side]
+        dict set scales $corner [list [expr {$gain * $cf}] [dict get $context mim ca] \
+            [expr {[dict get $context mim dw] * 1e6}]]
+    }
+    set target [expr {log($low * $high)}]
+    set lower 1.5
+    set upper 6.0
+    for {set step 0} {$step < 40} {incr step} {
+        set middle [expr {($lower + $upper) / 2.0}]
+        set values {}
+        dict for {corner scale} $scales {
+            lassign $scale k ca dw
+            set cf [expr {$ca * ($middle + $dw) ** 2}]
+            lappend values [expr {$k / $cf * [residual $state $corner $cf $coupling]}]
+        }
+        set f [expr {log([tcl::mathfunc::min {*}$values]) + log([tcl::mathfunc::max {*}$values]) - $target}]
+        if {$f > 0} {set lower $middle} else {set upper $middle}
+    }
+    return [expr {round(($lower + $upper) / 2.0 * 100.0) / 100.0}]
+}
+
+# Gain of the extracted block over the schematic's at a CF: the coupling
+# adds to CF, and the rest of the last run's factor stays
+proc iss::size::residual {state corner cf coupling} {
+    set extraction [dict get $state extraction]
+    set context [dict get $state contexts $corner]
+    set reference [iss::csa::cf $context [dict get $extraction cf_side]]
+    set factor [dict get $extraction row charge_gain $corner]
+    set rest [expr {$factor * ($reference + $coupling) / $reference}]
+    return [expr {$rest * $cf / ($cf + $coupling)}]
+}
+
+# Judge one candidate: predictions of every held row at every corner,
+# after extraction, and the model checks. Stops at the first failure
+# unless full is set.
+proc iss::size::judge {state point {full 0}} {
+    variable order
+
+    # reject on the supply current before any corner model
+    set sizes [evaluate $state [params_text $state [sizes_of $point 3.0]]]
+    set verdict [dict create point $point area 0 feasible 1 rows {} checks {} failure {}]
+    set rows [dict get $state rows]
+    if {[dict exists $rows supply_current]} {
+        set factors [dict get $state extraction row supply_current]
+        set idd [expr {[dict get $sizes IDD] * [tcl::mathfunc::max {*}[dict values $factors]]}]
+        set slack [slack [dict get $rows supply_current] $idd]
+        if {$slack < 0 && !$full} {
+            return [dict merge $verdict [dict create feasible 0 failure [list supply_current all $idd $slack]]]
+        }
+    }
+
+    # centre CF on the gain at the provisional side
+    set gains {}
+    if {[catch {
+        foreach corner $order {
+            dict set gains $corner [iss::csa::gain [dict get $state contexts $corner] $sizes [dict get $state cd]]
+        }
+    } message]} {
+        return [dict merge $verdict [dict create feasible 0 failure [list model all $message -1.0]]]
+    }
+    set side [centre_side $state $gains 3.0]
+    set sizes [evaluate $state [params_text $state [sizes_of $point $side]]]
+    set area [dict get [iss::area::estimate $sizes] area]
+    dict set verdict area $area
+    dict set verdict sizes $sizes
+    dict set verdict side $side
+
+    set extraction [dict get $state extraction]
+    set coupling [expr {[dict get $extraction coupling_ff] * 1e-15}]
+
+    # area and supply current hold at every corner alike
+    set results {}
+    lappend results [list area all $area]
+    foreach corner $order {
+        set context [dict get $state contexts $corner]
+        if {[catch {
+            set small [iss::csa::predict $context $sizes [dict get $state cd] [dict get $state tp]]
+            set large {}
+            if {[dict exists $rows enc_400f]} {
+                set large [iss::csa::predict $context $sizes 400e-15 [dict get $state tp]]
+            }
+        } message]} {
+            return [dict merge $verdict [dict create feasible 0 failure [list model $corner $message -1.0]]]
+        }
+        set factor [dict get $extraction row]
+        set cf [dict get $small cf_f]
+        lappend results \
+            [list enc_100f $corner [expr {[dict get $small enc_e] * [dict get $factor enc_100f $corner]}]] \
+            [list charge_gain $corner [expr {[dict get $small gain_mv_fc] * [residual $state $corner $cf $coupling]}]] \
+            [list rise_time $corner [expr {[dict get $small rise_ns] * [dict get $factor rise_time $corner]}]] \
+            [list rise_time_full_scale $corner [expr {[dict get $small rise_fs_ns] * [dict get $factor rise_time_full_scale $corner]}]] \
+            [list supply_current $corner [expr {[dict get $small idd_ua] * [dict get $factor supply_current $corner]}]] \
+            [list reset_decay $corner [expr {[dict get $small decay_us] * [dict get $factor reset_decay $corner]}]]
+        if {[llength $large]} {
+            lappend results [list enc_400f $corner [expr {[dict get $large enc_e] * [dict get $factor enc_400f $corner]}]]
+        }
+        if {$corner eq "tt"} {
+            lappend results [list baseline_sigma tt [dict get $small baseline_sigma_v]]
+        }
+        dict set verdict models $corner $small
+        if {[llength $large]} {dict set verdict models400 $corner $large}
+
+        # model checks: headroom of both stacks and the fold pole
+        dict set verdict checks $corner [list headroom [dict get $small headroom_v] fold [dict get $small fold_ratio]]
+        set checks [list headroom [expr {[dict get $small headroom_v] - $iss::csa::headroomMin}] \
+            fold [expr {[dict get $small fold_ratio] / $iss::csa::foldRatioMin - 1.0}]]
+        foreach {check slack} $checks {
+            if {$slack < 0} {
+                dict set verdict feasible 0
+                if {![llength [dict get $verdict failure]] || $slack > [lindex [dict get $verdict failure] 3]} {
+                    dict set verdict failure [list $check $corner [dict get $small ${check}[expr {$check eq "fold" ? "_ratio" : "_v"}]] $slack]
+                }
+            }
+        }
+        if {![dict get $verdict feasible] && !$full} break
+
+        # rows against their limits after the margin
+        foreach result $results {
+            lassign $result row where value
+            if {![dict exists $rows $row]} continue
+            set slack [slack [dict get $rows $row] $value]
+            dict set verdict rows $row $where [list $value $slack]
+            if {$slack < 0} {
+                dict set verdict feasible 0
+                if {![llength [dict get $verdict failure]] || $slack > [lindex [dict get $verdict failure] 3]} {
+                    dict set verdict failure [list $row $where $value $slack]
+                }
+            }
+        }
+        set results {}
+        if {![dict get $verdict feasible] && !$full} break
+    }
+    return $verdict
+}
+
+# Relative distance of a value inside its limits; negative outside
+proc iss::size::slack {limits value} {
+    lassign $limits low high
+    set slacks {}
+    if {$low ne ""} {lappend slacks [expr {($value - $low) / abs($low)}]}
+    if {$high ne ""} {lappend slacks [expr {($high - $value) / abs($high)}]}
+    return [tcl::mathfunc::min {*}$slacks]
+}
+
+# Every grid point of a grid, in a fixed order
+proc iss::size::points {grid} {
+    set points [list {}]
+    dict for {name values} $grid {
+        set next {}
+        foreach point $points {
+            foreach value $values {
+                lappend next [dict merge $point [dict create $name $value]]
+            }
+        }
+        set points $next
+    }
+    return $points
+}
+
+# Neighbours of a point on the fine grid, one variable one step away
+proc iss::size::neighbours {point} {
+    variable fine
+    set found {}
+    dict for {name values} $fine {
+        set position [lsearch -exact $values [dict get $point $name]]
+        foreach step {-1 1} {
+            set index [expr {$position + $step}]
+            if {$position < 0 || $index < 0 || $index >= [llength $values]} continue
+            lappend found [dict replace $point $name [lindex $values $index]]
+        }
+    }
+    return $found
+}
+
+# Model area of a grid point at the provisional CF side
+proc iss::size::estimate {state point} {
+    return [dict get [iss::area::estimate \
+        [evaluate $state [params_text $state [sizes_of $point 3.0]]]] area]
+}
+
+# Least model area that meets every held row: a full pass over the
+# coarse grid in order of model area, then a refinement on the fine grid
+proc iss::size::search {state evals} {
+    variable coarse
+    variable progressEvery
+    variable shortlistMax
+    variable shortlistSpan
+
+    # rank the coarse grid by model area
+    set ranked {}
+    set index 0
+    foreach point [points $coarse] {
+        lappend ranked [list [estimate $state $point] $index $point]
+        incr index
+    }
+    set ranked [lsort -real -index 0 [lsort -integer -index 1 $ranked]]
+    puts "coarse grid: [llength $ranked] points, model areas [format %.0f [lindex $ranked 0 0]] to [format %.0f [lindex $ranked end 0]] um^2"
+
+    set count 0
+    set feasible {}
+    set seen {}
+    set closest {}
+    set best {}
+    set state [dict replace $state count 0]
+
+    # judge in order of area until the shortlist span is passed
+    foreach entry $ranked {
+        lassign $entry estimate index point
+        if {[llength $best] && $estimate > [dict get $best area] * (1.0 + $shortlistSpan)} break
+        if {$count >= $evals} break
+        dict set seen $point 1
+        set verdict [judge $state $point]
+        incr count
+        if {[dict get $verdict feasible]} {
+            lappend feasible $verdict
+            if {![llength $best] || [dict get $verdict area] < [dict get $best area]} {set best $verdict}
+        } elseif {![llength $closest] || [lindex [dict get $verdict failure] 3] > [lindex [dict get $closest failure] 3]} {
+            set closest $verdict
+        }
+        if {$count % $progressEvery == 0} {
+            puts "  $count evaluations, [llength $feasible] meet the spec, least area [expr {[llength $best] ? [format %.0f [dict get $best area]] : "none yet"}] um^2"
+            flush stdout
+        }
+    }
+    set passCount $count
+    puts "first pass: $count evaluations, [llength $feasible] meet the spec"
+    if {![llength $best]} {
+        fail_closest $closest $count $evals
+    }
+
+    # refine around every shortlisted candidate on the fine grid
+    set changed 1
+    while {$changed && $count < $evals} {
+        set changed 0
+        set limit [expr {[dict get $best area] * (1.0 + $shortlistSpan)}]
+        foreach verdict [lsort -real -index 0 [lmap v $feasible {list [dict get $v area] $v}]] {
+            foreach point [neighbours [dict get [lindex $verdict 1] point]] {
+                if {[dict exists $seen $point] || $count >= $evals} continue
+                dict set seen $point 1
+                if {[estimate $state $point] > $limit} continue
+                set trial [judge $state $point]
+                incr count
+                if {$count % $progressEvery == 0} {
+                    puts "  $count evaluations, [llength $feasible] meet the spec, least area [format %.0f [dict get $best area]] um^2"
+                    flush stdout
+                }
+                if {![dict get $trial feasible]} continue
+                lappend feasible $trial
+                set changed 1
+                if {[dict get $trial area] < [dict get $best area]} {set best $trial}
+            }
+        }
+    }
+    puts "refinement: [expr {$count - $passCount}] evaluations"
+
+    # shortlist by model area
+    set shortlist {}
+    foreach pair [lsort -real -index 0 [lmap v $feasible {list [dict get $v area] $v}]] {
+        if {[llength $shortlist] >= $shortlistMax} break
+        lappend shortlist [lindex $pair 1]
+    }
+    return [dict create pick [lindex $shortlist 0] shortlist $shortlist count $count \
+        grid [llength $ranked] feasible [llength $feasible]]
+}
+
+# The feasible verdict of least value of a key, the first of equals
+proc iss::size::least {verdicts {key area}} {
+    set best {}
+    foreach verdict $verdicts {
+        if {![dict get $verdict feasible]} continue
+        if {![llength $best] || [dict get $verdict $key] < [dict get $best $key]} {
+            set best $verdict
+        }
+    }
+    return $best
+}
+
+# Stop with the row and corner that came closest
+proc iss::size::fail_closest {closest count evals} {
+    if {![llength $closest]} {
+        iss::fail "no candidate was judged in $count evaluations (-evals $evals)"
+    }
+    lassign [dict get $closest failure] row corner value slack
+    if {$row eq "model"} {
+        iss::fail "no candidate meets the spec in $count evaluations; the models failed: $value"
+    }
+    switch -- $row {
+        headroom {set what [format "misses the headroom of the stacks at %s by %.3f V" $corner [expr {-$slack}]]}
+        fold {set what [format "has its fold pole at %s only %.2f times the loop bandwidth" $corner $value]}
+        default {set what [format "misses %s at %s by %.1f%% (%.4g)" $row $corner [expr {-100.0 * $slack}] $value]}
+    }
+    iss::fail "no candidate meets the spec in $count evaluations; the closest ([point_text [dict get $closest point]]) $what"
+}
+
+proc iss::size::point_text {point} {
+    return [join [lmap {name value} $point {string cat $name = $value}] " "]
+}
+
+# Draw the shortlist in Magic; the least drawn area decides
+proc iss::size::draw {state result} {
+    set work [dict get $state options -work]
+    set drawn {}
+    set index 0
+    foreach verdict [dict get $result shortlist] {
+        incr index
+        set folder [file join $work shortlist $index]
+        file mkdir $folder
+        set file [file join $folder params.tcl]
+        set channel [open $file w]
+        puts -nonewline $channel [params_text $state [dict get $verdict sizes]]
+        close $channel
+        set magic [iss::area::magic $file $folder]
+        puts [format "  drawn %d: model %.0f um^2, Magic %.0f um^2 (%s)" $index \
+            [dict get $verdict area] $magic [point_text [dict get $verdict point]]]
+        dict set verdict magic $magic
+        lappend drawn $verdict
+    }
+    set best [least $drawn magic]
+    dict set result shortlist $drawn
+    dict set result pick $best
+    return $result
+}
+
+# Print the pick, the binding row at each corner and every prediction
+proc iss::size::report {state result} {
+    set pick [dict get $result pick]
+    puts "pick: [point_text [dict get $pick point]] CF_SIDE=[dict get $pick side]"
+    puts [format "  model area %.0f um^2%s" [dict get $pick area] \
+        [expr {[dict exists $pick magic] ? [format ", drawn %.0f um^2" [dict get $pick magic]] : ""}]]
+    puts "  [dict get $result count] evaluations over a coarse grid of [dict get $result grid] points, [dict get $result feasible] meet the spec"
+    dict for {corner binding} [binding $pick] {
+        puts [format "  binding at %-8s %s, %.1f%% inside its limit" $corner [lindex $binding 0] [expr {100.0 * [lindex $binding 1]}]]
+    }
+}
+
+# Row of least slack at each corner: dict of corner and {row slack}
+proc iss::size::binding {pick} {
+    set rows [dict get $pick rows]
+    set corners {}
+    dict for {row places} $rows {
+        dict for {where pair} $places {
+            if {$where ni $corners && $where ne "all"} {lappend corners $where}
+        }
+    }
+    set result {}
+    foreach corner $corners {
+        set binding {}
+        dict for {row places} $rows {
+            if {![dict exists $places $corner]} continue
+            set slack [lindex [dict get $places $corner] 1]
+            if {![llength $binding] || $slack < [lindex $binding 1]} {set binding [list $row $slack]}
+        }
+        dict set result $corner $binding
+    }
+    return $result
+}
+
+# Write params.tcl
+proc iss::size::write_params {state sizes file} {
+    set channel [open $file w]
+    puts -nonewline $channel [params_text $state $sizes]
+    close $channel
+}
+
+# Write the pick's predictions for the sizing report
+proc iss::size::write_record {state result file} {
+    file mkdir [file dirname $file]
+    set pick [dict get $result pick]
+    set lines [list "# Predictions of iss size csa: [dict get $state command]" \
+        "count [dict get $result count]" "grid [dict get $result grid]" \
+        "feasible [dict get $result feasible]" "seconds [dict get $result seconds]" \
+        "point [point_text [dict get $pick point]] CF_SIDE=[dict get $pick side]"]
+    dict for {row places} [dict get $pick rows] {
+        dict for {where pair} $places {
+            lassign $pair value slack
+            lappend lines [format "row %s %s %.6g %.4f" $row [string map {" " _} $where] $value $slack]
+        }
+    }
+    dict for {corner binding} [binding $pick] {
+        lappend lines [format "binding %s %s %.4f" $corner {*}$binding]
+    }
+    dict for {corner checks} [dict get $pick checks] {
+        lappend lines [format "check %s headroom %.4f fold %.3f" $corner {*}[dict values $checks]]
+    }
+    dict for {corner model} [dict get $pick models] {
+        lappend lines [format "model %s enc_e %.4g gain_mv_fc %.4g rise_ns %.4g rise_fs_ns %.4g idd_ua %.4g decay_us %.4g" \
+            $corner {*}[lmap key {enc_e gain_mv_fc rise_ns rise_fs_ns idd_ua decay_us} {dict get $model $key}]]
+    }
+    set index 0
+    foreach verdict [dict get $result shortlist] {
+        incr index
+        lappend lines [format "shortlist %d %.1f %s %s" $index [dict get $verdict area] \
+            [expr {[dict exists $verdict magic] ? [format %.1f [dict get $verdict magic]] : "-"}] \
+            [string map {" " ,} [point_text [dict get $verdict point]]]]
+    }
+    set channel [open $file w]
+    puts $channel [join $lines \n]
+    close $channel
+}

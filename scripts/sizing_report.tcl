@@ -1,0 +1,157 @@
+#!/usr/bin/env tclsh
+# Sizing report of the CSA
+#
+# Usage, from the project root after `iss size csa` and a whole
+# `signoff run signoff/csa.toml` of the block it wrote:
+#     tclsh scripts/sizing_report.tcl ?OUTPUT?
+# OUTPUT defaults to doc/reports/sizing.md.
+
+set output [expr {[llength $argv] ? [lindex $argv 0] : "doc/reports/sizing.md"}]
+set record build/size/csa/pick.txt
+set values build/signoff/csa/spec/values.csv
+set corners {tt ss_cold ss_hot ff_cold ff_hot}
+set firstArea 2399.3
+
+proc fail {message} {
+    puts stderr "sizing_report: $message"
+    exit 1
+}
+
+proc read_text {file} {
+    if {[catch {open $file} f]} {fail "cannot read $file"}
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# Read the sizer's record
+puts "reading $record"
+set predicted {}
+set bindings {}
+set shortlist {}
+set checks {}
+foreach line [split [string trim [read_text $record]] \n] {
+    set words [regexp -all -inline {\S+} $line]
+    switch -- [lindex $words 0] {
+        "#" {set command [string range $line [string last "iss size csa -" $line] end]}
+        count - grid - feasible - seconds {set info([lindex $words 0]) [lindex $words 1]}
+        point {set point [lrange $words 1 end]}
+        row {
+            lassign $words - row where value slack
+            dict set predicted $row $where [list $value $slack]
+        }
+        check {
+            lassign $words - corner - headroom - fold
+            dict set checks $corner [list $headroom $fold]
+        }
+        shortlist {lappend shortlist [lrange $words 1 end]}
+        binding {
+            lassign $words - corner row slack
+            dict set bindings $corner [list $row $slack]
+        }
+        model {}
+        default {fail "unparsed line of $record: $line"}
+    }
+}
+foreach key {count grid feasible seconds} {
+    if {![info exists info($key)]} {fail "$record holds no $key"}
+}
+
+# Read the extracted figures of the sign-off run
+puts "reading $values"
+set extracted {}
+foreach line [lrange [split [string trim [read_text $values]] \n] 1 end] {
+    if {![regexp {^([a-z0-9_]+),("[^"]*"|[^,]*),([-+0-9.eE]+),[^,]*,(\w+)$} $line -> row where value netlist]} {
+        fail "unparsed line of values.csv: $line"
+    }
+    if {$netlist ne "layout"} continue
+    set where [string trim [lindex [split [string trim $where \"] " ,"] 0]]
+    if {$row eq "area"} {set where all}
+    dict set extracted $row $where $value
+}
+
+# Rows against the extracted block
+set lines {}
+lappend lines "| Row | Corner | Predicted | Extracted | Error |" "|---|---|---:|---:|---:|"
+set worst {}
+dict for {row places} $predicted {
+    dict for {where pair} $places {
+        lassign $pair value slack
+        if {![dict exists $extracted $row $where]} {fail "no extracted $row at $where"}
+        set measured [dict get $extracted $row $where]
+        set error [expr {100.0 * ($value / $measured - 1.0)}]
+        lappend lines [format "| %s | %s | %.4g | %.4g | %+.1f%% |" $row $where $value $measured $error]
+        if {![dict exists $worst $row] || abs($error) > abs([dict get $worst $row])} {
+            dict set worst $row $error
+        }
+    }
+}
+set rowTable [join $lines \n]
+set worstLines [list "| Row | Largest model error |" "|---|---:|"]
+dict for {row error} $worst {
+    lappend worstLines [format "| %s | %+.1f%% |" $row $error]
+}
+
+# Binding rows and the sizes chosen
+set bind [list "| Corner | Binding row | Inside its tightened limit |" "|---|---|---:|"]
+dict for {corner pair} $bindings {
+    lappend bind [format "| %s | %s | %.1f%% |" $corner [lindex $pair 0] [expr {100.0 * [lindex $pair 1]}]]
+}
+set sizes [interp create -safe]
+if {[catch {$sizes eval [read_text design/csa/params.tcl]} message]} {fail "params.tcl: $message"}
+set chosen [list "| Device | Size |" "|---|---|"]
+foreach {device text} {
+    M1 {[format "%.2f / %.2f um in %d fingers, %.2f uA" $M1_W $M1_L $M1_NF $I1]}
+    M3 {[format "%d units of %.2f / %.2f um, %.2f uA" $M3_M $M3_W $M3_L $I3]}
+    MB1 {[format "%.2f / %.2f um" $MB1_W $MB1_L]}
+    M4 {[format "%d units of %.2f / %.2f um, %.2f uA" $M4_M $M4_W $M4_L $I4]}
+    MC {[expr {$MC_M ? [format "%d units of %.2f / %.2f um, %s" $MC_M $MC_W $MC_L [expr {$MC_PLACE eq "row" ? "in a row of their own" : "at the end of the sink row"}]] : "none"}]}
+    CF {[format "%.2f um side" $CF_SIDE]}
+    supply {[format "%.2f uA from the formulas" $IDD]}
+} {
+    lappend chosen "| $device | [$sizes eval [list subst $text]] |"
+}
+
+# Shortlist against Magic
+set short [list "| Candidate | Model (um^2) | Magic (um^2) |" "|---|---:|---:|"]
+foreach entry $shortlist {
+    lassign $entry index model magic text
+    lappend short [format "| %s | %s | %s |" [string map {, " "} $text] $model $magic]
+}
+
+# Write the report
+set area [dict get $extracted area all]
+set text "# Sizing of the CSA
+
+The sizes in `design/csa/params.tcl` were written by
+
+    [string trim $command]
+
+and the block was then built with `make` and judged with `signoff run signoff/csa.toml`. The figures below come from that run (extracted netlist) and from the sizer's record `build/size/csa/pick.txt`. This report was written by `scripts/sizing_report.tcl`.
+
+## Pick
+
+The grid point chosen is `$point`. The block measures [format %.1f $area] um^2 with its guard rings, against [format %.1f $firstArea] um^2 for the first, hand-sized block ([format %+.1f%% [expr {100.0 * ($area / $firstArea - 1.0)}]]). The search judged $info(count) candidates over a coarse grid of $info(grid) points in $info(seconds) s, and $info(feasible) met every held row with its margin.
+
+[join $chosen \n]
+
+The row of least slack at each corner, as predicted:
+
+[join $bind \n]
+
+## Rows predicted against the extracted block
+
+Each prediction is the sizer's model at the corner, times the extraction factor of the last sign-off run where the row has one (`specs/csa_extraction.txt`).
+
+$rowTable
+
+[join $worstLines \n]
+
+## Area model against Magic
+
+[join $short \n]
+"
+set f [open $output w]
+puts -nonewline $f $text
+close $f
+puts "wrote $output"

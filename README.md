@@ -18,6 +18,7 @@ You need the SKY130 PDK under `$PDK_ROOT` (`sky130A`), ngspice 45, xschem, Magic
 | `build/layout/csa.gds` | Magic, from `design/csa/layout.tcl` |
 | `build/tables/DEVICE/CORNER_TEMP.csv` | `iss characterise`, for both devices |
 | `build/fits/DEVICE.json` | `iss fit ekv`, from the tables |
+| `build/finger/tables/`, `build/finger/fits/` | the same at the 2 um finger width that the layout draws, for `iss size csa` |
 | `build/plots/DEVICE_tt_27_*.png` | `iss plot tables`, `iss plot fits` and `iss plot enc` |
 
 xschem needs the folder `$HOME/.xschem`; the Makefile creates it.
@@ -53,13 +54,13 @@ A bench stops with an `Error:` line, and prints no figure, when its step does no
 
 ## Planted faults
 
-`signoff run` plants each `[[fault]]` of `signoff/csa.toml` in a copy of the project, rebuilds it with `make`, and expects the named row to fail. Each patch in `tests/faults/` changes one size in `design/csa/params.tcl` and says in its first lines that it is a deliberate test bug:
+`signoff run` plants each `[[fault]]` of `signoff/csa.toml` in a copy of the project, rebuilds it with `make`, and expects the named row to fail. Each patch in `tests/faults/` inserts one relative override on the line after the anchor line of `design/csa/params.tcl` (for example `set CF_SIDE [expr {$CF_SIDE * sqrt(2.0)}]`), so it applies to whatever sizes `iss size csa` wrote. Each says in its first lines that it is a deliberate test bug:
 
 | Fault | Patch | Must fail |
 |---|---|---|
 | `cf_doubled` | CF drawn with twice its area | `charge_gain` |
 | `input_length_x4` | M1 four times longer | `rise_time` |
-| `bias_mirror_halved_rise` | M3 half as wide, so M1 falls to 1.5 uA | `rise_time` |
+| `bias_mirror_halved_rise` | M3 half as wide, so M1 loses more than half its current | `rise_time` |
 | `bias_mirror_halved_enc` | the same patch | `enc_100f`, expected to miss (see `signoff/pending`) |
 
 ## Using iss
@@ -72,7 +73,7 @@ A bench stops with an `Error:` line, and prints no figure, when its step does no
     iss size csa -cd 100f -tp 50n -spec specs/csa.yaml -minimise area
     iss check csa
 
-A list can be given in braces or in quotes (`-L {0.5 1 2 4}` or `-L "0.5 1 2 4"`), in bash as in a Tcl shell. The last two steps are not built yet, and they stop with a message that says so. The sections below describe each step.
+A list can be given in braces or in quotes (`-L {0.5 1 2 4}` or `-L "0.5 1 2 4"`), in bash as in a Tcl shell. The last step is not built yet, and it stops with a message that says so. The sections below describe each step.
 
 ## Device tables
 
@@ -140,9 +141,45 @@ Every value takes SPICE suffixes (`100f`, `50n`, `8u`). A width, length or curre
 
 The noise bench `benches/noise.sch` measures the same figure on the CSA. It integrates `.noise` at the output of a CR-RC shaper of noiseless elements from 10 Hz to 10 GHz, takes the shaped peak of a 1 fC pulse from a transient, and prints `enc_e`. Its comparison with `iss enc` is in `doc/reports/enc.md`.
 
+## Sizing the CSA
+
+`iss size csa` picks the sizes of the least layout area that meet every held row of the spec file at every corner, and writes them to `design/csa/params.tcl`:
+
+    bin/iss size csa -cd 100f -tp 50n -spec specs/csa.yaml -minimise area [-enc E] [-evals N]
+
+The spec file `specs/csa.yaml` holds the rows, limits and corners of the locked limits and the project's own reset_decay row, and the sizer stops when they differ. Each row carries a design margin that tightens its limit (25% on both rise rows, 10% on ENC, 5% on the supply current, 2% on the gain). The sizer holds the binding rows and the stretch rows enc_400f and baseline_sigma, and it only reports leakage_baseline_shift, which this topology cannot meet. `-enc` may ask for a tighter ENC than the file, never a looser one.
+
+Each candidate is judged at the five corners with that corner's tables and fits at the 2 um finger width (`build/finger/`), supply, temperature and MIM corner:
+
+| Row | Model |
+|---|---|
+| enc_100f, enc_400f | M1, the sink M3, the output source M4 and their references, MB1 through the filter of the gate capacitance on `ibias`, and the parallel noise of MF, through the CR-RC and the amplifier's own pole |
+| charge_gain | 1/CF at the cap corner with the ballistic deficit; the extraction adds the in-to-out coupling |
+| rise_time | 2.2 times the closed-loop time constant |
+| rise_time_full_scale | the same with M1's current lowered by a quarter of the current that the step draws, or slewing when that exceeds M1's current |
+| supply_current | IDD of `params.tcl` |
+| reset_decay | n U_T CF over the replica current, raised by the offset that M1's drain voltage gives against its diode replica MIR |
+| baseline_sigma | M1's threshold mismatch and that of the mirrors, from the kit's Pelgrom coefficients |
+| area | `iss::area::estimate`, which repeats the placement and routing of `design/csa/layout.tcl` |
+
+Two checks stand beside the rows: every device of both stacks keeps its drain voltage above saturation with the full-scale swing, and the fold pole lies at least five times above the loop bandwidth. Where the schematic and the extracted block differ, each row takes the factor of the last sign-off run from `specs/csa_extraction.txt`, which `tclsh scripts/extraction_factors.tcl` writes after a whole `signoff run`. The fold node and the cascode node are taken as changes from that run's operating point, because the tables hold no body effect.
+
+The search ranks every point of a coarse grid by model area and judges them in that order, then refines one step around every candidate that met the spec. `-evals N` (default 8000) limits the count of judged candidates, and a progress line is printed every 250. The shortlist is drawn by the layout script in Magic, and its bounding box decides. A spec that no candidate meets stops with the row and corner of the candidate that came closest. The grid:
+
+| Variable | Values |
+|---|---|
+| M1 length | 0.5, 1 and 2 um |
+| M1 fingers of 2 um | 2 to 16 |
+| length of the sink units of M3 and of MB1 | 1, 2, 4 and 8 um |
+| sink units | 3 to 8 |
+| units of M4 (1/4 um each) | 1 and 2 |
+| MC | none, one or two units of 5 or 10 by 10 or 20 um in a row of their own, or one to four units of 2 by 4 or 8 um at the end of the sink row |
+
+CF's side is not searched. It is set to centre the extracted gain between its limits at the cap corners. `doc/reports/sizing.md` gives the pick, every row predicted against the extracted block and the area model against Magic (`tclsh scripts/sizing_report.tcl` writes it after the sign-off run).
+
 ## Changing a size
 
-Edit `design/csa/params.tcl` and run `make` again. The netlist and the layout are rebuilt from it, so LVS keeps matching. Sizes that follow from others (the replica MIR, its branch current and the replica sink MB8) are computed in the same file. MB8 never falls under the kit's least width of 0.42 um: a smaller current makes it longer at the same W/L.
+`design/csa/params.tcl` is written by `iss size csa`, and its first line names the command. The sizes stand above its anchor line and the sizes that follow from them below it, copied from `lib/iss/params_derived.tcl`: every mirror on `ibias` takes MB1's length, every branch current and the supply current are computed from W/L, and the replica MIR and its sink MB8 follow M1. The tests run the command again and fail if it does not write the committed file, so change the grid, the spec file or the derived sizes and run `iss size csa` again, rather than edit a size by hand. The netlist and the layout are rebuilt from it by `make`, so LVS keeps matching. MB8 never falls under the kit's least width of 0.42 um: a smaller current makes it longer at the same W/L.
 
 ## Layout of the repository
 
@@ -152,7 +189,8 @@ Edit `design/csa/params.tcl` and run `make` again. The netlist and the layout ar
 | `design/csa/` | Schematic, symbol, sizes and the Magic layout script |
 | `benches/` | xschem testbenches with their ngspice control blocks |
 | `signoff/` | Sign-off configuration, locked limits, open items |
+| `specs/` | Spec file of the sizer and the extraction factors of the last sign-off run |
 | `tests/` | Test runner, tests, `cases/` for test inputs, `faults/` for planted faults |
-| `scripts/` | Benchmarks that are run by hand |
+| `scripts/` | Scripts that are run by hand: benchmarks, the extraction factors, the sizing report and the grid drawing |
 | `doc/` | Design review and reports |
 | `.ci/run` | CI entry point |
