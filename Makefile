@@ -68,7 +68,7 @@ $(BUILD)/fits/%.json: $(BUILD)/tables/%/tt_27.csv $(ISS)
 
 # tables and fits at the finger width that the layout draws, for iss size
 FINGER_W := 2
-finger: $(DEVICES:%=$(BUILD)/finger/fits/%.json)
+finger: $(DEVICES:%=$(BUILD)/finger/tables/%/tt_27.csv) $(DEVICES:%=$(BUILD)/finger/fits/%.json)
 
 $(BUILD)/finger/tables/%/tt_27.csv: $(ISS)
 	bin/iss characterise -dev $* -L "$(TABLE_LENGTHS)" -corners "$(TABLE_CORNERS)" \

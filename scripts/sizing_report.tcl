@@ -3,12 +3,14 @@
 #
 # Usage, from the project root after `iss size csa` and a whole
 # `signoff run signoff/csa.toml` of the block it wrote:
-#     tclsh scripts/sizing_report.tcl ?OUTPUT?
-# OUTPUT defaults to doc/reports/sizing.md.
+#     tclsh scripts/sizing_report.tcl ?OUTPUT? ?RECORD? ?VALUES? ?PARAMS?
+# OUTPUT defaults to doc/reports/sizing.md, RECORD to the sizer's
+# build/size/csa/pick.txt, VALUES to the sign-off run's values.csv and
+# PARAMS to design/csa/params.tcl.
 
-set output [expr {[llength $argv] ? [lindex $argv 0] : "doc/reports/sizing.md"}]
-set record build/size/csa/pick.txt
-set values build/signoff/csa/spec/values.csv
+lassign [concat $argv [lrange {doc/reports/sizing.md build/size/csa/pick.txt
+    build/signoff/csa/spec/values.csv design/csa/params.tcl} [llength $argv] end]] \
+    output record values params
 set corners {tt ss_cold ss_hot ff_cold ff_hot}
 set firstArea 2399.3
 
@@ -98,7 +100,7 @@ dict for {corner pair} $bindings {
     lappend bind [format "| %s | %s | %.1f%% |" $corner [lindex $pair 0] [expr {100.0 * [lindex $pair 1]}]]
 }
 set sizes [interp create -safe]
-if {[catch {$sizes eval [read_text design/csa/params.tcl]} message]} {fail "params.tcl: $message"}
+if {[catch {$sizes eval [read_text $params]} message]} {fail "$params: $message"}
 set chosen [list "| Device | Size |" "|---|---|"]
 foreach {device text} {
     M1 {[format "%.2f / %.2f um in %d fingers, %.2f uA" $M1_W $M1_L $M1_NF $I1]}

@@ -365,3 +365,70 @@ case size_same_params_twice {
     expect {[read_text $out] eq [read_text $first]} "the same tables and count gave another params.tcl"
     puts "  both runs wrote the same params.tcl"
 }
+
+case size_kit_parameters_fail_when_missing {
+    expect {[catch {iss::kit::mim bogus} message]} "an unknown cap corner was accepted"
+    puts "  cap corner bogus: $message"
+    set saved $::env(PDK_ROOT)
+    set empty [file join $::sizeDir nopdk]
+    file mkdir [file join $empty sky130A libs.tech combined continuous]
+    write_text [file join $empty sky130A libs.tech combined sky130.lib.spice] "* empty\n"
+    write_text [file join $empty sky130A libs.tech combined continuous models_global.spice] "* no mismatch\n"
+    set ::env(PDK_ROOT) $empty
+    unset -nocomplain iss::csa::pelgromCache
+    try {
+        expect {[catch {iss::kit::mim high} message]} "MIM parameters were read from an empty kit"
+        puts "  MIM of an empty kit: $message"
+        expect {[catch {iss::csa::pelgrom} message]} "mismatch coefficients were read from an empty kit"
+        puts "  Pelgrom of an empty kit: $message"
+    } finally {
+        set ::env(PDK_ROOT) $saved
+        unset -nocomplain iss::csa::pelgromCache
+    }
+}
+
+# Run the sizing report on the committed record and values: dict of status and output
+proc size_report {name record values} {
+    set out [file join $::sizeDir report $name.md]
+    file mkdir [file dirname $out]
+    set run [run_command tclsh scripts/sizing_report.tcl $out $record $values design/csa/params.tcl]
+    dict set run file $out
+    return $run
+}
+
+case size_report_errors_by_hand {
+    set record tests/cases/sizing_pick.txt
+    set values tests/cases/sizing_values.csv
+
+    # the rows in the record's order and reversed
+    set lines [split [string trim [read_text $record]] \n]
+    set rows [lsearch -all -inline $lines "row *"]
+    set others [lsearch -all -inline -not $lines "row *"]
+    set reversed [file join $::sizeDir report reversed.txt]
+    write_text $reversed [join [concat $others [lreverse $rows]] \n]\n
+    foreach {name file} [list forward $record reversed $reversed] {
+        set run [size_report $name $file $values]
+        expect {[dict get $run status] == 0} "the report failed: [dict get $run output]"
+        set text [read_text [dict get $run file]]
+
+        # 25.11 predicted against 24.69 extracted, 20.0 against 25.0, 41.42 against 41.652
+        foreach {row corner error} {rise_time ff_hot +1.7% rise_time tt -20.0% charge_gain ss_hot -0.6%} {
+            set found [regexp -line "^\\| $row \\| $corner \\| \[^|\]+ \\| \[^|\]+ \\| (\[^ \]+) \\|$" $text -> printed]
+            puts "  $name: $row at $corner: [expr {$found ? $printed : {missing}}], by hand $error"
+            expect {$found && $printed eq $error} "$row at $corner printed [expr {$found ? $printed : {nothing}}], not $error"
+        }
+        expect {[regexp -line {^\| rise_time \| -20.0% \|$} $text]} "the largest rise error is not -20.0% in the $name order"
+    }
+
+    # a garbled line, a missing file and a row without an extracted value fail
+    set garbled [file join $::sizeDir report garbled.txt]
+    write_text $garbled "[read_text $record]rows area all\n"
+    set orphan [file join $::sizeDir report orphan.txt]
+    write_text $orphan "[read_text $record]row enc_100f tt 90.0 0.66\n"
+    foreach {label file csv} [list "a garbled line" $garbled $values "a missing record" [file join $::sizeDir none.txt] $values \
+            "a missing values file" $record [file join $::sizeDir none.csv] "a row without a figure" $orphan $values] {
+        set run [size_report failing $file $csv]
+        puts "  $label: exit [dict get $run status]"
+        expect {[dict get $run status] != 0} "$label was accepted"
+    }
+}

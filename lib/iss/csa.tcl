@@ -305,8 +305,9 @@ proc iss::csa::predict {context sizes cd tp} {
         filter_s $filter gm1 $gm1 cg1 [dict get $m1 cg] replica_offset_v $offset]
 }
 
-# Charge gain alone, for centring CF: the loop and the reset decay as in
-# predict
+# Charge gain alone, for centring CF: the loop as in predict, and the reset
+# decay without the replica's offset, which moves the deficit by a small
+# fraction of a percent
 proc iss::csa::gain {context sizes cd} {
     variable load
     variable junction
