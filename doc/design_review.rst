@@ -97,7 +97,7 @@ Review of the sizing plan
      - A sum of footprints ranks candidates wrongly, because the row placement of ``layout.tcl`` sets the bounding box.
      - major
      - ``iss::area::estimate`` repeats the placement and routing of ``design/csa/layout.tcl``, and the shortlist is drawn in Magic, whose bounding box decides.
-     - ``tests/test_area.tcl`` (the model against Magic at six candidates and the review's five figures), ``scripts/draw_grid.tcl`` (67 grid points, worst model error 0.000%), the shortlist table of ``doc/reports/sizing.md``, and the area row of ``signoff run`` (2533.2 um^2, as predicted).
+     - ``tests/test_area.tcl`` (the model against Magic at six candidates and the review's five figures), ``scripts/draw_grid.tcl`` (66 points of the grid that spread every variable and its extremes, worst model error 0.000%, none failed to draw), the shortlist table of ``doc/reports/sizing.md``, and the area row of ``signoff run`` (2533.2 um^2, as predicted).
    * - S4
      - A series device into the gate of M3 adds noise instead of filtering it, because its channel is a distributed RC.
      - major

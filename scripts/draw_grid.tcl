@@ -79,8 +79,8 @@ foreach length {1 2 4 8} {
 foreach units {3 4 5 6 7 8} {
     lappend points sink_m$units [sink [dict get $today M3_L] $units]
 }
-foreach width {1 2 3} {
-    lappend points m4_w$width [list M4_W $width]
+foreach units {1 2} {
+    lappend points m4_m$units [list M4_M $units]
 }
 lappend points m2_8_2 {M2_W 8.0 M2_L 0.5 M2_NF 2} m2_4_1 {M2_W 4.0 M2_L 0.5 M2_NF 1}
 foreach count {0 1 2} {
@@ -100,15 +100,15 @@ foreach count {1 2 3 4} {
 foreach side {2.8 2.9 3.0 3.05 3.1 3.2 3.3 3.4} {
     lappend points cf_$side [list CF_SIDE $side]
 }
-set least [concat [m1 2 0.5] [sink 1 3] {M4_W 1 M2_W 4.0 M2_L 0.5 M2_NF 1 CF_SIDE 2.8}]
-set most [concat [m1 16 2] [sink 8 8] {M4_W 3 M2_W 8.0 M2_L 0.5 M2_NF 2 CF_SIDE 3.4}]
+set least [concat [m1 2 0.5] [sink 1 3] {M4_M 1 M2_W 4.0 M2_L 0.5 M2_NF 1 CF_SIDE 2.8}]
+set most [concat [m1 16 2] [sink 8 8] {M4_M 2 M2_W 8.0 M2_L 0.5 M2_NF 2 CF_SIDE 3.4}]
 lappend points \
     least_mc0 [concat $least {MC_PLACE row MC_M 0}] \
     least_sink [concat $least {MC_PLACE sink MC_M 1 MC_L 4} MC_W [dict get $today M3_W]] \
     most_row [concat $most {MC_PLACE row MC_M 2 MC_W 10 MC_L 20}] \
     most_sink [concat $most {MC_PLACE sink MC_M 4 MC_L 8} MC_W [dict get $today M3_W]] \
-    wide_m1_short_sink [concat [m1 16 2] [sink 1 3] {M4_W 1 CF_SIDE 3.4}] \
-    narrow_m1_long_sink [concat [m1 2 0.5] [sink 8 8] {M4_W 3 CF_SIDE 2.8}]
+    wide_m1_short_sink [concat [m1 16 2] [sink 1 3] {M4_M 1 CF_SIDE 3.4}] \
+    narrow_m1_long_sink [concat [m1 2 0.5] [sink 8 8] {M4_M 2 CF_SIDE 2.8}]
 
 # Draw each point and hold the model against it
 set text [read_text $base]
