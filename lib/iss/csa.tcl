@@ -4,9 +4,8 @@ namespace eval iss::csa {
     variable boltzmann 1.380649e-23
     variable charge 1.602176634e-19
 
-    # benches: 50 fF on out, 1 fC and 25000 e- at the input
+    # benches: 50 fF on out, 25000 e- at full scale
     variable load 50e-15
-    variable smallCharge 1e-15
     variable fullCharge [expr {25000 * 1.602176634e-19}]
 
     # drain junction and overlap capacitance per um of drain width, for the
@@ -176,11 +175,8 @@ proc iss::csa::pelgrom {} {
 # Predict every row of one candidate at one corner, on the schematic.
 # sizes holds every variable of an evaluated params.tcl.
 proc iss::csa::predict {context sizes cd tp} {
-    variable load
-    variable smallCharge
     variable fullCharge
     variable junction
-    variable charge
     variable riseFactor
     foreach name {IREF I1 I3 I4 IB2 IB4 IB6 IDD ID5 M1_W M1_L M2_W M2_L M3_W M3_L M3_M M4_W M4_L M4_M
                   M5_W M5_L MB1_W MB1_L MB2_W MB2_L MB3_W MB3_L MB4_W MB4_L MB5_W MB5_L MB6_W MB6_L
@@ -193,8 +189,12 @@ proc iss::csa::predict {context sizes cd tp} {
     set vdd [dict get $context vdd]
     set micro 1e-6
 
+    # loop and rise at 1 fC
+    lassign [loop $context $sizes $cd] m1 cf total out tau
+    set gm1 [dict get $m1 gm]
+    set rise [expr {$riseFactor * $tau}]
+
     # devices at their currents
-    set m1 [device $pfet $M1_W $M1_L [expr {$I1 * $micro}]]
     set m2 [device $nfet $M2_W $M2_L [expr {$I4 * $micro}]]
     set m3 [device $nfet [expr {$M3_W * $M3_M}] $M3_L [expr {$I3 * $micro}]]
     set m4 [device $pfet [expr {$M4_W * $M4_M}] $M4_L [expr {$I4 * $micro}]]
@@ -206,15 +206,6 @@ proc iss::csa::predict {context sizes cd tp} {
     set b7 [device $pfet $MB7_W $MB7_L [expr {$IB6 * $micro}]]
     set b6 [device $nfet $MB6_W $MB6_L [expr {$IB6 * $micro}]]
 
-    # capacitances at in and out
-    set cf [cf $context $CF_SIDE]
-    set total [expr {$cd + $cf + [dict get $m1 cg]}]
-    set out [expr {$load + $junction * ($M2_W + $M5_W)}]
-
-    # loop and rise at 1 fC
-    set gm1 [dict get $m1 gm]
-    set tau [loop_tau $gm1 $total $cf $out]
-    set rise [expr {$riseFactor * $tau}]
 
     # fold pole against the loop bandwidth
     set fold [expr {[dict get $m2 cg] + $junction * ($M1_W + $M3_W * $M3_M + $M2_W)}]
@@ -233,7 +224,6 @@ proc iss::csa::predict {context sizes cd tp} {
         set riseFull [expr {$riseFactor * [loop_tau [dict get $low gm] $total $cf $out]}]
         set slewing 0
     }
-
 
     # supply current
     set idd $IDD
@@ -305,22 +295,32 @@ proc iss::csa::predict {context sizes cd tp} {
         filter_s $filter gm1 $gm1 cg1 [dict get $m1 cg] replica_offset_v $offset]
 }
 
+# M1, CF, the capacitance at in and at out, and the closed-loop time
+# constant of one candidate at one corner
+proc iss::csa::loop {context sizes cd} {
+    variable load
+    variable junction
+    foreach name {I1 M1_W M1_L M2_W M5_W CF_SIDE} {
+        if {![dict exists $sizes $name]} {iss::fail "params.tcl sets no $name"}
+        set $name [dict get $sizes $name]
+    }
+    set m1 [device [dict get $context pfet] $M1_W $M1_L [expr {$I1 * 1e-6}]]
+    set cf [cf $context $CF_SIDE]
+    set total [expr {$cd + $cf + [dict get $m1 cg]}]
+    set out [expr {$load + $junction * ($M2_W + $M5_W)}]
+    return [list $m1 $cf $total $out [loop_tau [dict get $m1 gm] $total $cf $out]]
+}
+
 # Charge gain alone, for centring CF: the loop as in predict, and the reset
 # decay without the replica's offset, which moves the deficit by a small
 # fraction of a percent
 proc iss::csa::gain {context sizes cd} {
-    variable load
-    variable junction
-    foreach name {I1 ID5 M1_W M1_L M2_W M5_W MF_L CF_SIDE} {
+    foreach name {ID5 MF_L} {
         if {![dict exists $sizes $name]} {iss::fail "params.tcl sets no $name"}
         set $name [dict get $sizes $name]
     }
     set pfet [dict get $context pfet]
-    set m1 [device $pfet $M1_W $M1_L [expr {$I1 * 1e-6}]]
-    set cf [cf $context $CF_SIDE]
-    set total [expr {$cd + $cf + [dict get $m1 cg]}]
-    set out [expr {$load + $junction * ($M2_W + $M5_W)}]
-    set tau [loop_tau [dict get $m1 gm] $total $cf $out]
+    lassign [loop $context $sizes $cd] m1 cf total out tau
     set entry [iss::enc::length_entry [dict get $pfet fit] $MF_L]
     set decay [expr {[dict get $entry n] * [dict get [dict get $pfet fit] u_t] * $cf / ($ID5 * 1e-6)}]
     return [expr {(1.0 - [deficit $tau $decay]) / $cf * 1e-12}]

@@ -129,6 +129,7 @@ proc iss::size::setup {spec options} {
         lappend words $name [dict get $options $name]
     }
     return [dict create spec $spec cd $cd tp $tp contexts $contexts extraction $extraction \
+        gainRest [gain_rest $contexts $extraction] \
         derived $derived rows $rows options $options command [join $words " "] \
         interp [interp create -safe]]
 }
@@ -325,12 +326,20 @@ proc iss::size::centre_side {state gains side} {
 # Gain of the extracted block over the schematic's at a CF: the coupling
 # adds to CF, and the rest of the last run's factor stays
 proc iss::size::residual {state corner cf coupling} {
-    set extraction [dict get $state extraction]
-    set context [dict get $state contexts $corner]
-    set reference [iss::csa::cf $context [dict get $extraction cf_side]]
-    set factor [dict get $extraction row charge_gain $corner]
-    set rest [expr {$factor * ($reference + $coupling) / $reference}]
-    return [expr {$rest * $cf / ($cf + $coupling)}]
+    return [expr {[dict get $state gainRest $corner] * $cf / ($cf + $coupling)}]
+}
+
+# Part of the last run's gain factor at each corner that the coupling does
+# not explain
+proc iss::size::gain_rest {contexts extraction} {
+    set coupling [expr {[dict get $extraction coupling_ff] * 1e-15}]
+    set rest {}
+    dict for {corner context} $contexts {
+        set reference [iss::csa::cf $context [dict get $extraction cf_side]]
+        dict set rest $corner [expr {[dict get $extraction row charge_gain $corner]
+            * ($reference + $coupling) / $reference}]
+    }
+    return $rest
 }
 
 # Judge one candidate: predictions of every held row at every corner,
@@ -371,7 +380,7 @@ proc iss::size::judge {state point {full 0}} {
     set extraction [dict get $state extraction]
     set coupling [expr {[dict get $extraction coupling_ff] * 1e-15}]
 
-    # area and supply current hold at every corner alike
+    # area holds at every corner alike
     set results {}
     lappend results [list area all $area]
     foreach corner $order {
@@ -536,8 +545,8 @@ proc iss::size::search {state evals} {
     while {$changed && $count < $evals} {
         set changed 0
         set limit [expr {[dict get $best area] * (1.0 + $shortlistSpan)}]
-        foreach verdict [lsort -real -index 0 [lmap v $feasible {list [dict get $v area] $v}]] {
-            foreach point [neighbours [dict get [lindex $verdict 1] point]] {
+        foreach verdict [by_area $feasible] {
+            foreach point [neighbours [dict get $verdict point]] {
                 if {[dict exists $seen $point] || $count >= $evals} continue
                 dict set seen $point 1
                 if {[estimate $state $point] > $limit} continue
@@ -557,13 +566,16 @@ proc iss::size::search {state evals} {
     puts "refinement: [expr {$count - $passCount}] evaluations"
 
     # shortlist by model area
-    set shortlist {}
-    foreach pair [lsort -real -index 0 [lmap v $feasible {list [dict get $v area] $v}]] {
-        if {[llength $shortlist] >= $shortlistMax} break
-        lappend shortlist [lindex $pair 1]
-    }
+    set shortlist [lrange [by_area $feasible] 0 [expr {$shortlistMax - 1}]]
     return [dict create pick [lindex $shortlist 0] shortlist $shortlist count $count \
         grid [llength $ranked] feasible [llength $feasible]]
+}
+
+# Verdicts in order of model area, equals in the order given
+proc iss::size::by_area {verdicts} {
+    return [lmap pair [lsort -real -index 0 [lmap v $verdicts {list [dict get $v area] $v}]] {
+        lindex $pair 1
+    }]
 }
 
 # The feasible verdict of least value of a key, the first of equals
