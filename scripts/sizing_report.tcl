@@ -32,6 +32,8 @@ set predicted {}
 set bindings {}
 set shortlist {}
 set checks {}
+set rounds {}
+set passes {}
 foreach line [split [string trim [read_text $record]] \n] {
     set words [regexp -all -inline {\S+} $line]
     switch -- [lindex $words 0] {
@@ -47,6 +49,29 @@ foreach line [split [string trim [read_text $record]] \n] {
             dict set checks $corner [list $headroom $fold]
         }
         shortlist {lappend shortlist [lrange $words 1 end]}
+        round {
+            lassign $words - round row where model bench correction
+            if {$row eq "point"} {
+                dict set rounds $round point [lindex $words 3]
+                dict set rounds $round same [lindex $words 5]
+            } elseif {[llength $words] == 7} {
+                dict set rounds $round rows $row $where [list $model $bench $correction]
+            } else {
+                fail "unparsed line of $record: $line"
+            }
+        }
+        pass {
+            lassign $words - pass row where value
+            if {$row eq "point"} {
+                dict set passes $pass point $where
+            } elseif {$row eq "reason"} {
+                dict lappend passes $pass reasons [join [lrange $words 3 end] " "]
+            } elseif {[llength $words] == 5} {
+                dict set passes $pass rows $row $where $value
+            } else {
+                fail "unparsed line of $record: $line"
+            }
+        }
         binding {
             lassign $words - corner row slack
             dict set bindings $corner [list $row $slack]
@@ -89,10 +114,6 @@ dict for {row places} $predicted {
     }
 }
 set rowTable [join $lines \n]
-set worstLines [list "| Row | Largest model error |" "|---|---:|"]
-dict for {row error} $worst {
-    lappend worstLines [format "| %s | %+.1f%% |" $row $error]
-}
 
 # Binding rows and the sizes chosen
 set bind [list "| Corner | Binding row | Inside its tightened limit |" "|---|---|---:|"]
@@ -112,6 +133,65 @@ foreach {device text} {
     supply {[format "%.2f uA from the formulas" $IDD]}
 } {
     lappend chosen "| $device | [$sizes eval [list subst $text]] |"
+}
+
+# Rounds: the model on the schematic and the bench, round by round
+set roundText "No correction round was run: the search used the corrections of `specs/csa_corrections.txt` as they stood."
+set roundErrors {}
+if {[dict size $rounds]} {
+    set header "| Row | Corner |"
+    set rule "|---|---|"
+    dict for {round entry} $rounds {
+        append header " Round $round model | Round $round bench |"
+        append rule "---:|---:|"
+    }
+    set lines [list "$header Predicted | Extracted |" "$rule---:|---:|"]
+    set first [lindex [dict keys $rounds] 0]
+    dict for {row places} [dict get $rounds $first rows] {
+        dict for {where triple} $places {
+            set line "| $row | $where |"
+            dict for {round entry} $rounds {
+                if {![dict exists $entry rows $row $where]} {fail "round $round holds no $row at $where"}
+                lassign [dict get $entry rows $row $where] model bench
+                append line [format " %.4g | %.4g |" $model $bench]
+                set error [expr {100.0 * ($model / $bench - 1.0)}]
+                if {![dict exists $roundErrors $row $round] || abs($error) > abs([dict get $roundErrors $row $round])} {
+                    dict set roundErrors $row $round $error
+                }
+            }
+            set predictedValue [expr {[dict exists $predicted $row $where] ? [format %.4g [lindex [dict get $predicted $row $where] 0]] : "-"}]
+            set extractedValue [expr {[dict exists $extracted $row $where] ? [format %.4g [dict get $extracted $row $where]] : "-"}]
+            lappend lines "$line $predictedValue | $extractedValue |"
+        }
+    }
+    set roundLines {}
+    dict for {round entry} $rounds {
+        lappend roundLines "- Round $round simulated `[string map {, " "} [dict get $entry point]]`; [expr {[dict get $entry same] ? "the search with its corrections kept it" : "the search with its corrections moved away from it"}]."
+    }
+    set roundText "[join $roundLines \n]\n\n[join $lines \n]"
+}
+
+# Sign-off passes
+set passText "No sign-off pass was run by the sizer."
+if {[dict size $passes]} {
+    set passLines {}
+    dict for {pass entry} $passes {
+        set reasons [expr {[dict exists $entry reasons] ? [dict get $entry reasons] : {}}]
+        lappend passLines "- Pass $pass judged `[string map {, " "} [dict get $entry point]]` after extraction: [expr {[llength $reasons] ? "it sized again because [join $reasons {; }]" : "every held row was met and no extraction factor moved by more than 2%"}]."
+    }
+    set passText [join $passLines \n]
+}
+
+# Largest model error per row, before and after the rounds
+set errorLines [list "| Row | Models as they are, against the bench (round 1) | Corrected models, against the bench (last round) | Prediction against the extracted block |" "|---|---:|---:|---:|"]
+dict for {row error} $worst {
+    set before -
+    set after -
+    if {[dict exists $roundErrors $row]} {
+        set before [format %+.1f%% [lindex [dict values [dict get $roundErrors $row]] 0]]
+        set after [format %+.1f%% [lindex [dict values [dict get $roundErrors $row]] end]]
+    }
+    lappend errorLines [format "| %s | %s | %s | %+.1f%% |" $row $before $after $error]
 }
 
 # Shortlist against Magic
@@ -147,7 +227,19 @@ Each prediction is the sizer's model at the corner, times the extraction factor 
 
 $rowTable
 
-[join $worstLines \n]
+## Correction rounds
+
+Each round simulated its pick with the project's benches on the schematic at the five corners and corrected every model by the bench over the model at that pick. The model column is the model with the corrections that the round started from.
+
+$roundText
+
+## Sign-off passes
+
+$passText
+
+## Largest model error per row
+
+[join $errorLines \n]
 
 ## Area model against Magic
 

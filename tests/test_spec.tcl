@@ -201,7 +201,7 @@ case spec_missing_row_fails {
 
 case spec_margin_just_outside_fails {
     foreach {name margin} {one 1.0 negative -0.1 word ten empty ''} {
-        set message [spec_refusal [spec_variant margin_$name "max: 40\n    unit: ns\n    at: {cd: 100f}\n    kind: binding\n    margin: 0.25\n  rise_time_full_scale" \
+        set message [spec_refusal [spec_variant margin_$name "max: 40\n    unit: ns\n    at: {cd: 100f}\n    kind: binding\n    margin: 0.10\n  rise_time_full_scale" \
             "max: 40\n    unit: ns\n    at: {cd: 100f}\n    kind: binding\n    margin: $margin\n  rise_time_full_scale"]]
         expect {[string first "row rise_time" $message] >= 0} "the message does not name the row: $message"
     }
@@ -209,7 +209,7 @@ case spec_margin_just_outside_fails {
 
 case spec_margin_just_inside_accepted {
     foreach {name margin low high} {high 0.99 {} 0.4 zero 0.0 {} 40.0} {
-        set spec [spec_accepted [spec_variant margin_$name "max: 40\n    unit: ns\n    at: {cd: 100f}\n    kind: binding\n    margin: 0.25\n  rise_time_full_scale" \
+        set spec [spec_accepted [spec_variant margin_$name "max: 40\n    unit: ns\n    at: {cd: 100f}\n    kind: binding\n    margin: 0.10\n  rise_time_full_scale" \
             "max: 40\n    unit: ns\n    at: {cd: 100f}\n    kind: binding\n    margin: $margin\n  rise_time_full_scale"]]
         set limits [iss::spec::limits $spec rise_time]
         puts "  margin $margin: rise_time $limits"
@@ -238,7 +238,7 @@ case spec_min_not_below_max_fails {
 
 case spec_bad_limits_fail {
     foreach {name from to expected} {
-        no_limit "max: 40\n    unit: ns\n    at: {cd: 100f}\n    kind: binding\n    margin: 0.25\n  rise_time_full_scale" "unit: ns\n    at: {cd: 100f}\n    kind: binding\n    margin: 0.25\n  rise_time_full_scale" "row rise_time has neither min nor max"
+        no_limit "max: 40\n    unit: ns\n    at: {cd: 100f}\n    kind: binding\n    margin: 0.10\n  rise_time_full_scale" "unit: ns\n    at: {cd: 100f}\n    kind: binding\n    margin: 0.10\n  rise_time_full_scale" "row rise_time has neither min nor max"
         word_limit "max: 8000" "max: eight" "row area has a max that is not a number: 'eight'"
         empty_limit "max: 8000" "max: ''" "row area has a max that is not a number: ''"
         negative_limit "min: 3" "min: -3" "row reset_decay has a negative min"

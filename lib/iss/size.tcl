@@ -3,6 +3,8 @@
 namespace eval iss::size {
     variable anchor "# ---- derived sizes below; fault patches add their overrides on the line after this one ----"
     variable evalsDefault 8000
+    variable roundsDefault 3
+    variable extractDefault 3
     variable progressEvery 250
     variable shortlistMax 6
 
@@ -54,22 +56,31 @@ proc iss::size::command {arguments} {
         iss::fail "size knows the block csa only, not '$block'"
     }
     variable evalsDefault
+    variable roundsDefault
+    variable extractDefault
     set options [iss::options $arguments [list \
-        -cd {} -tp {} -spec {} -minimise {} -enc none -evals $evalsDefault \
+        -cd {} -tp {} -spec {} -minimise {} -enc none -enc-at both -evals $evalsDefault \
+        -rounds $roundsDefault -extract $extractDefault -corrections specs/csa_corrections.txt \
         -fits build/finger/fits -tables build/finger/tables \
         -extraction specs/csa_extraction.txt -out design/csa/params.tcl \
         -derived lib/iss/params_derived.tcl -work build/size/csa -draw yes \
-        -locked {signoff/csa.limits.toml signoff/csa.toml}]]
+        -locked {signoff/csa.limits.toml signoff/csa.toml} \
+        -sweep-enc none -sweep-out doc/reports/enc_area.csv]]
     if {[dict get $options -minimise] ne "area"} {
         iss::fail "-minimise knows area only, not '[dict get $options -minimise]'"
     }
-    set evals [dict get $options -evals]
-    if {![string is integer -strict $evals] || $evals < 1} {
-        iss::fail "-evals wants a positive count of evaluations, not '$evals'"
+    foreach {name least} {-evals 1 -rounds 0 -extract 0} {
+        set value [dict get $options $name]
+        if {![string is integer -strict $value] || $value < $least} {
+            iss::fail "$name wants a count of at least $least, not '$value'"
+        }
     }
     set draw [dict get $options -draw]
     if {$draw ni {yes no}} {
         iss::fail "-draw wants yes or no, not '$draw'"
+    }
+    if {[dict get $options -extract] > 0 && [file normalize [dict get $options -out]] ne [file normalize design/csa/params.tcl]} {
+        iss::fail "-extract signs off design/csa/params.tcl, so -out must be that file"
     }
     set spec [iss::spec::read [dict get $options -spec]]
 
@@ -78,24 +89,54 @@ proc iss::size::command {arguments} {
     if {[llength $differences]} {
         iss::fail "[dict get $options -spec] differs from the locked limits: [join $differences {; }]"
     }
+    if {[dict get $options -sweep-enc] ne "none"} {
+        return [iss::sweep::command $options]
+    }
     if {[dict get $options -enc] ne "none"} {
-        set spec [iss::spec::tighten $spec [dict get $options -enc]]
+        set spec [iss::spec::tighten $spec [dict get $options -enc] [dict get $options -enc-at]]
+    } elseif {[dict get $options -enc-at] ne "both"} {
+        iss::fail "-enc-at needs -enc"
     }
     set state [setup $spec $options]
     set start [clock milliseconds]
-    set result [search $state $evals]
-    set pick [dict get $result pick]
-
-    # draw the shortlist and keep the least drawn area
-    if {$draw eq "yes"} {
-        set result [draw $state $result]
+    set passes {}
+    set pass 0
+    while 1 {
+        lassign [rounds $state [dict get $options -rounds] \
+            iss::size::pick iss::size::simulate iss::size::raw_models] state result history
         set pick [dict get $result pick]
+        dict set result seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+        dict set result history $history
+        dict set result passes $passes
+        report $state $result
+        write_params $state [dict get $pick sizes] [dict get $options -out]
+        if {[dict get $options -rounds] > 0} {
+            iss::rounds::write_corrections [dict get $options -corrections] [dict get $state corrections] \
+                [dict keys [dict get $state contexts]] [dict get $state command]
+            puts "wrote [dict get $options -corrections]"
+        }
+        write_record $state $result [file join [dict get $options -work] pick.txt]
+        puts "wrote [dict get $options -out]"
+        if {$pass >= [dict get $options -extract]} break
+
+        # judge the pick after extraction and size again where it asks
+        incr pass
+        lassign [sign_off $state $result $pass] entry reasons
+        lappend passes $entry
+        if {![llength $reasons]} {
+            dict set result passes $passes
+            write_record $state $result [file join [dict get $options -work] pick.txt]
+            puts "sign-off pass $pass: every held row met after extraction and no factor moved by more than [format %.0f [expr {100 * $iss::rounds::moveLimit}]]%"
+            break
+        }
+        puts "sign-off pass $pass sizes again:\n  [join $reasons "\n  "]"
+        if {$pass >= [dict get $options -extract]} {
+            dict set result passes $passes
+            write_record $state $result [file join [dict get $options -work] pick.txt]
+            iss::fail "the pick still asks to be sized again after $pass sign-off passes (-extract [dict get $options -extract])"
+        }
+        set state [setup $spec $options]
     }
-    dict set result seconds [expr {([clock milliseconds] - $start) / 1000.0}]
-    report $state $result
-    write_params $state [dict get $pick sizes] [dict get $options -out]
-    write_record $state $result [file join [dict get $options -work] pick.txt]
-    puts "wrote [dict get $options -out]"
 }
 
 # Load the spec, the corner models, the extraction factors and the
@@ -124,12 +165,20 @@ proc iss::size::setup {spec options} {
         dict set rows $row [iss::spec::limits $spec $row]
     }
     set words [list iss size csa]
-    foreach name {-cd -tp -spec -minimise -enc -evals} {
-        if {$name eq "-enc" && [dict get $options -enc] eq "none"} continue
+    foreach {name skip} {-cd {} -tp {} -spec {} -minimise {} -enc none -enc-at both -evals {}
+                         -rounds {} -extract {} -corrections specs/csa_corrections.txt} {
+        if {[dict get $options $name] eq $skip} continue
         lappend words $name [dict get $options $name]
     }
+
+    # the rounds start from the models as they are, a search alone from the
+    # corrections of the last rounds
+    set corrections {}
+    if {[dict get $options -rounds] == 0 && [dict get $options -corrections] ne "none"} {
+        set corrections [iss::rounds::read_corrections [dict get $options -corrections] [dict keys $contexts]]
+    }
     return [dict create spec $spec cd $cd tp $tp contexts $contexts extraction $extraction \
-        gainRest [gain_rest $contexts $extraction] \
+        gainRest [gain_rest $contexts $extraction] corrections $corrections \
         derived $derived rows $rows options $options command [join $words " "] \
         interp [interp create -safe]]
 }
@@ -349,12 +398,15 @@ proc iss::size::judge {state point {full 0}} {
     variable order
 
     # reject on the supply current before any corner model
+    set local [local $state $point]
     set sizes [evaluate $state [params_text $state [sizes_of $point 3.0]]]
     set verdict [dict create point $point area 0 feasible 1 rows {} checks {} failure {}]
     set rows [dict get $state rows]
     if {[dict exists $rows supply_current]} {
-        set factors [dict get $state extraction row supply_current]
-        set idd [expr {[dict get $sizes IDD] * [tcl::mathfunc::max {*}[dict values $factors]]}]
+        set factors [lmap corner $order {
+            expr {[dict get $state extraction row supply_current $corner] * [correction $local supply_current $corner]}
+        }]
+        set idd [expr {[dict get $sizes IDD] * [tcl::mathfunc::max {*}$factors]}]
         set slack [slack [dict get $rows supply_current] $idd]
         if {$slack < 0 && !$full} {
             return [dict merge $verdict [dict create feasible 0 failure [list supply_current all $idd $slack]]]
@@ -365,7 +417,8 @@ proc iss::size::judge {state point {full 0}} {
     set gains {}
     if {[catch {
         foreach corner $order {
-            dict set gains $corner [iss::csa::gain [dict get $state contexts $corner] $sizes [dict get $state cd]]
+            dict set gains $corner [expr {[iss::csa::gain [dict get $state contexts $corner] $sizes [dict get $state cd]]
+                * [correction $local charge_gain $corner]}]
         }
     } message]} {
         return [dict merge $verdict [dict create feasible 0 failure [list model all $message -1.0]]]
@@ -380,9 +433,10 @@ proc iss::size::judge {state point {full 0}} {
     set extraction [dict get $state extraction]
     set coupling [expr {[dict get $extraction coupling_ff] * 1e-15}]
 
-    # area holds at every corner alike
+    # area holds at every corner alike; each model is corrected and then
+    # scaled by its extraction factor
     set results {}
-    lappend results [list area all $area]
+    lappend results [list area all $area 1.0]
     foreach corner $order {
         set context [dict get $state contexts $corner]
         if {[catch {
@@ -397,17 +451,17 @@ proc iss::size::judge {state point {full 0}} {
         set factor [dict get $extraction row]
         set cf [dict get $small cf_f]
         lappend results \
-            [list enc_100f $corner [expr {[dict get $small enc_e] * [dict get $factor enc_100f $corner]}]] \
-            [list charge_gain $corner [expr {[dict get $small gain_mv_fc] * [residual $state $corner $cf $coupling]}]] \
-            [list rise_time $corner [expr {[dict get $small rise_ns] * [dict get $factor rise_time $corner]}]] \
-            [list rise_time_full_scale $corner [expr {[dict get $small rise_fs_ns] * [dict get $factor rise_time_full_scale $corner]}]] \
-            [list supply_current $corner [expr {[dict get $small idd_ua] * [dict get $factor supply_current $corner]}]] \
-            [list reset_decay $corner [expr {[dict get $small decay_us] * [dict get $factor reset_decay $corner]}]]
+            [list enc_100f $corner [dict get $small enc_e] [dict get $factor enc_100f $corner]] \
+            [list charge_gain $corner [dict get $small gain_mv_fc] [residual $state $corner $cf $coupling]] \
+            [list rise_time $corner [dict get $small rise_ns] [dict get $factor rise_time $corner]] \
+            [list rise_time_full_scale $corner [dict get $small rise_fs_ns] [dict get $factor rise_time_full_scale $corner]] \
+            [list supply_current $corner [dict get $small idd_ua] [dict get $factor supply_current $corner]] \
+            [list reset_decay $corner [dict get $small decay_us] [dict get $factor reset_decay $corner]]
         if {[llength $large]} {
-            lappend results [list enc_400f $corner [expr {[dict get $large enc_e] * [dict get $factor enc_400f $corner]}]]
+            lappend results [list enc_400f $corner [dict get $large enc_e] [dict get $factor enc_400f $corner]]
         }
         if {$corner eq "tt"} {
-            lappend results [list baseline_sigma tt [dict get $small baseline_sigma_v]]
+            lappend results [list baseline_sigma tt [dict get $small baseline_sigma_v] 1.0]
         }
         dict set verdict models $corner $small
         if {[llength $large]} {dict set verdict models400 $corner $large}
@@ -428,8 +482,10 @@ proc iss::size::judge {state point {full 0}} {
 
         # rows against their limits after the margin
         foreach result $results {
-            lassign $result row where value
+            lassign $result row where raw scale
             if {![dict exists $rows $row]} continue
+            set value [expr {$raw * [correction $local $row $where] * $scale}]
+            dict set verdict raw $row $where $raw
             set slack [slack [dict get $rows $row] $value]
             dict set verdict rows $row $where [list $value $slack]
             if {$slack < 0} {
@@ -443,6 +499,191 @@ proc iss::size::judge {state point {full 0}} {
         if {![dict get $verdict feasible] && !$full} break
     }
     return $verdict
+}
+
+# Search, and draw the shortlist where asked: the least drawn area wins
+proc iss::size::pick {state} {
+    set result [search $state [dict get $state options -evals]]
+    if {[dict get $state options -draw] eq "yes"} {
+        set result [draw $state $result]
+    }
+    return $result
+}
+
+# Raw model of every corrected row of a set of sizes at every corner
+proc iss::size::raw_models {state sizes} {
+    variable order
+    set raw {}
+    foreach corner $order {
+        set context [dict get $state contexts $corner]
+        set small [iss::csa::predict $context $sizes [dict get $state cd] [dict get $state tp]]
+        set large [iss::csa::predict $context $sizes 400e-15 [dict get $state tp]]
+        foreach {row key} {enc_100f enc_e charge_gain gain_mv_fc rise_time rise_ns
+                           rise_time_full_scale rise_fs_ns supply_current idd_ua reset_decay decay_us} {
+            dict set raw $row $corner [dict get $small $key]
+        }
+        dict set raw enc_400f $corner [dict get $large enc_e]
+        if {$corner eq "tt"} {
+            dict set raw baseline_sigma tt [dict get $small baseline_sigma_v]
+        }
+    }
+    return $raw
+}
+
+# Simulate a pick on the schematic in its round's own folder
+proc iss::size::simulate {state pick round} {
+    set folder [file join [dict get $state options -work] round$round]
+    return [iss::rounds::simulate $state [params_text $state [dict get $pick sizes]] $folder]
+}
+
+# Correction rounds: simulate the pick, correct every model by the bench
+# over the model at the pick, and search again, until the search picks a
+# point that was simulated or the count of rounds is spent. search,
+# simulate and models are commands.
+proc iss::size::rounds {state count search simulate models} {
+    set result [{*}$search $state]
+    set history {}
+    for {set round 1} {$round <= $count} {incr round} {
+        set pick [dict get $result pick]
+        set point [dict get $pick point]
+        puts "round $round: [point_text $point] CF_SIDE=[dict get $pick side]"
+        set simulated [{*}$simulate $state $pick $round]
+        set raw [{*}$models $state [dict get $pick sizes]]
+        set before [local $state $point]
+        set corrections [iss::rounds::corrections $raw [dict get $simulated rows]]
+        dict for {row places} $corrections {
+            dict for {corner value} $places {
+                set model [expr {[dict get $raw $row $corner] * [correction $before $row $corner]}]
+                puts [format "  %-22s %-8s model %-10.4g bench %-10.4g correction %.4f" $row $corner \
+                    $model [dict get $simulated rows $row $corner] $value]
+            }
+        }
+        dict set state corrections [remember [dict get $state corrections] $point $corrections]
+        lappend history [dict create round $round point $point side [dict get $pick side] \
+            raw $raw before $before after $corrections simulated $simulated]
+        set result [{*}$search $state]
+        set next [list [dict get $result pick point] [dict get $result pick side]]
+        set same [expr {[lsearch -exact [lmap entry $history {list [dict get $entry point] [dict get $entry side]}] $next] >= 0}]
+        lset history end [dict replace [lindex $history end] next $next same $same]
+        if {$same} {
+            puts "round $round: the search picks [expr {$next eq [list $point [dict get $pick side]] ? "the same point" : "a point that an earlier round simulated"}]"
+            break
+        }
+    }
+    return [list $state $result $history]
+}
+
+# Corrections of every simulated point, the latest first, with a point
+# simulated again taking its new place
+proc iss::size::remember {entries point corrections} {
+    set kept [list [dict create point $point rows $corrections]]
+    foreach entry $entries {
+        if {[dict get $entry point] ne $point} {lappend kept $entry}
+    }
+    return $kept
+}
+
+# Corrections that hold at a grid point: those of the nearest simulated
+# point, the latest of equals. The reference filter sets how well the ENC
+# model follows the bench, so another MC counts as three steps.
+proc iss::size::local {state point} {
+    variable fine
+    set best {}
+    set nearest {}
+    foreach entry [dict get $state corrections] {
+        set distance 0
+        dict for {name value} [dict get $entry point] {
+            if {![dict exists $point $name]} {
+                incr distance 100
+                continue
+            }
+            set other [dict get $point $name]
+            if {![dict exists $fine $name]} {
+                if {$other ne $value} {incr distance 100}
+                continue
+            }
+            if {$name eq "MC"} {
+                if {$other ne $value} {incr distance 3}
+                continue
+            }
+            set a [lsearch -exact [dict get $fine $name] $value]
+            set b [lsearch -exact [dict get $fine $name] $other]
+            incr distance [expr {$a < 0 || $b < 0 ? ($value eq $other ? 0 : 100) : abs($a - $b)}]
+        }
+        if {![llength $nearest] || $distance < $nearest} {
+            set nearest $distance
+            set best [dict get $entry rows]
+        }
+    }
+    return $best
+}
+
+# Build the pick, judge it after extraction with signoff, and rewrite the
+# extraction factors from that run: the pass's record and the reasons to
+# size again
+proc iss::size::sign_off {state result pass} {
+    set work [dict get $state options -work]
+    set pick [dict get $result pick]
+    set text [params_text $state [dict get $pick sizes]]
+    set corners [dict keys [dict get $state contexts]]
+
+    # schematic figures of this very pick
+    set simulated {}
+    foreach entry [dict get $result history] {
+        if {[dict get $entry point] eq [dict get $pick point] && [dict get $entry side] == [dict get $pick side]} {
+            set simulated [dict get $entry simulated]
+        }
+    }
+    if {![llength $simulated]} {
+        set simulated [iss::rounds::simulate $state $text [file join $work pass$pass]]
+    }
+
+    # build and judge
+    set log [file join $work pass$pass.log]
+    file mkdir $work
+    puts "sign-off pass $pass: make netlist benches layout"
+    if {[catch {exec make netlist benches layout >& $log} message]} {
+        iss::fail "make failed in sign-off pass $pass (see $log): $message"
+    }
+    puts "sign-off pass $pass: signoff run signoff/csa.toml --only spec"
+    set started [clock seconds]
+    catch {exec signoff run signoff/csa.toml --only spec >>& $log}
+    puts "  [lindex [split [string trim [iss::rounds::read_file $log]] \n] end] ([expr {[clock seconds] - $started}] s)"
+    set extracted [iss::rounds::extracted build/signoff/csa/spec/values.csv]
+    lassign [iss::rounds::coupling build/signoff/csa/netlists/csa.spice] coupling wiring
+    set factors [iss::rounds::factors $extracted [dict get $simulated rows] $corners]
+
+    # new factors, read back as the sizer reads them
+    set sizes [dict get $pick sizes]
+    set file [file join $work pass$pass extraction.txt]
+    file mkdir [file dirname $file]
+    iss::rounds::write_extraction $file [dict create \
+        blob [exec git hash-object [dict get $state options -out]] side [dict get $sizes CF_SIDE] \
+        coupling $coupling wiring $wiring corners $corners factors $factors nodes [dict get $simulated nodes] \
+        reference [dict create I4 [dict get $sizes I4] IB4 [dict get $sizes IB4] IB6 [dict get $sizes IB6] \
+            MB5_L [dict get $sizes MB5_L] MB7_L [dict get $sizes MB7_L]]]
+    set new [read_extraction $file $corners]
+
+    # held rows against their limits, without the margins
+    set limits {}
+    foreach row [iss::spec::held [dict get $state spec]] {
+        set entry [iss::spec::find_row [dict get $state spec] $row]
+        dict set limits $row [list [dict get $entry min] [dict get $entry max]]
+    }
+    set reasons [iss::rounds::reasons $limits $extracted [dict get $state extraction] $new]
+    file copy -force $file [dict get $state options -extraction]
+    puts "wrote [dict get $state options -extraction]"
+    set record [dict create pass $pass point [dict get $pick point] extracted $extracted \
+        simulated [dict get $simulated rows] factors $factors reasons $reasons]
+    return [list $record $reasons]
+}
+
+# Correction of a row's model at a corner, 1 where none is held
+proc iss::size::correction {local row corner} {
+    if {[dict exists $local $row $corner]} {
+        return [dict get $local $row $corner]
+    }
+    return 1.0
 }
 
 # Relative distance of a value inside its limits; negative outside
@@ -707,6 +948,40 @@ proc iss::size::write_record {state result file} {
         lappend lines [format "shortlist %d %.1f %s %s" $index [dict get $verdict area] \
             [expr {[dict exists $verdict magic] ? [format %.1f [dict get $verdict magic]] : "-"}] \
             [string map {" " ,} [point_text [dict get $verdict point]]]]
+    }
+
+    # each round's model on the schematic, the bench and the new correction
+    if {[dict exists $result history]} {
+        foreach entry [dict get $result history] {
+            set round [dict get $entry round]
+            lappend lines [format "round %d point %s same %d" $round \
+                [string map {" " ,} [point_text [dict get $entry point]]] [dict get $entry same]]
+            dict for {row places} [dict get $entry after] {
+                dict for {corner correction} $places {
+                    set before 1.0
+                    if {[dict exists $entry before $row $corner]} {set before [dict get $entry before $row $corner]}
+                    lappend lines [format "round %d %s %s %.6g %.6g %.4f" $round $row $corner \
+                        [expr {[dict get $entry raw $row $corner] * $before}] \
+                        [dict get $entry simulated rows $row $corner] $correction]
+                }
+            }
+        }
+    }
+
+    # each sign-off pass's extracted figures and its reasons to size again
+    if {[dict exists $result passes]} {
+        foreach entry [dict get $result passes] {
+            set pass [dict get $entry pass]
+            lappend lines [format "pass %d point %s" $pass [string map {" " ,} [point_text [dict get $entry point]]]]
+            dict for {row places} [dict get $entry extracted] {
+                dict for {corner value} $places {
+                    lappend lines [format "pass %d %s %s %.6g" $pass $row $corner $value]
+                }
+            }
+            foreach reason [dict get $entry reasons] {
+                lappend lines "pass $pass reason $reason"
+            }
+        }
     }
     set channel [open $file w]
     puts $channel [join $lines \n]

@@ -296,13 +296,24 @@ proc iss::spec::limits {spec name} {
 }
 
 # Set the ENC rows' max to a tighter target, before margin
-proc iss::spec::tighten {spec enc} {
+proc iss::spec::tighten {spec enc {pad both}} {
     variable encRows
 
     if {![finite $enc] || $enc <= 0} {
         iss::fail "-enc must be a positive number of e- rms, not '$enc'"
     }
-    foreach name $encRows {
+
+    # at one pad, the other pad's row is not held
+    switch -- $pad {
+        both {set names $encRows}
+        100f {
+            set names enc_100f
+            dict set spec rows enc_400f held 0
+        }
+        400f {set names enc_400f}
+        default {iss::fail "-enc-at wants 100f, 400f or both, not '$pad'"}
+    }
+    foreach name $names {
         set row [find_row $spec $name]
         set max [dict get $row max]
         if {$max eq ""} {
