@@ -77,11 +77,12 @@ $(BUILD)/finger/tables/%/tt_27.csv: $(ISS)
 $(BUILD)/finger/fits/%.json: $(BUILD)/finger/tables/%/tt_27.csv $(ISS)
 	bin/iss fit ekv -dev $* -tables $(BUILD)/finger/tables -out $(BUILD)/finger/fits
 
-# gm/ID and Cgg plots of the typical tables, the fits against them, and
-# the ENC of the input device at both ends of the pad range
+# gm/ID and Cgg plots of the typical tables, the fits against them, the
+# ENC of the input device at both ends of the pad range, and the least
+# area of the CSA against its ENC target
 ENC_PADS := 100f 400f
 plots: $(DEVICES:%=$(BUILD)/plots/%_tt_27_gm_over_id.png) $(DEVICES:%=$(BUILD)/plots/%_tt_27_fit_gm.png) \
-	$(ENC_PADS:%=$(BUILD)/plots/pfet_g5v0d10v5_tt_27_enc_%.png)
+	$(ENC_PADS:%=$(BUILD)/plots/pfet_g5v0d10v5_tt_27_enc_%.png) $(BUILD)/plots/enc_area.png
 
 $(BUILD)/plots/%_tt_27_gm_over_id.png: $(BUILD)/tables/%/tt_27.csv $(ISS)
 	bin/iss plot tables -dev $* -corner tt -temp 27 -out $(BUILD)/plots
@@ -94,6 +95,9 @@ ENC_DESIGN = $(shell echo 'source $(PARAMS); puts "-id $${I1}u -sink {[expr {$$M
 
 $(BUILD)/plots/pfet_g5v0d10v5_tt_27_enc_%.png: $(DEVICES:%=$(BUILD)/fits/%.json) $(PARAMS) $(ISS)
 	bin/iss plot enc -dev pfet_g5v0d10v5 -cd $* -tp 50n $(ENC_DESIGN) -out $(BUILD)/plots
+
+$(BUILD)/plots/enc_area.png: doc/reports/enc_area.csv doc/reports/enc_area_marks.csv $(ISS)
+	bin/iss plot sweep -data doc/reports/enc_area.csv -marks doc/reports/enc_area_marks.csv -out $(BUILD)/plots
 
 # unit tests
 test:

@@ -7,7 +7,7 @@ namespace eval iss {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {kit ngspice table characterise fit enc plot spec area csa size rounds} {
+foreach part {kit ngspice table characterise fit enc plot spec area csa size rounds sweep} {
     source [file join $iss::home $part.tcl]
 }
 
@@ -87,6 +87,7 @@ proc iss::usage {} {
         "  iss plot tables -dev DEVICE \[-corner C\] \[-temp T\] \[-tables DIR\] \[-out DIR\]"
         "  iss plot fits -dev DEVICE \[-corner C\] \[-temp T\] \[-tables DIR\] \[-fits DIR\] \[-out DIR\]"
         "  iss plot enc -cd C -tp T -id I \[-sink {W L I}\] \[-tau T\] \[-dev DEVICE\] \[-corner C\] \[-temp T\] \[-fits DIR\] \[-out DIR\]"
+        "  iss plot sweep -data FILE -marks FILE \[-out DIR\]"
         "  iss size csa -cd C -tp T -spec FILE -minimise area \[-enc E \[-enc-at 100f|400f|both\]\] \[-evals N\] \[-rounds N\] \[-extract N\]"
         "               \[-corrections FILE|none\] \[-draw yes|no\] \[-out FILE\] \[-sweep-enc {TARGETS}\]"
         "  iss check csa                                           (not built yet)"

@@ -22,8 +22,12 @@ proc iss::plot::command {arguments} {
             }]
             return [enc $options]
         }
+        sweep {
+            set options [iss::options $arguments {-data {} -marks {} -out build/plots}]
+            return [sweep $options]
+        }
         default {
-            iss::fail "unknown plot '$what' (known: tables, fits, enc)"
+            iss::fail "unknown plot '$what' (known: tables, fits, enc, sweep)"
         }
     }
     set device [iss::kit::device [dict get $options -dev]]
@@ -193,6 +197,180 @@ proc iss::plot::enc {options} {
         "plot [join $curves {, }]" \
         "unset output"] \n]
     gnuplot $script $data [list $png]
+}
+
+# Plot the least model area against the ENC target, one curve per pad,
+# with the marks of built blocks
+proc iss::plot::sweep {options} {
+    set dataFile [dict get $options -data]
+    set marksFile [dict get $options -marks]
+    set curves [sweep_data $dataFile]
+    set marks [sweep_marks $marksFile]
+    set out [dict get $options -out]
+    file mkdir $out
+    set png [file join $out enc_area.png]
+    set data [file join $out enc_area.dat]
+
+    # write one block per pad with a target met, then one per mark
+    set channel [open $data w]
+    set plots {}
+    set index 0
+    set colours {100f 1 400f 2}
+    set unmet [lmap pad [dict keys $curves] {
+        if {[llength [dict get $curves $pad]]} continue
+        set pad
+    }]
+    dict for {pad points} $curves {
+        if {![llength $points]} continue
+        puts $channel "# $pad"
+        puts $channel [join $points \n]
+        puts $channel "\n"
+        set colour "lc [dict get $colours $pad]"
+        lappend plots "'$data' index $index using 1:2 with steps lw 2 $colour title '[pad_title $pad]'"
+        lappend plots "'$data' index $index using 1:2 with points pt 7 ps 0.8 $colour notitle"
+        incr index
+    }
+    if {![llength $plots]} {
+        puts "  $dataFile: no target is met at any pad, so the plot holds the marks alone"
+    } elseif {[llength $unmet]} {
+        puts "  $dataFile: no target is met at [join $unmet { or }]"
+    }
+    set style 5
+    foreach mark $marks {
+        lassign $mark label pad enc area
+        puts $channel "# $label, $pad"
+        puts $channel "$enc $area\n\n"
+        set title [string map {' ''} "$label, [pad_title $pad]"]
+        lappend plots "'$data' index $index using 1:2 with points pt $style ps 2 lc [dict get $colours $pad] title '$title'"
+        incr index
+        incr style 2
+    }
+    close $channel
+    if {![llength $plots]} {
+        file delete $data
+        iss::fail "nothing to plot: $dataFile meets no target and $marksFile holds no mark"
+    }
+
+    set script [join [list \
+        "set terminal pngcairo size 900,600 noenhanced" \
+        "set grid" \
+        "set key outside right" \
+        "set offsets graph 0.05, graph 0.05, graph 0.05, graph 0.05" \
+        "set xlabel 'ENC target (e- rms)'" \
+        "set ylabel 'least area (um^2)'" \
+        "set output '$png'" \
+        "set title 'Least model area of the CSA against the ENC target'" \
+        "plot [join $plots {, }]" \
+        "unset output"] \n]
+    gnuplot $script $data [list $png]
+}
+
+proc iss::plot::pad_title {pad} {
+    return "[string range $pad 0 end-1] fF"
+}
+
+# Read the CSV of the ENC sweep: dict from pad to its met targets as
+# "target area" lines, by target
+proc iss::plot::sweep_data {file} {
+    set curves {100f {} 400f {}}
+    set seen {}
+    foreach entry [csv $file {pad target_e area_um2 enc_model_e from_target_e point}] {
+        lassign $entry number pad target area enc from point
+        set where "$file:$number"
+        if {![dict exists $curves $pad]} {
+            iss::fail "$where: unknown pad '$pad' (known: [join [dict keys $curves] {, }])"
+        }
+        if {![positive $target]} {
+            iss::fail "$where: target '$target' is not a positive number"
+        }
+        if {[dict exists $seen $pad,$target]} {
+            iss::fail "$where: $pad at $target e- is given twice"
+        }
+        dict set seen $pad,$target 1
+        if {$area eq "none"} {
+            if {$enc ne "none" || $from ne "none"} {
+                iss::fail "$where: no area, but an ENC of '$enc' from the target '$from'"
+            }
+            continue
+        }
+        foreach {name value} [list area $area ENC $enc "source target" $from] {
+            if {![positive $value]} {
+                iss::fail "$where: $name '$value' is not a positive number"
+            }
+        }
+        if {$from > $target} {
+            iss::fail "$where: the pick at $target e- comes from the looser target $from e-"
+        }
+        dict lappend curves $pad [list $target $area $number]
+    }
+
+    # the least area never rises as the target loosens
+    dict for {pad points} $curves {
+        set points [lsort -real -index 0 $points]
+        for {set index 1} {$index < [llength $points]} {incr index} {
+            lassign [lindex $points $index] target area number
+            set before [lindex $points [expr {$index - 1}]]
+            if {$area > [lindex $before 1]} {
+                iss::fail "$file:$number: $area um^2 at $target e- rises above [lindex $before 1] um^2 at [lindex $before 0] e-"
+            }
+        }
+        dict set curves $pad [lmap point $points {lrange $point 0 1}]
+    }
+    return $curves
+}
+
+# Read the marks of built blocks: label, pad, ENC and area of each
+proc iss::plot::sweep_marks {file} {
+    set marks {}
+    foreach entry [csv $file {label pad enc_e area_um2}] {
+        lassign $entry number label pad enc area
+        if {[string trim $label] eq ""} {
+            iss::fail "$file:$number: the mark has no label"
+        }
+        if {$pad ni {100f 400f}} {
+            iss::fail "$file:$number: unknown pad '$pad' (known: 100f, 400f)"
+        }
+        foreach {name value} [list ENC $enc area $area] {
+            if {![positive $value]} {
+                iss::fail "$file:$number: $name '$value' is not a positive number"
+            }
+        }
+        lappend marks [list [string trim $label] $pad $enc $area]
+    }
+    return $marks
+}
+
+# Read a CSV of a comment line, a header of the given columns and rows
+# of as many fields: each row as its line number and fields
+proc iss::plot::csv {file columns} {
+    if {![file isfile $file] || ![file readable $file]} {
+        iss::fail "no CSV at $file"
+    }
+    set channel [open $file]
+    set lines [split [read $channel] \n]
+    close $channel
+    if {[string index [lindex $lines 0] 0] ne "#"} {
+        iss::fail "$file:1: the first line is not a comment naming its generator"
+    }
+    if {[string trim [lindex $lines 1]] ne [join $columns ,]} {
+        iss::fail "$file:2: the header is '[lindex $lines 1]', not '[join $columns ,]'"
+    }
+    set rows {}
+    set number 2
+    foreach line [lrange $lines 2 end] {
+        incr number
+        if {[string trim $line] eq ""} continue
+        set fields [split [string trimright $line \r] ,]
+        if {[llength $fields] != [llength $columns]} {
+            iss::fail "$file:$number: [llength $fields] fields for the [llength $columns] columns [join $columns ,]"
+        }
+        lappend rows [list $number {*}$fields]
+    }
+    return $rows
+}
+
+proc iss::plot::positive {value} {
+    return [expr {[iss::spec::finite $value] && $value > 0}]
 }
 
 # Write one gnuplot data block per length, one line per point above the

@@ -20,6 +20,7 @@ You need the SKY130 PDK under `$PDK_ROOT` (`sky130A`), ngspice 45, xschem, Magic
 | `build/fits/DEVICE.json` | `iss fit ekv`, from the tables |
 | `build/finger/tables/`, `build/finger/fits/` | the same at the 2 um finger width that the layout draws, for `iss size csa` |
 | `build/plots/DEVICE_tt_27_*.png` | `iss plot tables`, `iss plot fits` and `iss plot enc` |
+| `build/plots/enc_area.png` | `iss plot sweep`, from `doc/reports/enc_area.csv` and `doc/reports/enc_area_marks.csv` |
 
 xschem needs the folder `$HOME/.xschem`; the Makefile creates it.
 
@@ -176,6 +177,23 @@ The search ranks every point of a coarse grid by model area and judges them in t
 | MC | none, one or two units of 5 or 10 by 10 or 20 um in a row of their own, or one to four units of 2 by 4 or 8 um at the end of the sink row |
 
 CF's side is not searched. It is set to centre the extracted gain between its limits at the cap corners. `doc/reports/sizing.md` gives the pick, every row predicted against the extracted block and the area model against Magic (`tclsh scripts/sizing_report.tcl` writes it after the sign-off run).
+
+## Area against ENC
+
+`-sweep-enc {T1 T2 ...}` makes `iss size csa` run its model-only search (`-rounds 0 -extract 0`) once for each pad and ENC target, one run per core at a time, and write the least model area at each target to `doc/reports/enc_area.csv` (`-sweep-out FILE`). At 100 fF the target replaces the limit of enc_100f and enc_400f is not held. At 400 fF it replaces the limit of enc_400f, and enc_100f keeps its own. Every target must be a positive number no higher than the spec's limit of 300 e- rms. Each run writes its record to `sweep/PAD_TARGET/` under `-work`. A run where no candidate meets the spec leaves its target without a pick, and any other failure stops the sweep.
+
+A pick that meets a tighter target also meets every looser one, so each target takes the least area of its own run and of every tighter target, and the curve never rises as the target loosens. The CSV holds one line per pad and target:
+
+| Column | Contents |
+|---|---|
+| pad | `100f` or `400f` |
+| target_e | ENC target (e- rms) |
+| area_um2 | least model area, or `none` where no run up to this target found a pick |
+| enc_model_e | worst ENC over the corners that the models predict for the pick (e- rms) |
+| from_target_e | target whose run found the pick |
+| point | grid point and CF side of the pick |
+
+`iss plot sweep -data FILE -marks FILE [-out DIR]` draws the least area against the target, one curve per pad, with marks for built blocks from a CSV of label, pad, ENC and area (`doc/reports/enc_area_marks.csv` holds the hand-sized block's extracted figures). `make plots` draws `build/plots/enc_area.png` from the committed files.
 
 ## Changing a size
 
