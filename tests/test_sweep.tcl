@@ -227,7 +227,7 @@ case sweep_runs_with_stand_in {
 
 case sweep_stops_on_failed_run {
     foreach {label targets pattern} {
-        "an internal error" {60 77} "*100f at 77 e-: exit 1*internal error*400f at 77 e-*"
+        "an internal error" {60 77} "*2 of 4 sweep runs failed, and 0 were not started*100f at 77 e-: exit 1*internal error*400f at 77 e-*"
         "no record" {88} "*no record at *100f_88*"
         "a pick above its target" {99} "*100f at 99 e-*e- at 100f, above its target*"
     } {
@@ -235,6 +235,21 @@ case sweep_stops_on_failed_run {
         expect_error $label {sweep_stand_in $options} $pattern
         expect {![file exists [dict get $options -sweep-out]]} "$label wrote [dict get $options -sweep-out]"
     }
+
+    # one run at a time starts none after the first failure
+    set options [sweep_options serial {77 60}]
+    set jobs [lmap target {77 60} {list 100f $target {*}[iss::sweep::child $options 100f $target]}]
+    set saved $iss::sweep::sizer
+    set iss::sweep::sizer [list [info nameofexecutable] [file normalize tests/cases/sweep_sizer.tcl] size csa]
+    try {
+        set outcomes [iss::sweep::run $jobs 1]
+    } finally {
+        set iss::sweep::sizer $saved
+    }
+    puts "    one at a time: [dict keys $outcomes] ran"
+    expect {[dict keys $outcomes] eq {100f,77} && [dict get $outcomes 100f,77 kind] eq "failed"} \
+        "runs after the failure at 77 e-: [dict keys $outcomes]"
+    expect_error "zero runs at a time" {iss::sweep::run $jobs 0} "*whole number of runs*"
 
     # a record left by an earlier sweep does not stand in for a missing one
     set options [sweep_options stale 88]

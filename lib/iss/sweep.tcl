@@ -52,13 +52,15 @@ proc iss::sweep::command {options} {
     set failures {}
     foreach job $jobs {
         lassign $job pad target
+        if {![dict exists $outcomes $pad,$target]} continue
         set outcome [dict get $outcomes $pad,$target]
         if {[dict get $outcome kind] eq "failed"} {
             lappend failures "$pad at $target e-: [dict get $outcome message]"
         }
     }
     if {[llength $failures]} {
-        iss::fail "[llength $failures] of [llength $jobs] sweep runs failed\n[join $failures \n]"
+        iss::fail "[llength $failures] of [llength $jobs] sweep runs failed, and [expr {[llength $jobs] - [dict size $outcomes]}]\
+            were not started\n[join $failures \n]"
     }
 
     # take the least area at each target of each pad
@@ -108,7 +110,7 @@ proc iss::sweep::targets {text limit} {
         }
         lappend seen $target
     }
-    return $text
+    return $seen
 }
 
 # Folder and command of the run at one pad and target
@@ -125,8 +127,9 @@ proc iss::sweep::child {options pad target} {
     return [list $folder $command]
 }
 
-# Run the jobs, at most LIMIT at a time. Each job is a pad, a target, a
-# folder and a command. Returns a dict from pad,target to its outcome.
+# Run the jobs, at most LIMIT at a time, until one fails. Each job is a
+# pad, a target, a folder and a command. Returns a dict from pad,target to
+# the outcome of every run that was started.
 proc iss::sweep::run {jobs limit} {
     variable state
     if {![string is integer -strict $limit] || $limit < 1} {
@@ -218,6 +221,11 @@ proc iss::sweep::finish {pad target folder status output} {
     }
     dict set state(outcomes) $key $outcome
     incr state(ended)
+
+    # start no further run once one has failed
+    if {[dict get $outcome kind] eq "failed"} {
+        set state(queue) {}
+    }
 
     set seconds [format %.1f [expr {([clock milliseconds] - $state(start,$key)) / 1000.0}]]
     switch -- [dict get $outcome kind] {
