@@ -238,10 +238,10 @@ case sweep_stops_on_failed_run {
 
     # one run at a time starts none after the first failure
     set options [sweep_options serial {77 60}]
-    set jobs [lmap target {77 60} {list 100f $target {*}[iss::sweep::child $options 100f $target]}]
     set saved $iss::sweep::sizer
     set iss::sweep::sizer [list [info nameofexecutable] [file normalize tests/cases/sweep_sizer.tcl] size csa]
     try {
+        set jobs [lmap target {77 60} {list 100f $target {*}[iss::sweep::child $options 100f $target]}]
         set outcomes [iss::sweep::run $jobs 1]
     } finally {
         set iss::sweep::sizer $saved
