@@ -155,6 +155,21 @@ case area_magic_fails_on_bad_params {
     expect {[string match "no params file*" $message]} "a missing file fails with '$message'"
 }
 
+# A side off the 5 nm grid drew CF's top plate contact without a cut
+case area_magic_fails_off_grid {
+    foreach {label side} {"off the grid" 4.2426 "on the grid" 4.245} {
+        set file [area_variant [string map {" " _} $label] [list CF_SIDE $side]]
+        set failed [catch {iss::area::magic $file [file dirname $file]} message]
+        puts "  CF_SIDE $side, $label: [expr {$failed ? [lindex [split $message \n] 0] : {drawn}}]"
+        if {$label eq "off the grid"} {
+            expect {$failed && [string match "*CF_SIDE is 4.2426 um, off the 5 nm grid*" $message]} \
+                "CF_SIDE $side was drawn or failed with '$message'"
+        } else {
+            expect {!$failed} "CF_SIDE $side failed: $message"
+        }
+    }
+}
+
 case area_estimate_names_missing_size {
     set sizes [csa_params]
     foreach name {M3_L MC_PLACE} {

@@ -268,11 +268,13 @@ proc patch_applies {folder args} {
 }
 
 case currents_fault_patches_apply {
-    # each fault: the size it overrides, by what, and a derived size that must follow
+    # each fault: the size it overrides, by what, a derived size that must
+    # follow and by how much, to within a tolerance (CF's side is rounded
+    # to the kit's grid, which moves its area by up to 0.3%)
     set overrides {
-        cf_doubled {CF_SIDE {$CF_SIDE * sqrt(2.0)} {$CF_SIDE ** 2} 2.0}
-        input_length_x4 {M1_L {$M1_L * 4} {$MIR_L} 4.0}
-        bias_mirror_halved {M3_W {$M3_W / 2.0} {$I3} 0.5}
+        cf_doubled {CF_SIDE {round($CF_SIDE * sqrt(2.0) * 100.0) / 100.0} {$CF_SIDE ** 2} 2.0 0.005}
+        input_length_x4 {M1_L {$M1_L * 4} {$MIR_L} 4.0 1e-9}
+        bias_mirror_halved {M3_W {$M3_W / 2.0} {$I3} 0.5 1e-9}
     }
     set anchor [params_anchor design/csa/params.tcl]
     set derived [lrange [split [read_text design/csa/params.tcl] \n] $anchor-1 end]
@@ -298,7 +300,7 @@ case currents_fault_patches_apply {
                 expect {$rest in $derived} "$fault.patch has context outside the derived sizes: $rest"
             }
         }
-        lassign $override name expression follower ratio
+        lassign $override name expression follower ratio tolerance
         expect {$added eq [list "set $name \[expr {$expression}\]"]} "$fault.patch adds $added"
 
         # dry runs on the committed sizes, on other sizes and on a copy without the anchor
@@ -332,7 +334,7 @@ case currents_fault_patches_apply {
                 "$fault.patch did not put its override on the line after the anchor"
             set moved [expr {[dict with after {expr $follower}] / [dict with before {expr $follower}]}]
             puts "    $name [dict get $before $name] -> [dict get $after $name], $follower by $moved"
-            expect {abs($moved - $ratio) < 1e-9} "$follower moved by $moved after $fault.patch, not $ratio"
+            expect {abs($moved / $ratio - 1.0) < $tolerance} "$follower moved by $moved after $fault.patch, not $ratio"
         }
     }
 }

@@ -161,6 +161,11 @@ proc run {} {
                   MC_W MC_L MC_M} {
         set $name [size $name]
     }
+    # Refuse a side of CF off the kit's 5 nm grid: the MIM generator then
+    # may draw a top plate contact too narrow for its cut
+    if {abs([i $CF_SIDE] - $CF_SIDE * 200.0) > 1e-6} {
+        error "CF_SIDE is $CF_SIDE um, off the 5 nm grid of the kit"
+    }
     set M1_NF [expr {int($M1_NF)}]
     set M2_NF [expr {int($M2_NF)}]
     set M3_M [expr {int($M3_M)}]
