@@ -3,16 +3,22 @@
 #
 # Usage, from the project root after `iss size csa` and a whole
 # `signoff run signoff/csa.toml` of the block it wrote:
-#     tclsh scripts/sizing_report.tcl ?OUTPUT? ?RECORD? ?VALUES? ?PARAMS?
+#     tclsh scripts/sizing_report.tcl ?OUTPUT? ?RECORD? ?VALUES? ?PARAMS? ?SWEEP? ?MARKS?
 # OUTPUT defaults to doc/reports/sizing.md, RECORD to the sizer's
-# build/size/csa/pick.txt, VALUES to the sign-off run's values.csv and
-# PARAMS to design/csa/params.tcl.
+# build/size/csa/pick.txt, VALUES to the sign-off run's values.csv, PARAMS
+# to design/csa/params.tcl and SWEEP to the sweep's doc/reports/enc_area.csv.
+# MARKS, doc/reports/enc_area_marks.csv by default, is rewritten with the
+# hand-sized block and the pick for the plot of area against ENC.
 
 lassign [concat $argv [lrange {doc/reports/sizing.md build/size/csa/pick.txt
-    build/signoff/csa/spec/values.csv design/csa/params.tcl} [llength $argv] end]] \
-    output record values params
+    build/signoff/csa/spec/values.csv design/csa/params.tcl doc/reports/enc_area.csv
+    doc/reports/enc_area_marks.csv} [llength $argv] end]] \
+    output record values params sweep marks
 set corners {tt ss_cold ss_hot ff_cold ff_hot}
+
+# hand-sized block: area and worst extracted ENC at 100 fF and 400 fF
 set firstArea 2399.3
+set firstEnc {100f 99.7 400f 243.9}
 
 proc fail {message} {
     puts stderr "sizing_report: $message"
@@ -34,6 +40,7 @@ set shortlist {}
 set checks {}
 set rounds {}
 set passes {}
+set reasonsOf {}
 foreach line [split [string trim [read_text $record]] \n] {
     set words [regexp -all -inline {\S+} $line]
     switch -- [lindex $words 0] {
@@ -65,7 +72,7 @@ foreach line [split [string trim [read_text $record]] \n] {
             if {$row eq "point"} {
                 dict set passes $pass point $where
             } elseif {$row eq "reason"} {
-                dict lappend passes $pass reasons [join [lrange $words 3 end] " "]
+                dict lappend reasonsOf $pass [join [lrange $words 3 end] " "]
             } elseif {[llength $words] == 5} {
                 dict set passes $pass rows $row $where $value
             } else {
@@ -166,7 +173,7 @@ if {[dict size $rounds]} {
     }
     set roundLines {}
     dict for {round entry} $rounds {
-        lappend roundLines "- Round $round simulated `[string map {, " "} [dict get $entry point]]`; [expr {[dict get $entry same] ? "the search with its corrections kept it" : "the search with its corrections moved away from it"}]."
+        lappend roundLines "- Round $round simulated `[string map {, " "} [dict get $entry point]]`; [expr {[dict get $entry same] ? "the search that followed picked a point that a round had simulated, so the rounds stopped" : "the search that followed picked a new point"}]."
     }
     set roundText "[join $roundLines \n]\n\n[join $lines \n]"
 }
@@ -176,10 +183,22 @@ set passText "No sign-off pass was run by the sizer."
 if {[dict size $passes]} {
     set passLines {}
     dict for {pass entry} $passes {
-        set reasons [expr {[dict exists $entry reasons] ? [dict get $entry reasons] : {}}]
+        set reasons [expr {[dict exists $reasonsOf $pass] ? [dict get $reasonsOf $pass] : {}}]
         lappend passLines "- Pass $pass judged `[string map {, " "} [dict get $entry point]]` after extraction: [expr {[llength $reasons] ? "it sized again because [join $reasons {; }]" : "every held row was met and no extraction factor moved by more than 2%"}]."
     }
     set passText [join $passLines \n]
+}
+
+# Say where the prediction meets the extracted figure by construction: the
+# pass before the last judged the pick itself, and a round simulated it
+set circular ""
+set passNames [dict keys $passes]
+set roundPoints [lmap r [dict keys $rounds] {dict get $rounds $r point}]
+set gridPoint [join [lsearch -all -inline -not -glob $point CF_SIDE=*] ,]
+if {[llength $passNames] >= 2
+        && [dict get $passes [lindex $passNames end-1] point] eq $gridPoint
+        && $gridPoint in $roundPoints} {
+    set circular " Here the last search took the corrections of a round and the factors of sign-off pass [lindex $passNames end-1], both of this same point, so each prediction meets the extracted figure by construction, and the models' own errors show in the rounds below. baseline_sigma has no factor, and its 40 samples differ between the two netlists."
 }
 
 # Largest model error per row, before and after the rounds
@@ -202,7 +221,44 @@ foreach entry $shortlist {
 }
 
 # Write the report
+# Sweep of the least area against the ENC target
+set sweepLines {}
+set sweepRows 0
+set pickPoint [lindex [split $point " "] 0]
+foreach line [split [string trim [read_text $sweep]] \n] {
+    if {[string index $line 0] eq "#" || [string match pad,* $line]} continue
+    set fields [split $line ,]
+    if {[llength $fields] != 6} {fail "unparsed line of $sweep: $line"}
+    lassign $fields pad target sweptArea enc from where
+    incr sweepRows
+    set checked "model only"
+    if {[lrange [split $where " "] 0 end-1] eq [lrange [split $point " "] 0 end-1]} {
+        set checked "the pick, simulated and extracted"
+    }
+    lappend sweepLines [format "| %s | %s | %s | %s | %s | %s |" $pad $target $sweptArea $enc $where $checked]
+}
+if {$sweepRows} {
+    set sweepText "| Pad | ENC target (e-) | Least area (um^2) | Model ENC (e-) | Pick | Figures |\n|---|---:|---:|---:|---|---|\n[join $sweepLines \n]"
+} else {
+    set sweepText "No sweep has been run: `$sweep` holds no rows."
+}
+
+# Marks of the built blocks for the plot
 set area [dict get $extracted area all]
+set markLines [list "# Written by scripts/sizing_report.tcl: area and worst extracted ENC over the five corners of the hand-sized block (Design review record, section Noise of the bias reference) and of the pick of design/csa/params.tcl (its sign-off run)" \
+    "label,pad,enc_e,area_um2"]
+foreach {pad enc} $firstEnc {
+    lappend markLines "hand-sized block,$pad,$enc,$firstArea"
+}
+foreach {pad row} {100f enc_100f 400f enc_400f} {
+    if {![dict exists $extracted $row]} {fail "no extracted $row in $values"}
+    lappend markLines [format "signed-off pick,%s,%.1f,%.1f" $pad [tcl::mathfunc::max {*}[dict values [dict get $extracted $row]]] $area]
+}
+set f [open $marks w]
+puts $f [join $markLines \n]
+close $f
+puts "wrote $marks"
+
 set text "# Sizing of the CSA
 
 The sizes in `design/csa/params.tcl` were written by
@@ -213,7 +269,7 @@ and the block was then built with `make` and judged with `signoff run signoff/cs
 
 ## Pick
 
-The grid point chosen is `$point`. The block measures [format %.1f $area] um^2 with its guard rings, against [format %.1f $firstArea] um^2 for the first, hand-sized block ([format %+.1f%% [expr {100.0 * ($area / $firstArea - 1.0)}]]). The search judged $info(count) candidates over a coarse grid of $info(grid) points in $info(seconds) s, and $info(feasible) met every held row with its margin.
+The grid point chosen is `$point`. The block measures [format %.1f $area] um^2 with its guard rings, against [format %.1f $firstArea] um^2 for the first, hand-sized block ([format %+.1f%% [expr {100.0 * ($area / $firstArea - 1.0)}]]). The last search judged $info(count) candidates over a coarse grid of $info(grid) points, and $info(feasible) met every held row with its margin. Its sizing run took [format %.0f $info(seconds)] s with its correction rounds.
 
 [join $chosen \n]
 
@@ -223,7 +279,7 @@ The row of least slack at each corner, as predicted:
 
 ## Rows predicted against the extracted block
 
-Each prediction is the sizer's model at the corner, times the extraction factor of the last sign-off run where the row has one (`specs/csa_extraction.txt`).
+Each prediction is the sizer's model at the corner, times the extraction factor of the last sign-off run where the row has one (`specs/csa_extraction.txt`).$circular
 
 $rowTable
 
@@ -244,6 +300,12 @@ $passText
 ## Area model against Magic
 
 [join $short \n]
+
+## Least area against the ENC target
+
+`iss size csa -sweep-enc` searched the models with the committed corrections and extraction factors at each target, and `make plots` draws the curve with the hand-sized block and the pick as `build/plots/enc_area.png`. Only the pick's own point has been simulated and extracted. Every other area is a model figure. A curve stands at the target, which the sizer tightens by its 10% ENC margin, and each mark at the block's worst extracted ENC.
+
+$sweepText
 "
 set f [open $output w]
 puts -nonewline $f $text

@@ -96,32 +96,31 @@ case rounds_zero_leaves_the_models {
     expect {[iss::size::correction [iss::size::local $after {A 1}] enc_100f tt] == 1.0} "a row without a correction is not left at 1"
 }
 
-case rounds_moving_pick_goes_round_again {
-    set state [dict create corrections {}]
-
-    # the pick moves once, then stays
+# Run the rounds with a search that picks PICKS in turn: list of the
+# count of rounds simulated, the last pick and the state after
+proc rounds_run_moving {limit picks} {
     set ::roundsSearched 0
     set ::roundsSimulated 0
-    lassign [iss::size::rounds $state 3 [list rounds_stand_in_search {{A 1} {A 2} {A 2}}] \
+    lassign [iss::size::rounds [dict create corrections {}] $limit [list rounds_stand_in_search $picks] \
         [list rounds_stand_in_simulate [rounds_offsets]] rounds_stand_in_models] after result history
-    puts "  moving once: $::roundsSimulated rounds, pick [dict get $result pick point]"
-    expect {$::roundsSimulated == 2 && [dict get $result pick point] eq {A 2}} "a pick that moved once did not take two rounds"
+    return [list $::roundsSimulated [dict get $result pick point] $after]
+}
+
+case rounds_moving_pick_goes_round_again {
+    # the pick moves once, then stays
+    lassign [rounds_run_moving 3 {{A 1} {A 2} {A 2}}] simulated pick
+    puts "  moving once: $simulated rounds, pick $pick"
+    expect {$simulated == 2 && $pick eq {A 2}} "a pick that moved once did not take two rounds"
 
     # a pick that returns to a simulated point stops there
-    set ::roundsSearched 0
-    set ::roundsSimulated 0
-    lassign [iss::size::rounds $state 3 [list rounds_stand_in_search {{A 1} {A 2} {A 1}}] \
-        [list rounds_stand_in_simulate [rounds_offsets]] rounds_stand_in_models] after result history
-    puts "  back to the first: $::roundsSimulated rounds, pick [dict get $result pick point], [llength [dict get $after corrections]] points corrected"
-    expect {$::roundsSimulated == 2 && [dict get $result pick point] eq {A 1}} "a pick back at a simulated point went round again"
+    lassign [rounds_run_moving 3 {{A 1} {A 2} {A 1}}] simulated pick after
+    puts "  back to the first: $simulated rounds, pick $pick, [llength [dict get $after corrections]] points corrected"
+    expect {$simulated == 2 && $pick eq {A 1}} "a pick back at a simulated point went round again"
 
     # a pick that keeps moving stops at the limit
-    set ::roundsSearched 0
-    set ::roundsSimulated 0
-    lassign [iss::size::rounds $state 2 [list rounds_stand_in_search {{A 1} {A 2} {A 3} {A 4}}] \
-        [list rounds_stand_in_simulate [rounds_offsets]] rounds_stand_in_models] after result history
-    puts "  moving always: $::roundsSimulated rounds at a limit of 2, pick [dict get $result pick point]"
-    expect {$::roundsSimulated == 2 && [dict get $result pick point] eq {A 3}} "the round limit was not kept"
+    lassign [rounds_run_moving 2 {{A 1} {A 2} {A 3} {A 4}}] simulated pick
+    puts "  moving always: $simulated rounds at a limit of 2, pick $pick"
+    expect {$simulated == 2 && $pick eq {A 3}} "the round limit was not kept"
 }
 
 # Corrections of two simulated points at unequal distances

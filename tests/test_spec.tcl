@@ -299,7 +299,7 @@ case spec_bad_corners_fail {
 
 case spec_margins_tighten_limits {
     set spec [iss::spec::read $::specFile]
-    foreach {row expected} {charge_gain {40.8 58.8} rise_time {{} 30.0} reset_decay {3.3 27.0} area {{} 8000.0} baseline_sigma {{} 0.0075}} {
+    foreach {row expected} {charge_gain {40.8 58.8} rise_time {{} 36.0} reset_decay {3.3 27.0} area {{} 8000.0} baseline_sigma {{} 0.0075}} {
         set limits [iss::spec::limits $spec $row]
         puts "  $row: $limits"
         expect {$limits eq $expected} "$row gives {$limits}, not {$expected}"
@@ -332,7 +332,7 @@ case spec_enc_option_tightens_only {
             expect {$got == $max} "-enc $enc sets $row max to $got, not $max"
             expect {[lindex $limits 1] == $limit} "-enc $enc gives $row limits $limits, not {} $limit"
         }
-        expect {[iss::spec::limits $tightened rise_time] eq {{} 30.0}} "-enc $enc moved rise_time"
+        expect {[iss::spec::limits $tightened rise_time] eq {{} 36.0}} "-enc $enc moved rise_time"
     }
 
     # above it, or no number

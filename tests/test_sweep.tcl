@@ -273,10 +273,15 @@ case sweep_plot_writes_png {
     expect_png [file join $out enc_area.png]
     expect {![file exists [file join $out enc_area.dat]]} "the data file was left behind"
 
-    # the committed files, whose sweep holds no rows yet
+    # a sweep without rows draws the marks alone and says so
+    set run [iss_run [list plot sweep -data tests/cases/enc_area_empty.csv -marks tests/cases/enc_area_marks.csv -out $out]]
+    expect {[dict get $run status] == 0} "plot sweep of a sweep without rows failed: [dict get $run output]"
+    expect {[string first "marks alone" [dict get $run output]] >= 0} "the plot did not say that it holds the marks alone"
+
+    # the committed files
     set run [iss_run [list plot sweep -data doc/reports/enc_area.csv -marks doc/reports/enc_area_marks.csv -out $out]]
     expect {[dict get $run status] == 0} "plot sweep of the committed files failed: [dict get $run output]"
-    expect {[string first "marks alone" [dict get $run output]] >= 0} "the plot did not say that it holds the marks alone"
+    expect_png [file join $out enc_area.png]
 }
 
 case sweep_plot_refuses_garbled {
@@ -314,4 +319,16 @@ case sweep_plot_refuses_garbled {
         {no CSV at .*none.csv}
     expect_failure [iss_run [list plot sweep -data tests/cases/enc_area.csv -out $folder]] {option -marks is required}
     expect {![file exists [file join $folder enc_area.png]]} "a garbled input left a plot"
+}
+
+# The ngspice runs set OMP_NUM_THREADS to 1, which nproc also honours
+case sweep_cores_ignore_the_ngspice_thread_limit {
+    set saved [expr {[info exists ::env(OMP_NUM_THREADS)] ? $::env(OMP_NUM_THREADS) : ""}]
+    unset -nocomplain ::env(OMP_NUM_THREADS)
+    set free [iss::cores]
+    set ::env(OMP_NUM_THREADS) 1
+    set limited [iss::cores]
+    if {$saved eq ""} {unset ::env(OMP_NUM_THREADS)} else {set ::env(OMP_NUM_THREADS) $saved}
+    puts "  cores: $free without OMP_NUM_THREADS, $limited with it at 1, nproc says [exec nproc --all] in all"
+    expect {$limited == $free} "OMP_NUM_THREADS=1 cut the cores from $free to $limited"
 }

@@ -44,10 +44,11 @@ case readme_usage_runs_as_typed {
     }
     expect {[lmap row $rows {dict get $row w_um}] eq {5.00 10.00 20.00 40.00}} "widths of iss enc: [lmap row $rows {dict get $row w_um}]"
 
-    # the size line is the committed command at the default count, which
-    # size_reproduces_params runs
-    set committed [size_committed_command]
-    set typed [concat [lrange [lindex $usageLines 3] 3 end] -evals $iss::size::evalsDefault]
+    # the size line is the committed command at the default count and
+    # rounds, whose search size_reproduces_params runs
+    set committed [size_written_command]
+    set typed [concat [lrange [lindex $usageLines 3] 3 end] -evals $iss::size::evalsDefault \
+        -rounds $iss::size::roundsDefault -extract $iss::size::extractDefault]
     puts "    params.tcl was written by: iss size csa $committed"
     expect {$committed eq $typed} "README's size line is not the command of params.tcl ($committed)"
 

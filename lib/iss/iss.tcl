@@ -69,9 +69,45 @@ proc iss::regroup {arguments} {
     return $joined
 }
 
+# Close a finished child's pipe and return its exit status and any other
+# error message: 0 when it exited cleanly
+proc iss::close_child {channel} {
+    # close in blocking mode so that the exit status comes back
+    fconfigure $channel -blocking 1
+    if {![catch {close $channel} message options]} {
+        return [list 0 ""]
+    }
+    set code [dict get $options -errorcode]
+    switch -- [lindex $code 0] {
+        CHILDSTATUS {return [list [lindex $code 2] ""]}
+        CHILDKILLED {return [list "killed by [lindex $code 2]" ""]}
+        default {return [list 1 $message]}
+    }
+}
+
+# Read one line of a per-corner table, KEY then one value per corner of
+# COLUMNS, each a positive number: dict from corner to value. WHAT names
+# the values in the messages.
+proc iss::corner_row {file number key words columns what} {
+    if {[llength $words] != [llength $columns] + 1} {
+        iss::fail "$file:$number: $key has [expr {[llength $words] - 1}] ${what}s for [llength $columns] corners"
+    }
+    set values {}
+    foreach corner $columns value [lrange $words 1 end] {
+        if {![string is double -strict $value] || $value <= 0} {
+            iss::fail "$file:$number: $what '$value' of $key at $corner is not a positive number"
+        }
+        dict set values $corner $value
+    }
+    return $values
+}
+
 # Number of cores that parallel runs may use
+# nproc also honours OMP_NUM_THREADS, which the ngspice runs set to 1, so
+# it is asked without it.
 proc iss::cores {} {
-    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count]
+            || ![string is integer -strict $count] || $count < 1} {
         return 1
     }
     return $count

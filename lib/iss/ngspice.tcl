@@ -59,20 +59,8 @@ proc iss::ngspice::read_output {name channel} {
         return
     }
 
-    # close in blocking mode so that the exit status comes back
-    fconfigure $channel -blocking 1
-    set status 0
-    if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set status [lindex $code 2]
-        } elseif {[lindex $code 0] eq "CHILDKILLED"} {
-            set status "killed by [lindex $code 2]"
-        } else {
-            set status 1
-            append state(output,$name) "\n$message"
-        }
-    }
+    lassign [iss::close_child $channel] status message
+    if {$message ne ""} {append state(output,$name) "\n$message"}
     incr state(running) -1
     finish $name $status $state(output,$name)
 }

@@ -270,13 +270,7 @@ proc iss::rounds::read_corrections {file corners} {
             iss::fail "$file:$number: unknown row '$key'"
         }
         if {![llength $columns]} {iss::fail "$file:$number: corrections before the corner line"}
-        if {[llength $words] != [llength $columns] + 1} {
-            iss::fail "$file:$number: $key has [expr {[llength $words] - 1}] corrections for [llength $columns] corners"
-        }
-        foreach corner $columns value [lrange $words 1 end] {
-            if {![string is double -strict $value] || $value <= 0} {
-                iss::fail "$file:$number: correction '$value' of $key at $corner is not a positive number"
-            }
+        dict for {corner value} [iss::corner_row $file $number $key $words $columns correction] {
             dict set entry rows $key $corner $value
         }
     }

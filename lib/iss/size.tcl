@@ -207,13 +207,7 @@ proc iss::size::read_extraction {file corners} {
             set header [lrange $words 1 end]
         } else {
             if {![llength $header]} {iss::fail "$file:$number: factors before the corner line"}
-            if {[llength $words] != [llength $header] + 1} {
-                iss::fail "$file:$number: $key has [expr {[llength $words] - 1}] factors for [llength $header] corners"
-            }
-            foreach corner $header value [lrange $words 1 end] {
-                if {![string is double -strict $value] || $value <= 0} {
-                    iss::fail "$file:$number: factor '$value' of $key at $corner is not a positive number"
-                }
+            dict for {corner value} [iss::corner_row $file $number $key $words $header factor] {
                 dict set factors row $key $corner $value
             }
         }
@@ -473,9 +467,8 @@ proc iss::size::judge {state point {full 0}} {
         foreach {check slack} $checks {
             if {$slack < 0} {
                 dict set verdict feasible 0
-                if {![llength [dict get $verdict failure]] || $slack > [lindex [dict get $verdict failure] 3]} {
-                    dict set verdict failure [list $check $corner [dict get $small ${check}[expr {$check eq "fold" ? "_ratio" : "_v"}]] $slack]
-                }
+                dict set verdict failure [worse [dict get $verdict failure] \
+                    [list $check $corner [dict get $small ${check}[expr {$check eq "fold" ? "_ratio" : "_v"}]] $slack]]
             }
         }
         if {![dict get $verdict feasible] && !$full} break
@@ -490,15 +483,21 @@ proc iss::size::judge {state point {full 0}} {
             dict set verdict rows $row $where [list $value $slack]
             if {$slack < 0} {
                 dict set verdict feasible 0
-                if {![llength [dict get $verdict failure]] || $slack > [lindex [dict get $verdict failure] 3]} {
-                    dict set verdict failure [list $row $where $value $slack]
-                }
+                dict set verdict failure [worse [dict get $verdict failure] [list $row $where $value $slack]]
             }
         }
         set results {}
         if {![dict get $verdict feasible] && !$full} break
     }
     return $verdict
+}
+
+# The worse of two misses, each a list of row, corner, value and slack
+# (none when empty): the one of less slack, the first on a tie
+proc iss::size::worse {first second} {
+    if {![llength $first]} {return $second}
+    if {![llength $second]} {return $first}
+    return [expr {[lindex $second 3] < [lindex $first 3] ? $second : $first}]
 }
 
 # Search, and draw the shortlist where asked: the least drawn area wins
@@ -752,7 +751,7 @@ proc iss::size::search {state evals} {
     set count 0
     set feasible {}
     set seen {}
-    set closest {}
+    set missed {}
     set best {}
     set state [dict replace $state count 0]
 
@@ -767,8 +766,8 @@ proc iss::size::search {state evals} {
         if {[dict get $verdict feasible]} {
             lappend feasible $verdict
             if {![llength $best] || [dict get $verdict area] < [dict get $best area]} {set best $verdict}
-        } elseif {![llength $closest] || [lindex [dict get $verdict failure] 3] > [lindex [dict get $closest failure] 3]} {
-            set closest $verdict
+        } elseif {![llength $best]} {
+            lappend missed [list [lindex [dict get $verdict failure] 3] $point]
         }
         if {$count % $progressEvery == 0} {
             puts "  $count evaluations, [llength $feasible] meet the spec, least area [expr {[llength $best] ? [format %.0f [dict get $best area]] : "none yet"}] um^2"
@@ -778,7 +777,7 @@ proc iss::size::search {state evals} {
     set passCount $count
     puts "first pass: $count evaluations, [llength $feasible] meet the spec"
     if {![llength $best]} {
-        fail_closest $closest $count $evals
+        fail_closest $state $missed $count $evals
     }
 
     # refine around every shortlisted candidate on the fine grid
@@ -831,10 +830,23 @@ proc iss::size::least {verdicts {key area}} {
     return $best
 }
 
-# Stop with the row and corner that came closest
-proc iss::size::fail_closest {closest count evals} {
-    if {![llength $closest]} {
+# Stop with the row and corner that came closest: the candidate whose
+# worst miss over every corner is the least. MISSED holds the slack of each
+# failed candidate up to its first failing corner, which the search judged,
+# and a miss over every corner is no smaller, so the candidates are judged
+# in full in that order until none can come closer.
+proc iss::size::fail_closest {state missed count evals} {
+    if {![llength $missed]} {
         iss::fail "no candidate was judged in $count evaluations (-evals $evals)"
+    }
+    set closest {}
+    foreach entry [lsort -real -decreasing -index 0 $missed] {
+        lassign $entry partial point
+        if {[llength $closest] && $partial <= [lindex [dict get $closest failure] 3]} break
+        set whole [judge $state $point 1]
+        if {![llength $closest] || [lindex [dict get $whole failure] 3] > [lindex [dict get $closest failure] 3]} {
+            set closest $whole
+        }
     }
     lassign [dict get $closest failure] row corner value slack
     if {$row eq "model"} {
@@ -913,6 +925,7 @@ proc iss::size::binding {pick} {
 
 # Write params.tcl
 proc iss::size::write_params {state sizes file} {
+    file mkdir [file dirname $file]
     set channel [open $file w]
     puts -nonewline $channel [params_text $state $sizes]
     close $channel

@@ -181,20 +181,8 @@ proc iss::sweep::read_output {pad target folder channel} {
         return
     }
 
-    # close in blocking mode so that the exit status comes back
-    fconfigure $channel -blocking 1
-    set status 0
-    if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        if {[lindex $code 0] eq "CHILDSTATUS"} {
-            set status [lindex $code 2]
-        } elseif {[lindex $code 0] eq "CHILDKILLED"} {
-            set status "killed by [lindex $code 2]"
-        } else {
-            set status 1
-            append state(output,$key) "\n$message"
-        }
-    }
+    lassign [iss::close_child $channel] status message
+    if {$message ne ""} {append state(output,$key) "\n$message"}
     incr state(running) -1
     finish $pad $target $folder $status $state(output,$key)
 }
