@@ -86,8 +86,8 @@ Review of the sizing plan
    * - S1
      - Rise time is corrected on the schematic but judged after extraction, which slows it by about a fifth at every corner, so a pick on the rise row at ff_hot misses 40 ns.
      - critical
-     - ``specs/csa_extraction.txt`` holds a factor per row and corner (extracted over schematic) and the in-to-out coupling, written by ``scripts/extraction_factors.tcl`` from the hand-sized block's sign-off run. The sizer multiplies its models by them, and the spec file keeps 25% margin on both rise rows. The first block does not keep that margin at ff_hot (31.0 ns at full scale after extraction against 30 ns), so no candidate of its current and size meets it. The sizer raised M1's current to 5 uA and the block grew from 2399.3 to 2533.2 um^2.
-     - The rise_time row at ff_hot in ``signoff run`` on the re-sized block (24.69 ns, predicted 25.11 ns) and the table of predicted against extracted rows in ``doc/reports/sizing.md``.
+     - ``specs/csa_extraction.txt`` holds a factor per row and corner (extracted over schematic) and the in-to-out coupling. The sizer multiplies its models by them. Each sign-off pass of ``iss size csa`` rewrites the file from its own pick's extracted run and schematic benches, and sizes again when a factor moves by more than 2%, so the spec file keeps only 10% margin on both rise rows. The first block did not keep the earlier 25% margin at ff_hot (31.0 ns at full scale after extraction, against the 30 ns that the margin left of 40 ns). The pick of the full loop has M1 at 5 uA in six fingers and measures 2476.2 um^2, against 2399.3 um^2 for the first block and 2533.2 um^2 for the pick with the hand-sized block's factors and 25% margin.
+     - The rise rows at ff_hot in ``signoff run`` on the pick (24.53 ns, and 25.97 ns at full scale, both against 40 ns), the two sign-off passes of the loop (the second found no factor moved by more than 2%) and the tables of ``doc/reports/sizing.md``.
    * - S2
      - With a new reference length the width-ratio formulas move every current on ``ibias``.
      - critical
@@ -97,17 +97,27 @@ Review of the sizing plan
      - A sum of footprints ranks candidates wrongly, because the row placement of ``layout.tcl`` sets the bounding box.
      - major
      - ``iss::area::estimate`` repeats the placement and routing of ``design/csa/layout.tcl``, and the shortlist is drawn in Magic, whose bounding box decides.
-     - ``tests/test_area.tcl`` (the model against Magic at six candidates and the review's five figures), ``scripts/draw_grid.tcl`` (66 points of the grid that spread every variable and its extremes, worst model error 0.000%, none failed to draw), the shortlist table of ``doc/reports/sizing.md``, and the area row of ``signoff run`` (2533.2 um^2, as predicted).
+     - ``tests/test_area.tcl`` (the model against Magic at six candidates and the review's five figures), ``scripts/draw_grid.tcl`` (66 points of the grid that spread every variable and its extremes, worst model error 0.000%, none failed to draw), the shortlist table of ``doc/reports/sizing.md``, and the area row of ``signoff run`` (2476.2 um^2, as predicted).
    * - S4
      - A series device into the gate of M3 adds noise instead of filtering it, because its channel is a distributed RC.
      - major
      - No series filter device is in the grid, since no bench has shown one that filters at every corner. MC stays, and the grid may shrink it, move it to the end of the sink row or drop it.
-     - The noise bench at the five corners on the re-sized block in ``signoff run`` (enc_100f 71.0 to 97.9 e-, enc_400f 190.6 to 250.9 e-).
+     - The noise bench at the five corners on the pick in ``signoff run`` (enc_100f 72.1 to 99.1 e-, enc_400f 197.2 to 258.5 e-).
    * - S5
      - Sizing inside CI breaks the time budget, the reproducibility and the fault patches.
      - major
-     - The full sizing run (the search, ``make`` and ``signoff run``) is made outside CI and named in ``doc/reports/sizing.md``. The search alone runs in the tests with the committed extraction factors, and the fault patches insert relative overrides after the anchor line of ``params.tcl``.
-     - ``size_reproduces_params`` and ``size_same_params_twice`` in ``tests/test_size.tcl``, ``currents_fault_patches_apply`` in ``tests/test_currents.tcl``, and the four fault entries of ``signoff run`` on the re-sized block (three caught, ``bias_mirror_halved_enc`` the expected miss at 137.7 e-).
+     - The full sizing run (the search, the correction rounds and the sign-off passes) is made outside CI and named in ``doc/reports/sizing.md``. The search alone runs in the tests with the committed corrections and extraction factors (``-rounds 0 -extract 0``), and the fault patches insert relative overrides after the anchor line of ``params.tcl``.
+     - ``size_reproduces_params`` and ``size_same_params_twice`` in ``tests/test_size.tcl``, ``currents_fault_patches_apply`` in ``tests/test_currents.tcl``, and the four fault entries of ``signoff run`` on the pick (three caught, ``bias_mirror_halved_enc`` the expected miss at 137.7 e-).
+   * - S6
+     - A correction taken from the last simulated pick alone holds only near that pick. With the corrections of a pick with MC of two 10/20 um units, the ENC model at 400 fF put a pick with 5/20 um units 3.2% under its bench at ss_hot (272.6 against 281.5 e-, round 2 of ``doc/reports/sizing.md``). In the first run of the loop, where each search took the last pick's corrections alone, the search went back and forth between such picks without end.
+     - major
+     - Every simulated point keeps its corrections in ``specs/csa_corrections.txt``, and a candidate takes those of the nearest simulated point of the grid, where another MC counts as three steps. The rounds stop when the search picks a point already simulated.
+     - ``rounds_nearest_point_corrects`` in ``tests/test_rounds.tcl``, and the loop run of ``doc/reports/sizing.md`` (three rounds, then the search picked the third round's point again, and the second sign-off pass kept every factor within 2%).
+   * - S7
+     - A side of CF off the kit's 5 nm grid made the MIM generator draw a top plate contact 0.315 um wide, too narrow for its cut, so CF's top plate floated. The fault patch ``cf_doubled`` multiplied the side by the square root of 2 and hit it on the pick, and its charge bench gave no figure in place of a low gain.
+     - major
+     - ``design/csa/layout.tcl`` stops with an error on a side off the grid, and the patch rounds the side to 10 nm. ``scripts/mim_contact_grid.tcl`` drew a contact of at least 0.32 um at all 1001 sides on the grid from 2 um to 7 um.
+     - ``area_magic_fails_off_grid`` in ``tests/test_area.tcl``, and the fault entry ``cf_doubled`` of ``signoff run`` on the pick (caught on charge_gain).
 
 Changes from the first sizes
 ----------------------------

@@ -144,11 +144,19 @@ The noise bench `benches/noise.sch` measures the same figure on the CSA. It inte
 
 ## Sizing the CSA
 
-`iss size csa` picks the sizes of the least layout area that meet every held row of the spec file at every corner, and writes them to `design/csa/params.tcl`:
+`iss size csa` picks the sizes of the least layout area that meet every held row of the spec file at every corner, checks its pick on the schematic and after extraction, and writes it to `design/csa/params.tcl`:
 
-    bin/iss size csa -cd 100f -tp 50n -spec specs/csa.yaml -minimise area [-enc E] [-evals N]
+    bin/iss size csa -cd 100f -tp 50n -spec specs/csa.yaml -minimise area [-enc E [-enc-at 100f|400f]] [-evals N] [-rounds N] [-extract N]
 
-The spec file `specs/csa.yaml` holds the rows, limits and corners of the locked limits and the project's own reset_decay row, and the sizer stops when they differ. Each row carries a design margin that tightens its limit (25% on both rise rows, 10% on ENC, 5% on the supply current, 2% on the gain). The sizer holds the binding rows and the stretch rows enc_400f and baseline_sigma, and it only reports leakage_baseline_shift, which this topology cannot meet. `-enc` may ask for a tighter ENC than the file, never a looser one.
+The spec file `specs/csa.yaml` holds the rows, limits and corners of the locked limits and the project's own reset_decay row, and the sizer stops when they differ. Each row carries a design margin that tightens its limit (10% on ENC and both rise rows, 5% on the supply current, 2% on the gain). The sizer holds the binding rows and the stretch rows enc_400f and baseline_sigma, and it only reports leakage_baseline_shift, which this topology cannot meet. `-enc` may ask for a tighter ENC than the file, never a looser one. With `-enc-at 100f` it tightens enc_100f alone and drops enc_400f, and with `-enc-at 400f` it tightens enc_400f alone.
+
+A run goes through three stages:
+
+1. The search picks a candidate from the models (below).
+2. Each correction round (`-rounds N`, default 3) simulates the pick with the project's benches on the schematic at the five corners, in `build/size/csa/roundN/`, one `signoff sim` per bench and one op per corner at once, with a progress line for each. Every model is then corrected by the bench over the model at that pick, and the search runs again. A candidate takes the corrections of the nearest simulated point of the grid, where another MC counts as three steps, because the reference filter sets how well the ENC model follows the bench. The rounds stop when the search picks a point that was already simulated, and `specs/csa_corrections.txt` keeps the corrections of every simulated point.
+3. Each sign-off pass (`-extract N`, default 3) runs `make netlist benches layout` and `signoff run signoff/csa.toml --only spec` on the pick, and rewrites `specs/csa_extraction.txt` from that run and the pick's own schematic benches. The sizer starts again from stage 1 when a held row misses its limit after extraction or an extraction factor moved by more than 2%. A pick that still asks for that after N passes stops the run with an error.
+
+`-rounds 0 -extract 0` gives the search alone, with the committed corrections and factors (`-corrections none` drops the corrections). The tests run it so to check that it still writes the committed `params.tcl`.
 
 Each candidate is judged at the five corners with that corner's tables and fits at the 2 um finger width (`build/finger/`), supply, temperature and MIM corner:
 
@@ -163,7 +171,7 @@ Each candidate is judged at the five corners with that corner's tables and fits 
 | baseline_sigma | M1's threshold mismatch and that of the mirrors, from the kit's Pelgrom coefficients |
 | area | `iss::area::estimate`, which repeats the placement and routing of `design/csa/layout.tcl` |
 
-Two checks stand beside the rows: every device of both stacks keeps its drain voltage above saturation with the full-scale swing, and the fold pole lies at least five times above the loop bandwidth. Where the schematic and the extracted block differ, each row takes the factor of the last sign-off run from `specs/csa_extraction.txt`, which `tclsh scripts/extraction_factors.tcl` writes after a whole `signoff run`. The fold node and the cascode node are taken as changes from that run's operating point, because the tables hold no body effect.
+Two checks stand beside the rows: every device of both stacks keeps its drain voltage above saturation with the full-scale swing, and the fold pole lies at least five times above the loop bandwidth. Each row's model is multiplied by its correction and then by the factor of the last sign-off pass from `specs/csa_extraction.txt` (the extracted figure over the schematic's). `tclsh scripts/extraction_factors.tcl` writes the same file after a `signoff run` that you start yourself. The fold node and the cascode node are taken as changes from that run's operating point, because the tables hold no body effect. Nonlinearity has no model, so the headroom check stands in for it, and a sign-off pass judges it.
 
 The search ranks every point of a coarse grid by model area and judges them in that order, then refines one step around every candidate that met the spec. `-evals N` (default 8000) limits the count of judged candidates, and a progress line is printed every 250. The shortlist is drawn by the layout script in Magic, and its bounding box decides. A spec that no candidate meets stops with the row and corner of the candidate that came closest. The grid:
 
@@ -176,7 +184,7 @@ The search ranks every point of a coarse grid by model area and judges them in t
 | units of M4 (1/4 um each) | 1 and 2 |
 | MC | none, one or two units of 5 or 10 by 10 or 20 um in a row of their own, or one to four units of 2 by 4 or 8 um at the end of the sink row |
 
-CF's side is not searched. It is set to centre the extracted gain between its limits at the cap corners. `doc/reports/sizing.md` gives the pick, every row predicted against the extracted block and the area model against Magic (`tclsh scripts/sizing_report.tcl` writes it after the sign-off run).
+CF's side is not searched. It is set to centre the extracted gain between its limits at the cap corners. `doc/reports/sizing.md` gives the pick, every row predicted against the extracted block, the model and the bench of every round, the sign-off passes, the largest model error of each row and the area model against Magic (`tclsh scripts/sizing_report.tcl` writes it after a whole `signoff run`).
 
 ## Area against ENC
 
@@ -193,11 +201,11 @@ A pick that meets a tighter target also meets every looser one, so each target t
 | from_target_e | target whose run found the pick |
 | point | grid point and CF side of the pick |
 
-`iss plot sweep -data FILE -marks FILE [-out DIR]` draws the least area against the target, one curve per pad, with marks for built blocks from a CSV of label, pad, ENC and area (`doc/reports/enc_area_marks.csv` holds the hand-sized block's extracted figures). `make plots` draws `build/plots/enc_area.png` from the committed files.
+`iss plot sweep -data FILE -marks FILE [-out DIR]` draws the least area against the target, one curve per pad, with marks for built blocks from a CSV of label, pad, ENC and area (`doc/reports/enc_area_marks.csv`, which `tclsh scripts/sizing_report.tcl` writes with the worst extracted ENC and the area of the hand-sized block and of the signed-off pick). `make plots` draws `build/plots/enc_area.png` from the committed files. A curve stands at the target, which the sizer tightens by its 10% ENC margin, and a mark at the block's worst extracted ENC, so the pick lies left of its own point on the curve.
 
 ## Changing a size
 
-`design/csa/params.tcl` is written by `iss size csa`, and its first line names the command. The sizes stand above its anchor line and the sizes that follow from them below it, copied from `lib/iss/params_derived.tcl`: every mirror on `ibias` takes MB1's length, every branch current and the supply current are computed from W/L, and the replica MIR and its sink MB8 follow M1. The tests run the command again and fail if it does not write the committed file, so change the grid, the spec file or the derived sizes and run `iss size csa` again, rather than edit a size by hand. The netlist and the layout are rebuilt from it by `make`, so LVS keeps matching. MB8 never falls under the kit's least width of 0.42 um: a smaller current makes it longer at the same W/L.
+`design/csa/params.tcl` is written by `iss size csa`, and its first line names the command. The sizes stand above its anchor line and the sizes that follow from them below it, copied from `lib/iss/params_derived.tcl`: every mirror on `ibias` takes MB1's length, every branch current and the supply current are computed from W/L, and the replica MIR and its sink MB8 follow M1. The tests run the command again and fail if it does not write the committed file, so change the grid, the spec file or the derived sizes and run `iss size csa` again, rather than edit a size by hand. The netlist and the layout are rebuilt from it by `make`, so LVS keeps matching. MB8 never falls under the kit's least width of 0.42 um: a smaller current makes it longer at the same W/L. `design/csa/layout.tcl` stops when CF_SIDE lies off the kit's 5 nm grid, where the MIM generator may draw a top plate contact too narrow for its cut (`scripts/mim_contact_grid.tcl` checks every side on the grid).
 
 ## Layout of the repository
 
@@ -209,6 +217,6 @@ A pick that meets a tighter target also meets every looser one, so each target t
 | `signoff/` | Sign-off configuration, locked limits, open items |
 | `specs/` | Spec file of the sizer and the extraction factors of the last sign-off run |
 | `tests/` | Test runner, tests, `cases/` for test inputs, `faults/` for planted faults |
-| `scripts/` | Scripts that are run by hand: benchmarks, the extraction factors, the sizing report and the grid drawing |
+| `scripts/` | Scripts that are run by hand: benchmarks, the extraction factors, the sizing report, the grid drawing and the MIM contact check |
 | `doc/` | Design review and reports |
 | `.ci/run` | CI entry point |
