@@ -69,6 +69,31 @@ proc iss::regroup {arguments} {
     return $joined
 }
 
+# Lines of a text file, or stop with MESSAGE where it cannot be read
+proc iss::read_lines {file message} {
+    if {![file readable $file]} {
+        iss::fail $message
+    }
+    set channel [open $file]
+    set lines [split [read $channel] \n]
+    close $channel
+    return $lines
+}
+
+# The lines of a table that hold words: list of line number, trimmed line
+# and its words, blank lines and # comments left out
+proc iss::records {lines} {
+    set records {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        lappend records [list $number $line [regexp -all -inline {\S+} $line]]
+    }
+    return $records
+}
+
 # Close a finished child's pipe and return its exit status and any other
 # error message: 0 when it exited cleanly
 proc iss::close_child {channel} {

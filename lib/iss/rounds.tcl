@@ -229,21 +229,13 @@ proc iss::rounds::corrections {raw simulated} {
 # Read a corrections file: a list of the simulated points, the latest
 # first, each a dict of its point and its corrections by row and corner
 proc iss::rounds::read_corrections {file corners} {
-    if {![file readable $file]} {
-        iss::fail "no corrections at $file (write them with iss size csa -rounds N, or give -corrections none)"
-    }
-    set channel [open $file]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [iss::read_lines $file \
+        "no corrections at $file (write them with iss size csa -rounds N, or give -corrections none)"]
     set entries {}
     set header {}
     set entry {}
-    set number 0
-    foreach line $lines {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        set words [regexp -all -inline {\S+} $line]
+    foreach record [iss::records $lines] {
+        lassign $record number line words
         set key [lindex $words 0]
         switch -- $key {
             corner {

@@ -185,20 +185,11 @@ proc iss::size::setup {spec options} {
 
 # Read the extraction factors of the last sign-off run
 proc iss::size::read_extraction {file corners} {
-    if {![file readable $file]} {
-        iss::fail "no extraction factors at $file (write them with scripts/extraction_factors.tcl)"
-    }
-    set channel [open $file]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [iss::read_lines $file "no extraction factors at $file (write them with scripts/extraction_factors.tcl)"]
     set factors {}
     set header {}
-    set number 0
-    foreach line $lines {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} continue
-        set words [regexp -all -inline {\S+} $line]
+    foreach record [iss::records $lines] {
+        lassign $record number line words
         set key [lindex $words 0]
         if {$key in {params coupling_ff in_wiring_ff cf_side reference_I4 reference_IB4 reference_IB6 reference_MB5_L reference_MB7_L}} {
             if {[llength $words] != 2} {iss::fail "$file:$number: '$line' is not '$key VALUE'"}

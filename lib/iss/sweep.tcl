@@ -235,12 +235,7 @@ proc iss::sweep::collect {folder pad} {
     }
     set row [dict get $padRows $pad]
     set file [file join $folder pick.txt]
-    if {![file readable $file]} {
-        iss::fail "no record at $file"
-    }
-    set channel [open $file]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [iss::read_lines $file "no record at $file"]
 
     set area {}
     set point {}
