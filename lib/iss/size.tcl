@@ -637,6 +637,9 @@ proc iss::size::sign_off {state result pass} {
     }
     puts "sign-off pass $pass: signoff run signoff/csa.toml --only spec"
     set started [clock seconds]
+    # remove the figures of an earlier run, so that a run that writes none
+    # fails here and does not pass them off as its own
+    file delete build/signoff/csa/spec/values.csv build/signoff/csa/netlists/csa.spice
     catch {exec signoff run signoff/csa.toml --only spec >>& $log}
     puts "  [lindex [split [string trim [iss::rounds::read_file $log]] \n] end] ([expr {[clock seconds] - $started}] s)"
     set extracted [iss::rounds::extracted build/signoff/csa/spec/values.csv]
