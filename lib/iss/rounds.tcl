@@ -61,16 +61,11 @@ proc iss::rounds::collect {channel label started} {
         dict set results $label [list $status $output $seconds]
         return
     }
-    fconfigure $channel -blocking 1
-    set status 0
-    if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : 1}]
-        if {[lindex $code 0] ne "CHILDSTATUS"} {append output \n$message}
-    }
+    lassign [iss::close_child $channel] status message
+    if {$message ne ""} {append output \n$message}
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     dict set results $label [list $status $output $seconds]
-    puts [format "    %-28s exit %d after %.1f s" $label $status $seconds]
+    puts [format "    %-28s exit %s after %.1f s" $label $status $seconds]
     flush stdout
     incr done
 }
@@ -341,13 +336,9 @@ proc iss::rounds::extracted {file} {
 # Coupling between in and out and the rest of the wiring on in, in F, from
 # an extracted netlist
 proc iss::rounds::coupling {file} {
-    if {![file readable $file]} {iss::fail "no extracted netlist at $file"}
-    set channel [open $file]
-    set text [read $channel]
-    close $channel
     set coupling 0.0
     set wiring 0.0
-    foreach line [split $text \n] {
+    foreach line [iss::read_lines $file "no extracted netlist at $file"] {
         if {![regexp -nocase {^c\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)\s*$} $line -> a b value]} continue
         set aIn [regexp {^in(__|$)} $a]
         set bIn [regexp {^in(__|$)} $b]
