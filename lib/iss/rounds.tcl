@@ -338,8 +338,14 @@ proc iss::rounds::extracted {file} {
 proc iss::rounds::coupling {file} {
     set coupling 0.0
     set wiring 0.0
+    set number 0
     foreach line [iss::read_lines $file "no extracted netlist at $file"] {
-        if {![regexp -nocase {^c\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)\s*$} $line -> a b value]} continue
+        incr number
+        if {![regexp -nocase {^c} $line]} continue
+        if {![regexp -nocase {^c\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)\s*$} $line -> a b value]
+                || ![string is double -strict $value]} {
+            iss::fail "$file:$number: unparsed capacitor '$line'"
+        }
         set aIn [regexp {^in(__|$)} $a]
         set bIn [regexp {^in(__|$)} $b]
         set aOut [regexp {^out(__|$)} $a]
