@@ -19,9 +19,9 @@ TABLE_LENGTHS := 0.5 1 2 4 8
 TABLE_CORNERS := tt ss ff
 TABLE_TEMPS := -40 27 85
 
-.PHONY: all netlist benches layout tables fits finger plots test signoff clean
+.PHONY: all netlist benches layout tables fits finger plots cace test check signoff clean
 
-all: netlist benches layout tables fits finger plots
+all: netlist benches layout tables fits finger plots cace
 
 # schematic netlist
 # A tcleval() that fails leaves "?" in place of its value and xschem goes
@@ -38,7 +38,7 @@ $(BUILD)/netlist/csa.spice: design/csa/csa.sch design/csa/csa.sym $(PARAMS)
 # testbench decks
 benches: $(BENCHES:%=$(BUILD)/benches/%.spice)
 
-$(BUILD)/benches/%.spice: benches/%.sch design/csa/csa.sym design/csa/csa.sch $(PARAMS)
+$(BUILD)/benches/%.spice: benches/%.sch benches/measure/%.spice design/csa/csa.sym design/csa/csa.sch $(PARAMS)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	@rm -f $@
 	$(XSCHEM) -o $(abspath $(@D)) -N $(@F) $<
@@ -99,9 +99,20 @@ $(BUILD)/plots/pfet_g5v0d10v5_tt_27_enc_%.png: $(DEVICES:%=$(BUILD)/fits/%.json)
 $(BUILD)/plots/enc_area.png: doc/reports/enc_area.csv doc/reports/enc_area_marks.csv $(ISS)
 	bin/iss plot sweep -data doc/reports/enc_area.csv -marks doc/reports/enc_area_marks.csv -out $(BUILD)/plots
 
+# CACE in a virtual environment; build/cace/install.txt records whether it
+# installed, and so which path iss check csa takes
+cace: $(BUILD)/cace/install.txt
+
+$(BUILD)/cace/install.txt: scripts/install_cace.sh
+	bash scripts/install_cace.sh
+
 # unit tests
 test:
 	tclsh tests/run.tcl
+
+# the CACE datasheet on the schematic at every corner, against the benches
+check: all
+	bin/iss check csa -source schematic
 
 # whole sign-off run
 signoff: all

@@ -33,29 +33,7 @@ C {gnd.sym} 920 -270 0 0 {name=l13 lab=0}
 C {isource.sym} 1100 -300 2 1 {name=Ileak value=\{ileak\}}
 C {gnd.sym} 1100 -270 0 0 {name=l14 lab=0}
 C {lab_pin.sym} 1100 -330 0 1 {name=l15 sig_type=std_logic lab=in}
-C {code_shown.sym} 1600 -720 0 0 {name=control only_toplevel=true value="
+C {code_shown.sym} 1600 -720 0 0 {name=defaults only_toplevel=true value="
 .param cd=100f ileak=0
-.control
-set num_threads=1
-
-* levels with the leakage, kept in the constants plot
-let out_leak = 0
-let in_leak = 0
-
-* operating point with the leakage
-op
-let const.out_leak = v(out)
-let const.in_leak = v(in)
-
-* and without it
-alter ileak dc = 0
-op
-let out_clean = v(out)
-let in_clean = v(in)
-echo in: $&in_clean V without the leakage, $&const.in_leak V with it
-echo out: $&out_clean V without the leakage, $&const.out_leak V with it
-
-let shift_mv = abs(const.out_leak - out_clean) * 1e3
-print shift_mv
-.endc
 "}
+C {code_shown.sym} 1600 -600 0 0 {name=measure only_toplevel=true value="tcleval([read_data_nonewline [xschem get current_dirname]/measure/leak.spice])"}

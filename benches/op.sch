@@ -29,13 +29,7 @@ C {gnd.sym} 760 -270 0 0 {name=l11 lab=0}
 C {capa.sym} 920 -300 0 0 {name=Cl value=50f m=1}
 C {lab_pin.sym} 920 -330 0 1 {name=l12 sig_type=std_logic lab=out}
 C {gnd.sym} 920 -270 0 0 {name=l13 lab=0}
-C {code_shown.sym} 1120 -720 0 0 {name=control only_toplevel=true value="
+C {code_shown.sym} 1120 -720 0 0 {name=defaults only_toplevel=true value="
 .param cd=100f
-.control
-set num_threads=1
-op
-let idd_ua = -i(vsup) * 1e6
-let baseline_v = v(out)
-print idd_ua baseline_v
-.endc
 "}
+C {code_shown.sym} 1120 -600 0 0 {name=measure only_toplevel=true value="tcleval([read_data_nonewline [xschem get current_dirname]/measure/op.spice])"}

@@ -34,7 +34,7 @@ First review of the plan
      - With 50 nA of sensor leakage, MF needs about 0.5 V more gate drive, ``in`` rises until M1 starves and ``out`` falls to ``vss``.
      - major
      - None in this release. The leak bench prints the shift as a magnitude, and the stretch row stays unmet until a compensation loop drives the gate of MF. The tolerated leakage is stated from a sweep of 10 pA to 50 nA in ``doc/reports/leakage.md``: gain and rise time hold at every corner up to 50 pA, and at 50 nA the shift is 1.79 to 2.69 V.
-     - The stretch row leakage_baseline_shift, printed by ``signoff run``, and the leakage report. The datasheet that states it is not built yet (``views:datasheet``).
+     - The stretch row leakage_baseline_shift, printed by ``signoff run`` and by ``iss check csa`` in ``doc/datasheet.md``, and the leakage report. The datasheet does not yet state the tolerated leakage from a sweep of the re-sized block (``views:datasheet``).
    * - R5
      - The slowest corner for the rise time is ff_hot (26.1 ns), not ss_hot, because gm1 falls with temperature and the cap-low Cf lowers the feedback factor.
      - minor
@@ -43,8 +43,8 @@ First review of the plan
    * - R6
      - A CACE run that installs but fails on a bad key falls through to the plain ngspice path and publishes a datasheet.
      - minor
-     - The path is chosen once at setup, and any CACE run error fails ``iss check csa``.
-     - Not built yet (``iss:check_csa``).
+     - ``scripts/install_cace.sh`` (run by ``make`` and ``.ci/run``) writes the result of the install to ``build/cace/install.txt``, and ``iss check csa`` takes its path from that record alone. A CACE exit code other than 0 (every limit met) or 2 (a limit missed) fails the check with the error lines of CACE's log, and the plain path is never started. Before either path runs, the datasheet is compared line by line with the one that ``specs/csa.yaml`` and ``params.tcl`` give, and every unknown key, unknown condition, missing limit, edited value or unparsed line is named with its line number.
+     - ``check_garbled_bad_key``, ``check_garbled_missing_limit``, ``check_garbled_unknown_condition``, ``check_garbled_unparsed_line`` and ``check_edited_limit_refused`` in ``tests/test_check.tcl``, each run on both paths, and ``check_cace_failure_fails_check``, which plants ``tests/faults/cace_dut_missing.patch`` in a copy of the templates and expects the check to fail on CACE's exit code 1 with no plain run.
 
 Second review of the plan
 -------------------------

@@ -36,6 +36,18 @@ proc write_text {file text} {
     close $f
 }
 
+# Replace each FROM of a text by its TO, each found exactly once in WHAT
+proc replace_once {text pairs what} {
+    foreach {from to} $pairs {
+        set at [string first $from $text]
+        if {$at < 0 || [string first $from $text [expr {$at + 1}]] >= 0} {
+            error "$what does not hold '$from' exactly once"
+        }
+        set text [string replace $text $at [expr {$at + [string length $from] - 1}] $to]
+    }
+    return $text
+}
+
 # Read the sizes of a params.tcl, the project's by default, into a dict
 proc csa_params {{file design/csa/params.tcl}} {
     set interpreter [interp create -safe]

@@ -371,6 +371,11 @@ case size_reproduces_params {
     set written [lrange [split [read_text $out] \n] 1 end]
     set committed [lrange [split [read_text design/csa/params.tcl] \n] 1 end]
     expect {$written eq $committed} "iss size csa wrote sizes other than the committed params.tcl"
+
+    # and the CACE datasheet of them, which is the committed one
+    set datasheet [file join [file dirname $out] csa.yaml]
+    expect {[file exists $datasheet]} "iss size csa wrote no datasheet beside $out"
+    expect {[read_text $datasheet] eq [read_text cace/csa.yaml]} "the datasheet of the search differs from cace/csa.yaml"
 }
 
 case size_same_params_twice {

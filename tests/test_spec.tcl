@@ -33,14 +33,7 @@ proc spec_file_differences {file {files {}}} {
 
 # Write a copy of the spec file with text replaced, each piece found exactly once
 proc spec_variant {name args} {
-    set text [read_text $::specFile]
-    foreach {from to} $args {
-        set at [string first $from $text]
-        if {$at < 0 || [string first $from $text [expr {$at + 1}]] >= 0} {
-            error "the spec file does not hold '$from' exactly once"
-        }
-        set text [string replace $text $at [expr {$at + [string length $from] - 1}] $to]
-    }
+    set text [replace_once [read_text $::specFile] $args "the spec file"]
     set file [file join $::specDir $name.yaml]
     write_text $file $text
     return $file

@@ -52,13 +52,12 @@ case readme_usage_runs_as_typed {
     puts "    params.tcl was written by: iss size csa $committed"
     expect {$committed eq $typed} "README's size line is not the command of params.tcl ($committed)"
 
-    # the last says that it is not built, and does not read its options
-    set line [lindex $usageLines 4]
-    set run [usage_run $folder $line]
-    puts "    exit [dict get $run status]: [dict get $run output]"
-    expect {[dict get $run status] != 0} "'$line' passed"
-    expect {[regexp -line {^iss: check csa is not built yet$} [dict get $run output]]
-        && ![regexp {option} [dict get $run output]]} "'$line' said: [dict get $run output]"
+    # the check line runs in the project, here on one row and without the benches
+    set line "[lindex $usageLines 4] -rows supply_current -agree no"
+    set run [usage_run $::root $line]
+    puts [join [lrange [split [dict get $run output] \n] 0 5] \n]
+    expect {[dict get $run status] == 0} "'$line' failed: [dict get $run output]"
+    expect {[regexp -line {^supply_current\s+[0-9.]+\s+\w+\s+at most 10\s+uA\s+pass$} [dict get $run output]]} "'$line' printed no verdict of supply_current"
 }
 
 case list_options_in_every_form {

@@ -7,7 +7,7 @@ namespace eval iss {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {kit ngspice table characterise fit enc plot spec area csa size rounds sweep} {
+foreach part {kit ngspice table characterise fit enc plot spec area csa size rounds sweep cace check} {
     source [file join $iss::home $part.tcl]
 }
 
@@ -151,7 +151,8 @@ proc iss::usage {} {
         "  iss plot sweep -data FILE -marks FILE \[-out DIR\]"
         "  iss size csa -cd C -tp T -spec FILE -minimise area \[-enc E \[-enc-at 100f|400f|both\]\] \[-evals N\] \[-rounds N\] \[-extract N\]"
         "               \[-corrections FILE|none\] \[-draw yes|no\] \[-out FILE\] \[-sweep-enc {TARGETS}\]"
-        "  iss check csa                                           (not built yet)"
+        "  iss check csa \[-source schematic|pex\] \[-jobs N\] \[-rows {ROWS}\] \[-agree yes|no\] \[-write yes|no\]"
+        "               \[-datasheet FILE\] \[-spec FILE\] \[-params FILE\] \[-record FILE\]"
     } \n]
 }
 
@@ -164,9 +165,7 @@ proc iss::main {arguments} {
             enc {iss::enc::command $arguments}
             plot {iss::plot::command $arguments}
             size {iss::size::command $arguments}
-            check {
-                iss::fail "$command [lindex $arguments 0] is not built yet"
-            }
+            check {iss::check::command $arguments}
             "" - help - -h - --help {puts [iss::usage]}
             default {iss::fail "unknown command '$command'\n[iss::usage]"}
         }

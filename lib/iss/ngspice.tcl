@@ -8,7 +8,9 @@ namespace eval iss::ngspice {
 # run's name to a dict of its exit status and output. RUNS is a list of
 # name and deck pairs, the decks given by absolute path. Each run logs
 # its output to ngspice.log beside its deck and prints a line when it ends.
-proc iss::ngspice::run_all {runs jobs} {
+# With LOCAL set, each run starts in its deck's folder and reads the
+# .spiceinit there, as CACE's runs do.
+proc iss::ngspice::run_all {runs jobs {local 0}} {
     variable state
     if {![string is integer -strict $jobs] || $jobs < 1} {
         iss::fail "jobs must be a whole number of at least 1, not '$jobs'"
@@ -26,6 +28,7 @@ proc iss::ngspice::run_all {runs jobs} {
     set state(results) {}
     set state(total) [expr {[llength $runs] / 2}]
     set state(ended) 0
+    set state(local) $local
     while {[llength $state(queue)] || $state(running)} {
         while {[llength $state(queue)] && $state(running) < $jobs} {
             set state(queue) [lassign $state(queue) name deck]
@@ -43,7 +46,11 @@ proc iss::ngspice::start {name deck} {
     set state(output,$name) ""
     set state(deck,$name) $deck
     set state(start,$name) [clock milliseconds]
-    if {[catch {open |[list ngspice -n -b $deck 2>@1] r} channel]} {
+    set command [list ngspice -n -b $deck]
+    if {$state(local)} {
+        set command [list sh -c {cd "$1" && exec ngspice -b "$2"} sh [file dirname $deck] [file tail $deck]]
+    }
+    if {[catch {open |[concat $command [list 2>@1]] r} channel]} {
         finish $name 127 "cannot start ngspice: $channel"
         return
     }

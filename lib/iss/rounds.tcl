@@ -74,12 +74,12 @@ proc iss::rounds::collect {channel label started} {
 proc iss::rounds::workspace {folder text} {
     variable copies
     file delete -force $folder
-    file mkdir [file join $folder design csa] [file join $folder benches] [file join $folder signoff]
+    file mkdir [file join $folder design csa] [file join $folder benches measure] [file join $folder signoff]
     foreach name $copies {
         if {![file exists $name]} {iss::fail "no $name in [pwd] to copy for the benches"}
         file copy $name [file join $folder $name]
     }
-    foreach name [glob -nocomplain benches/*.sch] {
+    foreach name [glob -nocomplain benches/*.sch benches/measure/*.spice] {
         file copy $name [file join $folder $name]
     }
     set channel [open [file join $folder design csa params.tcl] w]

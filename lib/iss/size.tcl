@@ -137,6 +137,16 @@ proc iss::size::command {arguments} {
         }
         set state [setup $spec $options]
     }
+
+    # the CACE datasheet of the sizes just written, beside them unless they are the project's
+    set out [dict get $options -out]
+    set datasheet [file join [file dirname $out] csa.yaml]
+    if {[file normalize $out] eq [file normalize design/csa/params.tcl]} {
+        set datasheet $iss::cace::datasheet
+    }
+    iss::cace::write_file $datasheet [iss::cace::datasheet_text [iss::spec::read [dict get $options -spec]] \
+        [iss::spec::locked [dict get $options -locked]] $out]
+    puts "wrote $datasheet"
 }
 
 # Load the spec, the corner models, the extraction factors and the

@@ -4,7 +4,7 @@ issa-sizer sizes a charge-sensitive amplifier (CSA) for silicon sensor pads of 1
 
 ## Getting started
 
-You need the SKY130 PDK under `$PDK_ROOT` (`sky130A`), ngspice 45, xschem, Magic, Netgen, KLayout, Tcl 8.6, gnuplot and GNU Make, and the sign-off command `signoff`. Then two commands do the work:
+You need the SKY130 PDK under `$PDK_ROOT` (`sky130A`), ngspice 45, xschem, Magic, Netgen, KLayout, Tcl 8.6, gnuplot, GNU Make, Python 3 with its `venv` module, and the sign-off command `signoff`. Then two commands do the work:
 
     make          # netlists, testbench decks, layout and device tables into build/
     make test     # unit tests, last line "N passed, N failed"
@@ -21,8 +21,9 @@ You need the SKY130 PDK under `$PDK_ROOT` (`sky130A`), ngspice 45, xschem, Magic
 | `build/finger/tables/`, `build/finger/fits/` | the same at the 2 um finger width that the layout draws, for `iss size csa` |
 | `build/plots/DEVICE_tt_27_*.png` | `iss plot tables`, `iss plot fits` and `iss plot enc` |
 | `build/plots/enc_area.png` | `iss plot sweep`, from `doc/reports/enc_area.csv` and `doc/reports/enc_area_marks.csv` |
+| `build/cace/venv`, `build/cace/install.txt` | `scripts/install_cace.sh`: CACE 2.13.0 from PyPI in a virtual environment, and the record of whether it installed |
 
-xschem needs the folder `$HOME/.xschem`; the Makefile creates it.
+xschem needs the folder `$HOME/.xschem`; the Makefile creates it. `make check` then runs the CACE datasheet on the schematic (see "Checking with CACE").
 
 ## Sign-off
 
@@ -36,7 +37,7 @@ The corners and limits are in `signoff/csa.limits.toml`, a locked copy of the sp
 
 ## Benches
 
-Each bench in `benches/` is an xschem testbench of `csa` with a 1 uA reference into `ibias`, a sensor `{cd}` (100 fF unless a row sets it) and 50 fF on `out`. Its ngspice control block prints the figures that the specification judges:
+Each bench in `benches/` is an xschem testbench of `csa` with a 1 uA reference into `ibias`, a sensor `{cd}` (100 fF unless a row sets it) and 50 fF on `out`. Its measurement lines are kept in `benches/measure/BENCH.spice`, which the bench reads when xschem netlists it and which the CACE template of the bench reads too, so a fix there reaches both. They print the figures that the specification judges:
 
 | Bench | What it runs | Prints |
 |---|---|---|
@@ -74,7 +75,7 @@ A bench stops with an `Error:` line, and prints no figure, when its step does no
     iss size csa -cd 100f -tp 50n -spec specs/csa.yaml -minimise area
     iss check csa
 
-A list can be given in braces or in quotes (`-L {0.5 1 2 4}` or `-L "0.5 1 2 4"`), in bash as in a Tcl shell. The last step is not built yet, and it stops with a message that says so. The sections below describe each step.
+A list can be given in braces or in quotes (`-L {0.5 1 2 4}` or `-L "0.5 1 2 4"`), in bash as in a Tcl shell. The sections below describe each step.
 
 ## Device tables
 
@@ -207,16 +208,42 @@ A pick that meets a tighter target also meets every looser one, so each target t
 
 `design/csa/params.tcl` is written by `iss size csa`, and its first line names the command. The sizes stand above its anchor line and the sizes that follow from them below it, copied from `lib/iss/params_derived.tcl`: every mirror on `ibias` takes MB1's length, every branch current and the supply current are computed from W/L, and the replica MIR and its sink MB8 follow M1. The tests run the command again and fail if it does not write the committed file, so change the grid, the spec file or the derived sizes and run `iss size csa` again, rather than edit a size by hand. The netlist and the layout are rebuilt from it by `make`, so LVS keeps matching. MB8 never falls under the kit's least width of 0.42 um: a smaller current makes it longer at the same W/L. `design/csa/layout.tcl` stops when CF_SIDE lies off the kit's 5 nm grid, where the MIM generator may draw a top plate contact too narrow for its cut (`scripts/mim_contact_grid.tcl` checks every side on the grid).
 
+## Checking with CACE
+
+The last step characterises the sized block with CACE from the datasheet `cace/csa.yaml`:
+
+    iss check csa                    # the schematic at the five corners, then the benches beside it
+    iss check csa -source pex        # on CACE's own extraction of build/layout/csa.gds
+
+The datasheet has one parameter for each row of `specs/csa.yaml`, with its limits and unit, and the five corners as one condition `corner`. CACE crosses every condition with every other and has no MIM corner of its own, so each corner is a section of `build/check/csa/corners.lib` (written by the check) that holds the kit's files for the process and the res and MIM cap corner, the temperature and the supply. The stretch rows have `fail: false`, so CACE prints them and they judge nothing. The area row is CACE's Magic measure of `build/layout/csa.gds`. CACE skips that measure on the schematic, so the check runs the area row on the layout. The sigma of the baseline over 40 mismatch samples (seeds 1 to 40, as in `signoff run`) comes from `cace/scripts/sigma.py`.
+
+The datasheet and the templates `cace/templates/*.sch` are generated. `iss size csa` writes the datasheet at its end, and `iss check csa -write yes` writes both from `specs/csa.yaml`, `design/csa/params.tcl` and `benches/*.sch`. Each template is its bench with the DUT as CACE's symbol, the corner section, the DUT netlist and the conditions in place of the bench's defaults, and a line that writes the figures in SI units, which CACE compares. The check refuses a datasheet that differs from the generated one, and names each line that does (an unknown key or condition, a missing or edited limit, an unparsed line).
+
+`make` installs CACE with `scripts/install_cace.sh` and records the result in `build/cace/install.txt`. The check takes its path from that record alone. Where CACE installed, the check runs it, and a CACE run that exits with an error fails the check. Only where the install failed does the check run the same datasheet through the project's own ngspice control scripts (the plain path). The first line of the report names the path that ran.
+
+The check prints the worst value of each row with its corner and limit, and exits non-zero when a binding row misses. On the schematic it also runs every bench with `signoff sim signoff/csa.toml BENCH --schematic` and requires each figure of the datasheet run to agree with the bench at the same corner within 5% (ENC within 10%). It writes:
+
+| File | Contents |
+|---|---|
+| `build/check/csa/check.md` | The path, each row's worst value, and the agreement with the benches |
+| `doc/reports/check.md` | The same, from a run of every row on the schematic |
+| `doc/datasheet.md` | Pins, conditions, each row's worst value from this run and after extraction from the last `signoff run`, with the run that made each |
+| `doc/datasheet_*_corners.png` | CACE's plots of the charge gain and of ENC over the corners |
+| `build/check/csa/runs/` | CACE's run folders and logs |
+
+`-rows {ROWS}` runs some rows only, and `-jobs N` sets the number of simulations at once (the core count by default). A figure after extraction is marked "earlier build" when the inputs of the last `signoff run` (its netlists, layout and bench decks) differ from the current build.
+
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `bin/iss`, `lib/iss/` | The sizing tool and its Tcl package |
 | `design/csa/` | Schematic, symbol, sizes and the Magic layout script |
-| `benches/` | xschem testbenches with their ngspice control blocks |
+| `benches/` | xschem testbenches, and their measurement lines in `measure/` |
+| `cace/` | The CACE datasheet, its templates and its sigma script |
 | `signoff/` | Sign-off configuration, locked limits, open items |
 | `specs/` | Spec file of the sizer and the extraction factors of the last sign-off run |
 | `tests/` | Test runner, tests, `cases/` for test inputs, `faults/` for planted faults |
-| `scripts/` | Scripts that are run by hand: benchmarks, the extraction factors, the sizing report, the grid drawing and the MIM contact check |
-| `doc/` | Design review and reports |
+| `scripts/` | The CACE install that `make` runs, and scripts that are run by hand: benchmarks, the extraction factors, the sizing report, the grid drawing and the MIM contact check |
+| `doc/` | Design review, the datasheet and reports |
 | `.ci/run` | CI entry point |

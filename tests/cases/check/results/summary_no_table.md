@@ -1,0 +1,5 @@
+
+# CACE Summary for csa
+
+**netlist source**: layout
+
