@@ -268,3 +268,17 @@ case check_parse_shapes_fail {
         expect {$code == 1 && $::errorCode eq "ISS" && [regexp -- $pattern $message]} "$name: no clean failure like '$pattern'"
     }
 }
+
+# a row with two limits shows both ends, a row with one its worst
+case check_worst_text_by_hand {
+    set spec [iss::spec::read specs/csa.yaml]
+    set verdicts [iss::check::judge $spec {
+        charge_gain {{ff_hot 57.67} {ss_cold 41.42} {tt 48.5}}
+        rise_time {{tt 22.7} {ff_hot 24.53}}
+    }]
+    set gain [iss::check::worst_text [dict get $spec rows charge_gain] [dict get $verdicts charge_gain]]
+    set rise [iss::check::worst_text [dict get $spec rows rise_time] [dict get $verdicts rise_time]]
+    puts "  charge_gain: $gain; rise_time: $rise"
+    expect {$gain eq "41.42 (ss_cold) to 57.67 (ff_hot)"} "charge_gain reads '$gain'"
+    expect {$rise eq "24.53 (ff_hot)"} "rise_time reads '$rise'"
+}

@@ -138,7 +138,7 @@ proc iss::cace::datasheet_text {spec locked paramsFile} {
         "  netlist: $folder/netlist" "  templates: $templates" "  scripts: $scripts" \
         "  runs: $folder/runs" "  documentation: $folder/doc"
 
-    # pins
+    # list the pins
     lappend lines "pins:"
     dict for {pin about} $pins {
         lassign $about direction type description
@@ -146,9 +146,9 @@ proc iss::cace::datasheet_text {spec locked paramsFile} {
             "    type: $type" "    direction: $direction"
     }
 
-    # the five corners as one condition: CACE crosses every condition with
-    # every other, so process, supply, temperature and the MIM corner ride
-    # together in the corner's section of corners.lib
+    # give the five corners as one condition
+    # CACE crosses every condition with every other, so process, supply,
+    # temperature and the MIM corner ride together in one section of corners.lib.
     set words [lmap corner [dict get $spec corners] {
         format "%s (%s, %s V, %s C, res and MIM cap %s)" [dict get $corner name] \
             [dict get $corner process] [dict get $corner vdd] [dict get $corner temp] [dict get $corner cap]
@@ -161,7 +161,7 @@ proc iss::cace::datasheet_text {spec locked paramsFile} {
     lappend lines "  ileak:" "    display: Sensor leakage" "    description: [scalar "sensor leakage current into in"]" \
         "    unit: A" "    typical: 0"
 
-    # one parameter per row
+    # write one parameter per row
     lappend lines "parameters:"
     dict for {name row} [dict get $spec rows] {
         set where [dict get $plan rows $name]
@@ -197,7 +197,7 @@ proc iss::cace::datasheet_text {spec locked paramsFile} {
             lappend lines "        collate: sample" "        script: sigma.py" "        script_variables: [flow [list $name]]"
         }
 
-        # conditions that the row sets
+        # add the conditions that the row sets
         set conditions {}
         if {[dict get $row samples] ne ""} {
             lappend conditions "      corner:" "        description: [scalar "mismatch at the typical corner"]" \
@@ -215,7 +215,7 @@ proc iss::cace::datasheet_text {spec locked paramsFile} {
             lappend lines "    conditions:" {*}$conditions
         }
 
-        # gain and ENC over the corners
+        # plot gain and ENC over the corners
         if {$name in {charge_gain enc_100f enc_400f}} {
             lappend lines "    plot:" "      ${name}_corners:" "        type: xyplot" \
                 "        xaxis: corner" "        yaxis: $name"
@@ -235,14 +235,13 @@ proc iss::cace::template_text {name entry benchFile} {
     set text [iss::cace::read_file $benchFile]
     set bench [dict get $entry bench]
 
-    # DUT: the symbol that CACE copies next to the template
+    # instantiate the symbol that CACE copies next to the template
     set count [regsub -all {C \{design/csa/csa\.sym\}} $text {C {csa.sym}} text]
     if {$count != 1} {
         iss::fail "$benchFile: $count instances of design/csa/csa.sym, not one"
     }
 
-    # defaults block: corner section, DUT netlist, the bench's defaults and
-    # the conditions over them
+    # replace the defaults by the corner, the DUT netlist and the conditions
     set pattern {C \{code_shown\.sym\} (\S+) (\S+) 0 0 \{name=defaults only_toplevel=true value="\n([^\n"]*)\n"\}\n}
     if {![regexp $pattern $text whole x y defaults]} {
         iss::fail "$benchFile: no code block named defaults with one line of .param"
@@ -265,7 +264,7 @@ proc iss::cace::template_text {name entry benchFile} {
     set conditions "C {code_shown.sym} $x $y 0 0 {name=conditions only_toplevel=true value=\"\n[join $block \n]\n\"}\n"
     set text [string map [list $whole $conditions] $text]
 
-    # measurement lines: the bench's own file, by the project's path
+    # read the bench's own measurement file by the project's path
     set from {[xschem get current_dirname]/measure/}
     set to "CACE\\{root\\}/benches/measure/"
     if {[set at [string first $from $text]] < 0 || [string first $from $text [expr {$at + 1}]] >= 0} {
@@ -273,7 +272,7 @@ proc iss::cace::template_text {name entry benchFile} {
     }
     set text [string map [list $from $to] $text]
 
-    # figures in SI units, one column each, into the file that CACE reads
+    # write the figures in SI units, one column each, where CACE reads them
     set lets {}
     set names {}
     foreach figure [dict get $entry figures] factor [dict get $entry factors] column [iss::cace::range [llength [dict get $entry figures]]] {
@@ -452,7 +451,7 @@ proc iss::cace::validate {file text expected} {
         set more [expr {[llength $problems] > 8 ? "\n  ... and [expr {[llength $problems] - 8}] more" : ""}]
         iss::fail "the datasheet differs from what specs/csa.yaml and params.tcl give (write it with iss check csa -write):\n  [join [lrange $problems 0 7] "\n  "]$more"
     }
-    # the tree of values; a key that opens a block holds what follows it
+    # build the tree of values; a key that opens a block holds what follows it
     set tree [dict create]
     foreach entry $found {
         lassign $entry number path value

@@ -38,13 +38,13 @@ proc iss::check::command {arguments} {
     }
     if {$jobs == 0} {set jobs [iss::cores]}
 
-    # the datasheet and templates from the spec and the sizes
+    # write the datasheet and templates
     if {${-write} eq "yes"} {
         iss::cace::write ${-spec} ${-params}
         return
     }
 
-    # the datasheet must be the one that the spec and sizes give
+    # hold the datasheet to the spec and the sizes
     set spec [iss::spec::read ${-spec}]
     set locked [iss::spec::locked {signoff/csa.limits.toml signoff/csa.toml}]
     if {![file isfile ${-datasheet}]} {
@@ -62,11 +62,11 @@ proc iss::check::command {arguments} {
         set rows ${-rows}
     }
 
-    # the path, chosen once by the setup
+    # take the path that the setup chose
     set path [path ${-record}]
     puts "iss check csa: [dict get $path line], -source ${-source}, [llength $rows] rows, $jobs jobs"
 
-    # inputs
+    # check the inputs
     if {"area" in $rows && ![file isfile build/layout/csa.gds]} {
         iss::fail "no layout build/layout/csa.gds for the area row: run make"
     }
@@ -96,7 +96,7 @@ proc iss::check::command {arguments} {
         agree_with_cace $verdicts [dict get $result statuses]
     }
 
-    # the bench on the schematic beside CACE
+    # compare with the benches on the schematic
     set agreement {}
     if {${-source} eq "schematic" && ${-agree} eq "yes"} {
         set bench [run_benches $spec $rows]
@@ -104,7 +104,7 @@ proc iss::check::command {arguments} {
         puts [agreement_table $agreement]
     }
 
-    # reports
+    # write the reports
     set commit [commit]
     set report [report $path ${-source} $spec $verdicts $agreement $commit $seconds]
     iss::cace::write_file build/check/csa/check.md $report
@@ -117,7 +117,7 @@ proc iss::check::command {arguments} {
         write_datasheet $path ${-source} $spec $verdicts $result $commit
     }
 
-    # verdict
+    # fail on a binding row or a disagreement
     set failed [lmap {name verdict} $verdicts {
         expr {[dict get $verdict status] eq "fail" ? $name : [continue]}
     }]
@@ -246,7 +246,7 @@ proc iss::check::run_cace {venv tree datasheet source jobs rows factors} {
             }
             set entry [dict get $statuses $row]
             dict set result statuses $row [dict get $entry status]
-            # the summary gives the area in the row's unit; keep SI as the runs do
+            # convert the summary's area, given in the row's unit, to SI as the runs are
             if {[tool $tree $row] eq "magic_area"} {
                 if {![iss::spec::finite [dict get $entry value]]} {
                     iss::fail "[file join $run summary.md] gives no area"
@@ -537,12 +537,12 @@ proc iss::check::netlist_template {text values dir template} {
     append out $substituted
     iss::cace::write_file [file join $dir $template] $out
 
-    # the DUT as a primitive, so that the netlist holds its instance only
+    # copy the DUT symbol as a primitive, so that the netlist holds its instance only
     set symbol [iss::cace::read_file design/csa/csa.sym]
     iss::cace::write_file [file join $dir csa.sym] [string map {type=subcircuit type=primitive} $symbol]
     set rc [file join $::env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
     set spice [file rootname $template].spice
-    # in the run folder, with the symbol and the templates on the path, as CACE runs it
+    # netlist in the run folder, with the symbol and the templates on the path, as CACE does
     set tcl "set undo_type memory; append XSCHEM_LIBRARY_PATH :[file join $dir csa.sym]; append XSCHEM_LIBRARY_PATH :[file normalize cace/templates]"
     if {[catch {exec sh -c {cd "$1" && shift && exec xschem "$@"} sh $dir -n -s -r -x -q --rcfile $rc \
             --tcl $tcl -o $dir -N $spice [file join $dir $template] 2>@1} message]} {
@@ -635,7 +635,7 @@ proc iss::check::judge {spec figures} {
         if {$min ne "" && [lindex $least 1] < $min} {set met 0}
         if {$max ne "" && [lindex $greatest 1] > $max} {set met 0}
 
-        # worst: the side nearer its limit, by its share of the limit
+        # take the side nearer its limit, by its share of the limit
         if {$min ne "" && $max ne ""} {
             set low [expr {([lindex $least 1] - $min) / abs($min)}]
             set high [expr {($max - [lindex $greatest 1]) / abs($max)}]
@@ -664,6 +664,17 @@ proc iss::check::limit_text {limits} {
 
 proc iss::check::number {value} {
     return [format %.4g $value]
+}
+
+# Worst figure of a verdict with its corner, or both ends of a row with two limits
+proc iss::check::worst_text {limits verdict} {
+    if {[dict get $limits min] ne "" && [dict get $limits max] ne ""} {
+        lassign [dict get $verdict least] low lowValue
+        lassign [dict get $verdict greatest] high highValue
+        return "[number $lowValue] ($low) to [number $highValue] ($high)"
+    }
+    lassign [dict get $verdict worst] corner value
+    return "[number $value] ($corner)"
 }
 
 # Printed table of the verdicts
@@ -745,7 +756,7 @@ proc iss::check::agreement {spec figures bench} {
         set limits [dict get $spec rows $row]
         lassign [split [dict get $limits figure] .] name figure
 
-        # the area against the box of the GDS top cell, as the sizer reads it
+        # compare the area with the box of the GDS top cell, as the sizer reads it
         if {$name eq "csa"} {
             lassign [iss::area::gds_box build/layout/csa.gds] x0 y0 x1 y1
             foreach item $items {
@@ -808,13 +819,12 @@ proc iss::check::report {path source spec verdicts agreement commit seconds} {
     set lines [list "Path: [dict get $path line]." "" \
         "# Check of csa" "" \
         "Written by iss check csa: -source $source at commit $commit, the datasheet ran in $seconds s. The five corners of the specification are one CACE condition, because CACE crosses every condition with every other. Each names a section of build/check/csa/corners.lib with its process, supply, temperature and res and MIM cap corner, since CACE has no MIM corner condition of its own." "" \
-        "| Row | Worst | Corner | Limit | Unit | Status |" "|---|---|---|---|---|---|"]
+        "| Row | Worst (corner) | Limit | Unit | Status |" "|---|---|---|---|---|"]
     dict for {row verdict} $verdicts {
         set limits [dict get $spec rows $row]
-        lassign [dict get $verdict worst] corner value
         set status [dict get $verdict status]
         if {[dict get $verdict kind] eq "stretch"} {append status " (stretch)"}
-        lappend lines "| $row | [number $value] | $corner | [limit_text $limits] | [dict get $limits unit] | $status |"
+        lappend lines "| $row | [worst_text $limits $verdict] | [limit_text $limits] | [dict get $limits unit] | $status |"
     }
     if {[llength $agreement]} {
         lappend lines "" "## CACE against the bench on the schematic" "" \
@@ -882,16 +892,14 @@ proc iss::check::write_datasheet {path source spec verdicts result commit} {
         "| Row | Kind | Limit | Unit | This run, worst (corner) | After extraction, worst (corner) | Status |" "|---|---|---|---|---|---|---|"
     dict for {row verdict} $verdicts {
         set limits [dict get $spec rows $row]
-        lassign [dict get $verdict worst] corner value
         set extracted "none"
         if {[dict exists $signoff rows $row]} {
-            lassign [dict get $signoff rows $row worst] xcorner xvalue
-            set extracted "[number $xvalue] ($xcorner)$mark"
+            set extracted "[worst_text $limits [dict get $signoff rows $row]]$mark"
         }
-        lappend lines "| $row | [dict get $limits kind] | [limit_text $limits] | [dict get $limits unit] | [number $value] ($corner) | $extracted | [dict get $verdict status] |"
+        lappend lines "| $row | [dict get $limits kind] | [limit_text $limits] | [dict get $limits unit] | [worst_text $limits $verdict] | $extracted | [dict get $verdict status] |"
     }
 
-    # plots that CACE drew
+    # copy the plots that CACE drew
     lappend lines "" "## Plots" ""
     set plotted 0
     foreach row {charge_gain enc_100f enc_400f} {
