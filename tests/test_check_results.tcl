@@ -355,7 +355,7 @@ op tt mismatch: idd_ua=8.8015..9.5143(sigma 0.174), baseline_v=2.2142..2.2375(si
 case check_parse_sim_lines {
     set found {}
     foreach bench {noise leak op} {
-        set found [iss::check::parse_sim $found $bench $::resultsSimOutput]
+        set found [iss::sim_figures $found $bench $::resultsSimOutput]
     }
     puts "  $found"
     foreach {path value} {
@@ -376,7 +376,7 @@ case check_parse_sim_lines {
 }
 
 case check_parse_sim_one_bench {
-    set found [iss::check::parse_sim {} leak $::resultsSimOutput]
+    set found [iss::sim_figures {} leak $::resultsSimOutput]
     puts "  $found"
     expect {[dict keys $found] eq {leak}} "parsing leak gave [dict keys $found]"
 }
@@ -384,7 +384,7 @@ case check_parse_sim_one_bench {
 case check_agreement_from_sim_lines {
     set bench {}
     foreach name {noise leak op} {
-        set bench [iss::check::parse_sim $bench $name $::resultsSimOutput]
+        set bench [iss::sim_figures $bench $name $::resultsSimOutput]
     }
     set figures {
         enc_100f {{ss_hot 98.869}}

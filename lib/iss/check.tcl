@@ -149,7 +149,13 @@ proc iss::check::path {record} {
         if {![file isdirectory $venv] || ![file executable $program]} {
             iss::fail "$record says CACE $version is in $venv, but $program is missing: run make cace again"
         }
-        return [dict create kind cace venv $venv version $version line "CACE $version from $venv"]
+        # name the environment relative to the project, as the reports are read on other machines
+        set shown $venv
+        set here [file normalize [pwd]]
+        if {[string first $here/ [file normalize $venv]] == 0} {
+            set shown [string range [file normalize $venv] [string length $here/] end]
+        }
+        return [dict create kind cace venv $venv version $version line "CACE $version from $shown"]
     }
     if {[regexp {^failed: (.+)$} $line -> reason]} {
         return [dict create kind plain reason $reason \
@@ -718,30 +724,7 @@ proc iss::check::run_benches {spec rows} {
         if {$status != 0 && ![regexp {missed on the schematic} $output]} {
             iss::fail "signoff sim $bench failed:\n$output"
         }
-        set found [parse_sim $found $bench $output]
-    }
-    return $found
-}
-
-# Figures of signoff sim's lines "BENCH CORNER [AT]: name=value, ..." and
-# "BENCH CORNER mismatch: name=a..b(sigma s), ..."
-proc iss::check::parse_sim {found bench output} {
-    foreach line [split $output \n] {
-        if {[regexp "^$bench (\\S+) mismatch: (.*)$" $line -> corner items]} {
-            foreach item [split $items ,] {
-                if {[regexp {^\s*(\w+)=\S+\(sigma ([-+0-9.eE]+)\)\s*$} $item -> name sigma]} {
-                    dict set found $bench $corner sigma $name $sigma
-                }
-            }
-            continue
-        }
-        if {![regexp "^$bench (\\S+)((?: \\w+=\\S+)*): (.*)$" $line -> corner at items]} continue
-        set at [string trim $at]
-        foreach item [split $items ,] {
-            if {[regexp {^\s*(\w+)=([-+0-9.eE]+)\s*$} $item -> name value]} {
-                dict set found $bench $corner $at $name $value
-            }
-        }
+        set found [iss::sim_figures $found $bench $output]
     }
     return $found
 }

@@ -127,6 +127,30 @@ proc iss::corner_row {file number key words columns what} {
     return $values
 }
 
+# Figures of signoff sim's lines "BENCH CORNER [AT]: name=value, ..." and
+# "BENCH CORNER mismatch: name=a..b(sigma s), ...": dict of bench, corner,
+# at and figure, and of bench, corner, sigma and figure
+proc iss::sim_figures {found bench output} {
+    foreach line [split $output \n] {
+        if {[regexp "^$bench (\\S+) mismatch: (.*)$" $line -> corner items]} {
+            foreach item [split $items ,] {
+                if {[regexp {^\s*(\w+)=\S+\(sigma ([-+0-9.eE]+)\)\s*$} $item -> name sigma]} {
+                    dict set found $bench $corner sigma $name $sigma
+                }
+            }
+            continue
+        }
+        if {![regexp "^$bench (\\S+)((?: \\w+=\\S+)*): (.*)$" $line -> corner at items]} continue
+        set at [string trim $at]
+        foreach item [split $items ,] {
+            if {[regexp {^\s*(\w+)=([-+0-9.eE]+)\s*$} $item -> name value]} {
+                dict set found $bench $corner $at $name $value
+            }
+        }
+    }
+    return $found
+}
+
 # Number of cores that parallel runs may use
 # nproc also honours OMP_NUM_THREADS, which the ngspice runs set to 1, so
 # it is asked without it.

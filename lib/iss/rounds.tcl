@@ -119,7 +119,7 @@ proc iss::rounds::simulate {state text folder} {
     }
     set results [parallel $folder $jobs]
 
-    set found [dict create nodes {} sigma {}]
+    set found [dict create nodes {}]
     dict for {label result} $results {
         lassign $result status output
         if {[string match "bench *" $label]} {
@@ -129,7 +129,7 @@ proc iss::rounds::simulate {state text folder} {
             if {$status != 0 && ![regexp {missed on the schematic} $output]} {
                 iss::fail "signoff sim $bench failed in $folder:\n$output"
             }
-            set found [parse_bench $found $bench $output]
+            set found [iss::sim_figures $found $bench $output]
         } else {
             set corner [lindex $label 2]
             if {$status != 0 || ![regexp -line {^nodes ([-+0-9.eE]+) ([-+0-9.eE]+)\s*$} $output -> x y]} {
@@ -144,39 +144,18 @@ proc iss::rounds::simulate {state text folder} {
     foreach {row bench figure pad} $figures {
         foreach corner [dict get $state spec corners] {
             set name [dict get $corner name]
-            if {![dict exists $found bench $bench $name $pad $figure]} {
-                iss::fail "signoff sim $bench printed no $figure at $name[expr {$pad eq {} ? {} : " cd=${pad}f"}]"
+            set at [expr {$pad eq {} ? {} : "cd=${pad}f"}]
+            if {![dict exists $found $bench $name $at $figure]} {
+                iss::fail "signoff sim $bench printed no $figure at [string trim "$name $at"]"
             }
-            dict set rows $row $name [dict get $found bench $bench $name $pad $figure]
+            dict set rows $row $name [dict get $found $bench $name $at $figure]
         }
     }
-    if {![dict exists $found sigma baseline_v]} {
+    if {![dict exists $found op tt sigma baseline_v]} {
         iss::fail "signoff sim op printed no sigma of the baseline over its mismatch samples"
     }
-    dict set rows baseline_sigma tt [dict get $found sigma baseline_v]
+    dict set rows baseline_sigma tt [dict get $found op tt sigma baseline_v]
     return [dict create rows $rows nodes [dict get $found nodes]]
-}
-
-# Figures of one bench's output: bench, corner, pad and figure, and the
-# sigma of each mismatch figure
-proc iss::rounds::parse_bench {found bench output} {
-    foreach line [split $output \n] {
-        if {[regexp "^$bench (\\S+) mismatch: (.*)$" $line -> corner items]} {
-            foreach item [split $items ,] {
-                if {[regexp {^\s*(\w+)=\S+\(sigma ([-+0-9.eE]+)\)\s*$} $item -> name sigma]} {
-                    dict set found sigma $name $sigma
-                }
-            }
-            continue
-        }
-        if {![regexp "^$bench (\\S+)( cd=(\\d+)f)?: (.*)$" $line -> corner -> pad items]} continue
-        foreach item [split $items ,] {
-            if {[regexp {^\s*(\w+)=([-+0-9.eE]+)\s*$} $item -> name value]} {
-                dict set found bench $bench $corner $pad $name $value
-            }
-        }
-    }
-    return $found
 }
 
 # Deck of one op that prints the fold node x and the cascode node y
