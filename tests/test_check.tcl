@@ -282,3 +282,12 @@ case check_worst_text_by_hand {
     expect {$gain eq "41.42 (ss_cold) to 57.67 (ff_hot)"} "charge_gain reads '$gain'"
     expect {$rise eq "24.53 (ff_hot)"} "rise_time reads '$rise'"
 }
+
+# a hash of digits with a leading zero stays the hash
+case check_commit_keeps_its_hash {
+    set clean [iss::check::commit_text 0643017 ""]
+    set changed [iss::check::commit_text 0643017 " M lib/iss/check.tcl"]
+    puts "  0643017 reads '$clean', and with a change '$changed'"
+    expect {$clean eq "0643017"} "the hash reads '$clean'"
+    expect {$changed eq "0643017 with changes"} "the changed tree reads '$changed'"
+}

@@ -795,7 +795,15 @@ proc iss::check::commit {} {
         return "no git commit"
     }
     if {[catch {exec git status --porcelain --untracked-files=no 2>/dev/null} changes]} {set changes ?}
-    return [expr {$changes eq "" ? $hash : "$hash with changes"}]
+    return [commit_text $hash $changes]
+}
+
+# Keep the hash a string: expr would read 0643017 as an octal number
+proc iss::check::commit_text {hash changes} {
+    if {$changes eq ""} {
+        return $hash
+    }
+    return "$hash with changes"
 }
 
 proc iss::check::report {path source spec verdicts agreement commit seconds} {
