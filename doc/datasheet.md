@@ -28,7 +28,7 @@ Each row is judged at every corner, with a 1 uA reference into `ibias` and 50 fF
 
 ## Rows
 
-This run: CACE 2.13.0 from build/cace/venv, on the schematic, commit 214543. After extraction: the last signoff run, on this build's inputs.
+This run: CACE 2.13.0 from build/cace/venv, on the schematic, commit b751050. After extraction: the last signoff run, on this build's inputs.
 
 | Row | Kind | Limit | Unit | This run, worst (corner) | After extraction, worst (corner) | Status |
 |---|---|---|---|---|---|---|
