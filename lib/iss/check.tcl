@@ -77,10 +77,11 @@ proc iss::check::command {arguments} {
     iss::cace::write_file build/check/csa/corners.lib [corners_lib $spec]
 
     # run the datasheet
+    set plan [iss::cace::plan $spec]
     set started [clock seconds]
     if {[dict get $path kind] eq "cace"} {
         set result [run_cace [dict get $path venv] $tree ${-datasheet} ${-source} $jobs $rows \
-            [dict map {row where} [dict get [iss::cace::plan $spec] rows] {dict get $where factor}]]
+            [dict map {row where} [dict get $plan rows] {dict get $where factor}]]
     } else {
         set result [run_plain $tree ${-source} $jobs $rows]
     }
@@ -88,7 +89,6 @@ proc iss::check::command {arguments} {
     puts "iss check csa: the datasheet ran in $seconds s"
 
     # judge and print every row
-    set plan [iss::cace::plan $spec]
     set figures [figures $spec $plan $result $rows]
     set verdicts [judge $spec $figures]
     puts [table $spec $verdicts]
@@ -492,7 +492,7 @@ proc iss::check::run_plain {tree source jobs rows} {
 proc iss::check::condition_sets {tree row text} {
     variable ::iss::cace::reserved
     set names {}
-    foreach {whole name} [regexp -all -inline {CACE\\\{([^ \}\t\\]+)\\\}} $text] {
+    foreach {whole name} [regexp -all -inline $::iss::cace::placeholder $text] {
         if {$name ni $reserved && $name ni $names} {lappend names $name}
     }
     set collate {}
@@ -530,18 +530,14 @@ proc iss::check::condition_sets {tree row text} {
 
 # Substitute one template, and netlist it with xschem as CACE does
 proc iss::check::netlist_template {text values dir template} {
-    set substituted [regsub -all {CACE\\\{([^ \}\t\\]+)\\\}} $text "\x01\\1\x02"]
-    set out {}
-    while {[regexp -indices {\x01([^\x02]*)\x02} $substituted whole inner]} {
-        set name [string range $substituted {*}$inner]
+    set map {}
+    foreach {whole name} [regexp -all -inline $::iss::cace::placeholder $text] {
         if {![dict exists $values $name]} {
             iss::fail "$template: no value for CACE\{$name\}"
         }
-        append out [string range $substituted 0 [expr {[lindex $whole 0] - 1}]] [dict get $values $name]
-        set substituted [string range $substituted [expr {[lindex $whole 1] + 1}] end]
+        lappend map $whole [dict get $values $name]
     }
-    append out $substituted
-    iss::cace::write_file [file join $dir $template] $out
+    iss::cace::write_file [file join $dir $template] [string map $map $text]
 
     # copy the DUT symbol as a primitive, so that the netlist holds its instance only
     set symbol [iss::cace::read_file design/csa/csa.sym]

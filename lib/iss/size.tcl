@@ -85,7 +85,8 @@ proc iss::size::command {arguments} {
     set spec [iss::spec::read [dict get $options -spec]]
 
     # hold the spec file to the locked limits
-    set differences [iss::spec::differences $spec [iss::spec::locked [dict get $options -locked]]]
+    set locked [iss::spec::locked [dict get $options -locked]]
+    set differences [iss::spec::differences $spec $locked]
     if {[llength $differences]} {
         iss::fail "[dict get $options -spec] differs from the locked limits: [join $differences {; }]"
     }
@@ -144,8 +145,7 @@ proc iss::size::command {arguments} {
     if {[file normalize $out] eq [file normalize design/csa/params.tcl]} {
         set datasheet $iss::cace::datasheet
     }
-    iss::cace::write_file $datasheet [iss::cace::datasheet_text [iss::spec::read [dict get $options -spec]] \
-        [iss::spec::locked [dict get $options -locked]] $out]
+    iss::cace::write_file $datasheet [iss::cace::datasheet_text [iss::spec::read [dict get $options -spec]] $locked $out]
     puts "wrote $datasheet"
 }
 
