@@ -19,7 +19,7 @@ TABLE_LENGTHS := 0.5 1 2 4 8
 TABLE_CORNERS := tt ss ff
 TABLE_TEMPS := -40 27 85
 
-.PHONY: all netlist benches layout tables fits finger plots cace test check signoff clean
+.PHONY: all netlist benches layout tables fits finger plots cace rings test check signoff clean
 
 all: netlist benches layout tables fits finger plots cace
 
@@ -48,7 +48,7 @@ $(BUILD)/benches/%.spice: benches/%.sch benches/measure/%.spice design/csa/csa.s
 # layout
 layout: $(BUILD)/layout/csa.gds
 
-$(BUILD)/layout/csa.gds: design/csa/layout.tcl $(PARAMS)
+$(BUILD)/layout/csa.gds: design/csa/layout.tcl design/csa/floorplan.tcl $(PARAMS)
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath design/csa/layout.tcl) < /dev/null
 	@test -s $@
@@ -106,8 +106,15 @@ cace: $(BUILD)/cace/install.txt
 $(BUILD)/cace/install.txt: scripts/install_cace.sh
 	bash scripts/install_cace.sh
 
+# the guard-ring rule on the built layout, or on GDS=FILE
+GDS ?= $(BUILD)/layout/csa.gds
+PYTHON_EXE ?= python3
+rings: layout
+	signoff extract signoff/csa.toml csa
+	$(PYTHON_EXE) rules/guard_rings.py $(GDS) build/extracted/csa.spice
+
 # unit tests
-test:
+test: rings
 	tclsh tests/run.tcl
 
 # the CACE datasheet on the schematic at every corner, against the benches

@@ -91,45 +91,26 @@ case area_candidates_meet_magic {
     expect {$by_model eq $by_magic} "the model ranks $by_model, Magic $by_magic"
 }
 
-# The review's cases, by the model alone, on the first block's sizes
-# The review measured Magic's box (0.165 um inside the GDS box on every
-# side) with MC's empty row and its channel of 0.6 um still drawn, which
-# the layout script now leaves out when MC_M is 0.
-case area_review_cases_ranked {
-    set today [iss::area::estimate [csa_params $::firstBlock]]
-    set area [dict get $today area]
-    set half [iss::area::estimate [csa_params [area_variant mc_half {MC_M 1} $::firstBlock]]]
-    set none [iss::area::estimate [csa_params [area_variant mc_none {MC_M 0} $::firstBlock]]]
-    set sixth [iss::area::estimate [csa_params [area_variant sink_m6 {M3_M 6} $::firstBlock]]]
-
-    set saved [expr {$area - [dict get $half area]}]
-    puts [format "  halving MC saves %.1f um2" $saved]
-    expect {abs($saved) < 0.05} "halving MC saves $saved um2, not nothing"
-
-    set added [expr {[dict get $sixth area] - $area}]
-    puts [format "  a sixth sink unit adds %.1f um2" $added]
-    expect {abs($added) < 0.05} "a sixth sink unit adds $added um2, not nothing"
-
-    set saved [expr {$area - [dict get $none area]}]
-    set magic_width [expr {[dict get $today width] - 0.33}]
-    set magic_saved [expr {$magic_width * ([dict get $today height] - [dict get $none height])
-        - 0.6 * $magic_width}]
-    puts [format "  removing MC saves %.1f um2, %.1f um2 on Magic's box with its empty row" \
-        $saved $magic_saved]
-    expect {[dict get $none width] == [dict get $today width]} "removing MC changes the width"
-    expect {abs($magic_saved - 587) < 1} "removing MC saves $magic_saved um2 on the review's terms, not 587"
-
-    # The review lengthened the sink, its reference and MB8 alone, and M1 with its replica
-    set magic_area [expr {$magic_width * ([dict get $today height] - 0.33)}]
-    foreach {what changes review} {
-        "a sink and reference at L = 8 um" {M3_L 8.0 MB1_L 8.0 MB8_L 8.0 MB8_W 1.0 MB2_L 4.0 MB6_L 4.0 DN1_L 4.0} 940
-        "M1 at L = 4 um" {M1_L 4.0 MIR_L 4.0} 1245
+# The review's cases on the first block's sizes, drawn
+# The review measured these on the floor plan before the matched groups
+# and their dummies (halving MC and a sixth sink unit then cost nothing,
+# removing MC saved 587 um2). The floor plan has changed since, so each
+# case is now held to Magic's drawing of the same sizes.
+case area_review_cases_drawn {
+    set base [csa_params $::firstBlock]
+    set today [dict get [iss::area::estimate $base] area]
+    foreach {name what changes} {
+        mc_half "halving MC" {MC_M 1}
+        mc_none "removing MC" {MC_M 0}
+        sink_m6 "a sixth sink unit" {M3_M 6}
+        sink_l8 "a sink and reference at L = 8 um" {M3_L 8.0 MB1_L 8.0}
+        m1_l4 "M1 at L = 4 um" {M1_L 4.0}
     } {
-        set longer [iss::area::estimate [dict merge [csa_params $::firstBlock] $changes]]
-        set added [expr {([dict get $longer width] - 0.33) * ([dict get $longer height] - 0.33)
-            - $magic_area}]
-        puts [format "  %s adds %.1f um2 on Magic's box" $what $added]
-        expect {abs($added - $review) < 1} "$what adds $added um2, not $review"
+        set file [area_variant review_$name $changes $::firstBlock]
+        set model [dict get [iss::area::estimate [csa_params $file]] area]
+        set drawn [iss::area::magic $file [file dirname $file]]
+        puts [format "  %s: %+.1f um2 on the model, %.1f um2 drawn" $what [expr {$model - $today}] $drawn]
+        expect {[iss::area::agrees $model $drawn]} "$what: the model gives $model um2, Magic $drawn um2"
     }
 }
 
@@ -188,7 +169,7 @@ case area_estimate_names_missing_size {
 case area_estimate_is_fast {
     set first [csa_params]
     set second [csa_params [area_variant fast {CF_SIDE 3.2 M1_NF 10 M1_W 20.0}]]
-    array unset iss::area::placed
+    array unset iss::area::planned
     set cold [lindex [time {iss::area::estimate $first} 1] 0]
     iss::area::estimate $second
     set warm [lindex [time {iss::area::estimate $first; iss::area::estimate $second} 250] 0]
@@ -240,8 +221,8 @@ case area_cells_match_generator {
     expect {[llength $drawn] == [llength $cells] / 5} "Magic measured [llength $drawn] cells"
     foreach {model w l nf gateside} $cells measured $drawn {
         lassign $measured pitch half top bottom
-        lassign [iss::area::cell $model $w $l $nf $gateside] model_half model_pitch model_top model_bottom
-        set got [list $model_pitch $model_half $model_top $model_bottom]
+        set planned [floorplan::cell $model $w $l $nf $gateside]
+        set got [lmap key {pitch half_w top bottom} {dict get $planned $key}]
         expect {$got eq $measured} "$model $w/$l nf=$nf $gateside: Magic $measured, model $got"
     }
     puts "  [llength $drawn] cells: pitch, half width, top and bottom agree"

@@ -101,10 +101,10 @@ case params_reach_netlist_and_layout {
     expect {[dict get $before l] == $M1_L} "XM1 has L=[dict get $before l], params.tcl says $M1_L"
     set devices [layout_devices build/layout/csa.gds]
     set n [count_devices $devices $pfet $finger $M1_L]
-    expect {$n >= $M1_NF + 1} "the layout has $n pfets of $finger/$M1_L, M1 and its replica MIR alone have [expr {$M1_NF + 1}]"
+    expect {$n >= $M1_NF + 3} "the layout has $n pfets of $finger/$M1_L, M1, its replica MIR and the two dummies of their group alone have [expr {$M1_NF + 3}]"
 
     # other pfets may share M1's finger size (M5 is 2/1 um)
-    set others [expr {$n - $M1_NF - 1}]
+    set others [expr {$n - $M1_NF - 3}]
 
     puts "  raising M1_L from $M1_L to 2 in a copy"
     set copy [project_copy r3]
@@ -114,7 +114,7 @@ case params_reach_netlist_and_layout {
     expect {[dict get $after l] == 2} "XM1 in the copy has L=[dict get $after l], not 2"
     set devices [layout_devices $copy/build/layout/csa.gds]
     set n [count_devices $devices $pfet $finger 2.0]
-    expect {$n >= $M1_NF} "the copy's layout has $n pfets of $finger/2, M1 alone has $M1_NF"
+    expect {$n >= $M1_NF + 3} "the copy's layout has $n pfets of $finger/2, M1, MIR and the group's dummies alone have [expr {$M1_NF + 3}]"
     set n [count_devices $devices $pfet $finger $M1_L]
     expect {$n == $others} "the copy's layout still has $n pfets of $finger/$M1_L, where only $others other devices have that size"
 }
