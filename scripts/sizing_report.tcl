@@ -195,10 +195,22 @@ set circular ""
 set passNames [dict keys $passes]
 set roundPoints [lmap r [dict keys $rounds] {dict get $rounds $r point}]
 set gridPoint [join [lsearch -all -inline -not -glob $point CF_SIDE=*] ,]
-if {[llength $passNames] >= 2
-        && [dict get $passes [lindex $passNames end-1] point] eq $gridPoint
-        && $gridPoint in $roundPoints} {
-    set circular " Here the last search took the corrections of a round and the factors of sign-off pass [lindex $passNames end-1], both of this same point, so each prediction meets the extracted figure by construction, and the models' own errors show in the rounds below. baseline_sigma has no factor, and its 40 samples differ between the two netlists."
+set factorPass {}
+if {[llength $passNames] >= 2 && [dict get $passes [lindex $passNames end-1] point] eq $gridPoint} {
+    set factorPass [lindex $passNames end-1]
+}
+
+# Say so where the run stopped because the search came back to the last pass's point
+if {[llength $passNames]} {
+    set lastPass [lindex $passNames end]
+    if {[dict get $passes $lastPass point] eq $gridPoint
+            && [dict exists $reasonsOf $lastPass] && [llength [dict get $reasonsOf $lastPass]]} {
+        set factorPass $lastPass
+        append passText "\n\nThe search after pass $lastPass picked that pass's point again under its own factors, so the run stopped there. The extracted figures of every judged point are kept in `specs/csa_signed.txt`, and the search holds a point that it has judged to them as well as to its models."
+    }
+}
+if {$factorPass ne "" && $gridPoint in $roundPoints} {
+    set circular " Here the last search took the corrections of a round and the factors of sign-off pass $factorPass, both of this same point, so each prediction meets the extracted figure by construction, and the models' own errors show in the rounds below. baseline_sigma has no factor, and its 40 samples differ between the two netlists."
 }
 
 # Largest model error per row, before and after the rounds

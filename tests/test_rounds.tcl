@@ -125,8 +125,8 @@ case rounds_moving_pick_goes_round_again {
 
 # Corrections of two simulated points at unequal distances
 case rounds_nearest_point_corrects {
-    set near [dict create M1_L 1 M1_NF 7 UNIT_L 4 M3_M 6 M4_M 2 MC row:2:5:20]
-    set far [dict create M1_L 1 M1_NF 12 UNIT_L 4 M3_M 6 M4_M 2 MC row:2:10:20]
+    set near [dict create M1_L 1 M1_NF 6 UNIT_L 4 M3_M 6 M4_M 2 MC row:2:5:20]
+    set far [dict create M1_L 1 M1_NF 14 UNIT_L 4 M3_M 6 M4_M 2 MC row:2:10:20]
     set candidate [dict create M1_L 1 M1_NF 8 UNIT_L 4 M3_M 6 M4_M 2 MC row:2:5:20]
     set nearRows [dict create enc_400f [dict create ss_hot 0.98]]
     set farRows [dict create enc_400f [dict create ss_hot 0.95]]
@@ -134,12 +134,12 @@ case rounds_nearest_point_corrects {
         set entries [list [dict create point $near rows $nearRows] [dict create point $far rows $farRows]]
         if {$order eq "far-first"} {set entries [lreverse $entries]}
         set value [iss::size::correction [iss::size::local [dict create corrections $entries] $candidate] enc_400f ss_hot]
-        puts "  $order: the candidate one finger from the near point takes $value"
+        puts "  $order: the candidate one grid step from the near point takes $value"
         expect {$value == 0.98} "the $order order took $value, not the near point's 0.98"
     }
 
     # equal distances go to the latest
-    set other [dict create M1_L 1 M1_NF 9 UNIT_L 4 M3_M 6 M4_M 2 MC row:2:5:20]
+    set other [dict create M1_L 1 M1_NF 10 UNIT_L 4 M3_M 6 M4_M 2 MC row:2:5:20]
     set entries [list [dict create point $other rows $farRows] [dict create point $near rows $nearRows]]
     set value [iss::size::correction [iss::size::local [dict create corrections $entries] $candidate] enc_400f ss_hot]
     puts "  equal distances: the latest gives $value"

@@ -12,7 +12,8 @@ proc size_state {} {
         set options [dict create -cd 100f -tp 50n -spec specs/csa.yaml -minimise area -enc none \
             -enc-at both -evals 10 -rounds 0 -extract 0 -corrections none \
             -fits build/finger/fits -tables build/finger/tables \
-            -extraction specs/csa_extraction.txt -out [file join $::sizeDir params.tcl] \
+            -extraction specs/csa_extraction.txt -signed specs/csa_signed.txt \
+            -out [file join $::sizeDir params.tcl] \
             -derived lib/iss/params_derived.tcl -work $::sizeDir -draw no \
             -locked {signoff/csa.limits.toml signoff/csa.toml}]
         set ::sizeState [iss::size::setup $spec $options]
@@ -337,6 +338,64 @@ case size_extraction_file_refuses_garbled {
     }
     expect {[catch {iss::size::read_extraction [file join $::sizeDir none.txt] $corners}]} \
         "a missing file was accepted"
+}
+
+# A signed-off point is held to its extracted figures
+# The committed point with one figure just past and just inside the
+# tightened limit of enc_400f, recorded at two corners in both orders.
+case size_signed_point_held_to_figures {
+    set state [size_state]
+    set point [size_committed_point]
+    set key [iss::size::point_text $point]
+    lassign [dict get $state rows enc_400f] low high
+    set base [dict get [iss::size::judge $state $point 1] feasible]
+    foreach {label value expected} [list "0.01% past" [expr {$high * 1.0001}] 1 "0.01% inside" [expr {$high * 0.9999}] 0] {
+        foreach order {forward reversed} {
+            set places [list ss_hot $value tt [expr {$high * 0.5}]]
+            if {$order eq "reversed"} {set places [list tt [expr {$high * 0.5}] ss_hot $value]}
+            dict set state signed [dict create $key [dict create enc_400f $places]]
+            set verdict [iss::size::judge $state $point 1]
+            set misses [dict get $verdict signed]
+            puts "  enc_400f $label the tightened [format %.1f $high] e- at ss_hot, $order: feasible [dict get $verdict feasible], signed-off misses [expr {[llength $misses] ? $misses : {none}}]"
+            expect {[llength $misses] == $expected} "a record $label gave the misses $misses"
+            if {$expected} {
+                expect {![dict get $verdict feasible]} "a record $label left the point feasible"
+                expect {[lindex $misses 0 0] eq "enc_400f" && [lindex $misses 0 1] eq "ss_hot, signed off"} \
+                    "the miss names $misses"
+            } else {
+                expect {[dict get $verdict feasible] == $base} "a record $label changed the verdict"
+            }
+        }
+    }
+
+    # another point's record leaves this one alone
+    dict set state signed [dict create "M1_L=2 M1_NF=16 UNIT_L=8 M3_M=8 M4_M=2 MC=none" \
+        [dict create enc_400f [list ss_hot [expr {$high * 2}]]]]
+    expect {![llength [dict get [iss::size::judge $state $point 1] signed]]} "another point's record failed this one"
+}
+
+case size_signed_record_refuses_garbled {
+    set corners {tt ss_cold ss_hot ff_cold ff_hot}
+    set good "# record\n\npoint M1_L=1 M1_NF=6 UNIT_L=4 M3_M=6 M4_M=2 MC=row:2:10:20\nenc_400f tt 230.1 ss_hot 258.5\n"
+    set file [file join $::sizeDir signed.txt]
+    write_text $file $good
+    set read [iss::size::read_signed $file $corners]
+    expect {[dict get $read "M1_L=1 M1_NF=6 UNIT_L=4 M3_M=6 M4_M=2 MC=row:2:10:20" enc_400f ss_hot] == 258.5} \
+        "the good record reads as $read"
+    foreach {label text} [list \
+        "figures before a point" "enc_400f tt 230.1\n" \
+        "an unknown corner" [string map {ss_hot ss_warm} $good] \
+        "a word for a figure" [string map {258.5 high} $good] \
+        "a corner without figure" [string map {" ss_hot 258.5" " ss_hot"} $good] \
+        "a point twice" "$good$good" \
+        "a garbled point" [string map {"M1_L=1" "M1_L 1"} $good]] {
+        write_text $file $text
+        set failed [catch {iss::size::read_signed $file $corners} message]
+        puts "  $label: [expr {$failed ? $message : {accepted}}]"
+        expect {$failed} "$label was accepted"
+    }
+    expect {[catch {iss::size::read_signed [file join $::sizeDir none.txt] $corners}]} \
+        "a missing record was accepted"
 }
 
 # The committed command of params.tcl as its last search alone: no

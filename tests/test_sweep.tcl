@@ -10,6 +10,7 @@ proc sweep_options {name targets} {
     set folder [file join $::sweepDir $name]
     return [dict create -cd 100f -tp 50n -spec specs/csa.yaml -minimise area -enc none -evals 10 \
         -fits build/finger/fits -tables build/finger/tables -extraction specs/csa_extraction.txt \
+        -signed specs/csa_signed.txt \
         -corrections specs/csa_corrections.txt -derived lib/iss/params_derived.tcl \
         -locked {signoff/csa.limits.toml signoff/csa.toml} -out [file join $folder params.tcl] \
         -work [file join $folder work] -draw no -sweep-enc $targets \

@@ -16,20 +16,23 @@ namespace eval iss::size {
     variable finger 2.0
 
     # search grid, coarse values first pass, fine values for the refinement
+    # A matched group of one reference and N units is common-centroid only
+    # when N is even, so M1's fingers (with MIR), M3's units (with MB1) and
+    # M4's units (with MB3) take even counts.
     variable coarse {
         M1_L   {0.5 1 2}
         M1_NF  {2 4 6 8 10 12 14 16}
         UNIT_L {1 2 4 8}
-        M3_M   {3 4 5 6 7 8}
-        M4_M   {1 2}
+        M3_M   {4 6 8}
+        M4_M   {2}
         MC     {none row:1:10:10 row:1:10:20 row:2:10:20 sink:1:4 sink:2:4 sink:1:8 sink:2:8 sink:4:8}
     }
     variable fine {
         M1_L   {0.5 1 2}
-        M1_NF  {2 3 4 5 6 7 8 9 10 11 12 13 14 15 16}
+        M1_NF  {2 4 6 8 10 12 14 16}
         UNIT_L {1 2 4 8}
-        M3_M   {3 4 5 6 7 8}
-        M4_M   {1 2}
+        M3_M   {4 6 8}
+        M4_M   {2}
         MC     {none sink:1:4 sink:2:4 sink:3:4 sink:4:4 sink:1:8 sink:2:8 sink:3:8 sink:4:8
                 row:1:5:10 row:1:10:10 row:1:5:20 row:2:5:20 row:1:10:20 row:2:10:20}
     }
@@ -62,7 +65,7 @@ proc iss::size::command {arguments} {
         -cd {} -tp {} -spec {} -minimise {} -enc none -enc-at both -evals $evalsDefault \
         -rounds $roundsDefault -extract $extractDefault -corrections specs/csa_corrections.txt \
         -fits build/finger/fits -tables build/finger/tables \
-        -extraction specs/csa_extraction.txt -out design/csa/params.tcl \
+        -extraction specs/csa_extraction.txt -signed specs/csa_signed.txt -out design/csa/params.tcl \
         -derived lib/iss/params_derived.tcl -work build/size/csa -draw yes \
         -locked {signoff/csa.limits.toml signoff/csa.toml} \
         -sweep-enc none -sweep-out doc/reports/enc_area.csv]]
@@ -118,7 +121,19 @@ proc iss::size::command {arguments} {
         }
         write_record $state $result [file join [dict get $options -work] pick.txt]
         puts "wrote [dict get $options -out]"
-        if {$pass >= [dict get $options -extract]} break
+
+        # a search under the factors of the last pass that picks that pass's
+        # point again would only repeat the pass
+        if {$pass > 0 && [dict get [lindex $passes end] point] eq [dict get $pick point]} {
+            puts "sign-off pass $pass: the search picks its point again under its own factors"
+            break
+        }
+        if {$pass >= [dict get $options -extract]} {
+            if {$pass > 0} {
+                iss::fail "the pick still asks to be sized again after $pass sign-off passes (-extract [dict get $options -extract])"
+            }
+            break
+        }
 
         # judge the pick after extraction and size again where it asks
         incr pass
@@ -131,11 +146,6 @@ proc iss::size::command {arguments} {
             break
         }
         puts "sign-off pass $pass sizes again:\n  [join $reasons "\n  "]"
-        if {$pass >= [dict get $options -extract]} {
-            dict set result passes $passes
-            write_record $state $result [file join [dict get $options -work] pick.txt]
-            iss::fail "the pick still asks to be sized again after $pass sign-off passes (-extract [dict get $options -extract])"
-        }
         set state [setup $spec $options]
     }
 
@@ -160,6 +170,7 @@ proc iss::size::setup {spec options} {
             [iss::csa::corner_context $corner [dict get $options -fits] [dict get $options -tables]]
     }
     set extraction [read_extraction [dict get $options -extraction] [dict keys $contexts]]
+    set signed [read_signed [dict get $options -signed] [dict keys $contexts]]
 
     # anchor the stack nodes at the last run's operating point
     dict for {name context} $contexts {
@@ -187,7 +198,7 @@ proc iss::size::setup {spec options} {
     if {[dict get $options -rounds] == 0 && [dict get $options -corrections] ne "none"} {
         set corrections [iss::rounds::read_corrections [dict get $options -corrections] [dict keys $contexts]]
     }
-    return [dict create spec $spec cd $cd tp $tp contexts $contexts extraction $extraction \
+    return [dict create spec $spec cd $cd tp $tp contexts $contexts extraction $extraction signed $signed \
         gainRest [gain_rest $contexts $extraction] corrections $corrections \
         derived $derived rows $rows options $options command [join $words " "] \
         interp [interp create -safe]]
@@ -395,7 +406,7 @@ proc iss::size::judge {state point {full 0}} {
     # reject on the supply current before any corner model
     set local [local $state $point]
     set sizes [evaluate $state [params_text $state [sizes_of $point 3.0]]]
-    set verdict [dict create point $point area 0 feasible 1 rows {} checks {} failure {}]
+    set verdict [dict create point $point area 0 feasible 1 rows {} checks {} failure {} signed {}]
     set rows [dict get $state rows]
     if {[dict exists $rows supply_current]} {
         set factors [lmap corner $order {
@@ -490,7 +501,85 @@ proc iss::size::judge {state point {full 0}} {
         set results {}
         if {![dict get $verdict feasible] && !$full} break
     }
+
+    # a point already signed off is held to its extracted figures
+    set key [point_text $point]
+    if {[dict exists $state signed $key]} {
+        dict for {row places} [dict get $state signed $key] {
+            if {![dict exists $rows $row]} continue
+            dict for {corner value} $places {
+                set slack [slack [dict get $rows $row] $value]
+                if {$slack < 0} {
+                    set miss [list $row "$corner, signed off" $value $slack]
+                    dict lappend verdict signed $miss
+                    dict set verdict feasible 0
+                    dict set verdict failure [worse [dict get $verdict failure] $miss]
+                }
+            }
+        }
+    }
     return $verdict
+}
+
+# Read the extracted figures of the points signed off so far: dict of the
+# point's text, then row, corner and figure
+proc iss::size::read_signed {file corners} {
+    set lines [iss::read_lines $file "no record of signed-off points at $file (an empty record holds only comments)"]
+    set signed {}
+    set key {}
+    foreach record [iss::records $lines] {
+        lassign $record number line words
+        if {[lindex $words 0] eq "point"} {
+            set key [join [lrange $words 1 end] " "]
+            if {$key eq "" || [lsearch -not -regexp [lrange $words 1 end] {^[A-Z0-9_]+=\S+$}] >= 0} {
+                iss::fail "$file:$number: '$line' is not 'point NAME=VALUE ...'"
+            }
+            if {[dict exists $signed $key]} {
+                iss::fail "$file:$number: the point $key is recorded twice"
+            }
+            dict set signed $key {}
+            continue
+        }
+        if {$key eq ""} {iss::fail "$file:$number: figures before a point line"}
+        set row [lindex $words 0]
+        set pairs [lrange $words 1 end]
+        if {![regexp {^[a-z0-9_]+$} $row] || ![llength $pairs] || [llength $pairs] % 2} {
+            iss::fail "$file:$number: '$line' is not 'ROW CORNER FIGURE ...'"
+        }
+        foreach {corner value} $pairs {
+            if {$corner ni $corners} {
+                iss::fail "$file:$number: $row names the corner '$corner', not one of $corners"
+            }
+            if {![string is double -strict $value] || $value != $value || abs($value) == Inf} {
+                iss::fail "$file:$number: the figure '$value' of $row at $corner is not a number"
+            }
+            dict set signed $key $row $corner $value
+        }
+    }
+    return $signed
+}
+
+# Write the record of signed-off points
+proc iss::size::write_signed {file signed command} {
+    set lines [list "# Extracted figures of the points that iss size csa has signed off" "#" \
+        "# Written by $command after each sign-off pass. A candidate of the" \
+        "# search at one of these grid points is held to these figures against the" \
+        "# tightened limits of the held rows, as well as to its models." ""]
+    dict for {key rows} $signed {
+        lappend lines "point $key"
+        dict for {row places} $rows {
+            set words [list $row]
+            dict for {corner value} $places {
+                lappend words $corner [format %.6g $value]
+            }
+            lappend lines [join $words " "]
+        }
+        lappend lines ""
+    }
+    file mkdir [file dirname $file]
+    set channel [open $file w]
+    puts $channel [join $lines \n]
+    close $channel
 }
 
 # The worse of two misses, each a list of row, corner, value and slack
@@ -676,6 +765,19 @@ proc iss::size::sign_off {state result pass} {
     set reasons [iss::rounds::reasons $limits $extracted [dict get $state extraction] $new]
     file copy -force $file [dict get $state options -extraction]
     puts "wrote [dict get $state options -extraction]"
+
+    # record the pick's extracted figures of the held rows
+    set signed [dict get $state signed]
+    set key [point_text [dict get $pick point]]
+    dict set signed $key {}
+    foreach row [dict keys [dict get $state rows]] {
+        if {![dict exists $extracted $row]} continue
+        dict for {corner value} [dict get $extracted $row] {
+            if {$corner in $corners} {dict set signed $key $row $corner $value}
+        }
+    }
+    write_signed [dict get $state options -signed] $signed [dict get $state command]
+    puts "wrote [dict get $state options -signed]"
     set record [dict create pass $pass point [dict get $pick point] extracted $extracted \
         simulated [dict get $simulated rows] factors $factors reasons $reasons]
     return [list $record $reasons]

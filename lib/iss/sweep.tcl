@@ -5,7 +5,7 @@ namespace eval iss::sweep {
     variable padRows {100f enc_100f 400f enc_400f}
 
     # options of iss size csa that every run takes as given
-    variable passed {-cd -tp -spec -minimise -evals -fits -tables -extraction -corrections -derived -locked}
+    variable passed {-cd -tp -spec -minimise -evals -fits -tables -extraction -signed -corrections -derived -locked}
 
     # words of each run ahead of its options, which the tests replace with a stand-in
     variable sizer [list [info nameofexecutable] \
