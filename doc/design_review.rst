@@ -24,7 +24,7 @@ First review of the plan
      - Halving every bias mirror moves ENC from 43 e- to only 50 e- at tt, so a fault planted that way can never fail enc_100f.
      - major
      - The planted fault ``tests/faults/bias_mirror_halved.patch`` halves only the mirror that feeds M3 (``M3_W`` halved after the anchor line of ``params.tcl``), so M1 loses more than half its current (from 4 to 1.5 uA on the first block). Its ENC entry is kept and listed as an expected miss. The design is not weakened. The replica sink MB8 would then need 0.375 um, under the kit's least width, so ``params.tcl`` keeps it at 0.42 um and makes it longer at the same W/L.
-     - The faults check of ``signoff run``. In the run of the faults on commit 2ce79cc, ``bias_mirror_halved_rise`` was caught with 41.3 to 61.8 ns over the five corners (limit 40 ns), and ``bias_mirror_halved_enc`` was not: ENC rose from 72.9 to 99.7 e- to 98.3 to 150.2 e- (limit 300 e-). On the re-sized block it reached 137.7 e- at ss_hot while its rise half was caught with 51.1 ns at ff_hot. It stays open as ``csa:faults:bias_mirror_halved_enc`` in ``signoff/pending``.
+     - The faults check of ``signoff run``. In the run of the faults on commit 2ce79cc, ``bias_mirror_halved_rise`` was caught with 41.3 to 61.8 ns over the five corners (limit 40 ns), and ``bias_mirror_halved_enc`` was not: ENC rose from 72.9 to 99.7 e- to 98.3 to 150.2 e- (limit 300 e-). On the re-sized block it reached 137.7 e- at ss_hot while its rise half was caught with 51.1 ns at ff_hot, and with the common-centroid floor plan 141.8 e- against 50.76 ns. It stays open as ``csa:faults:bias_mirror_halved_enc`` in ``signoff/pending``.
    * - R3
      - Sizes written into both ``params.tcl`` and the schematic let a fault patch reach the layout but not the netlist, so LVS fails before the named row is judged.
      - major
@@ -96,8 +96,8 @@ Review of the sizing plan
    * - S3
      - A sum of footprints ranks candidates wrongly, because the row placement of ``layout.tcl`` sets the bounding box.
      - major
-     - ``iss::area::estimate`` repeats the placement and routing of ``design/csa/layout.tcl``, and the shortlist is drawn in Magic, whose bounding box decides.
-     - ``tests/test_area.tcl`` (the model against Magic at six candidates and the review's five figures), ``scripts/draw_grid.tcl`` (66 points of the grid that spread every variable and its extremes, worst model error 0.000%, none failed to draw), the shortlist table of ``doc/reports/sizing.md``, and the area row of ``signoff run`` (2476.2 um^2, as predicted).
+     - ``iss::area::estimate`` is the GDS box of the floor plan in ``design/csa/floorplan.tcl``, which ``design/csa/layout.tcl`` draws, and the shortlist is drawn in Magic, whose bounding box decides.
+     - ``tests/test_area.tcl`` (the model against Magic at six candidates and at the review's five cases, drawn) and ``floorplan_box_meets_magic`` in ``tests/test_floorplan.tcl``, ``scripts/draw_grid.tcl`` (points of the grid that spread every variable and its extremes), the shortlist table of ``doc/reports/sizing.md``, and the area row of ``signoff run``.
    * - S4
      - A series device into the gate of M3 adds noise instead of filtering it, because its channel is a distributed RC.
      - major
@@ -107,7 +107,7 @@ Review of the sizing plan
      - Sizing inside CI breaks the time budget, the reproducibility and the fault patches.
      - major
      - The full sizing run (the search, the correction rounds and the sign-off passes) is made outside CI and named in ``doc/reports/sizing.md``. The search alone runs in the tests with the committed corrections and extraction factors (``-rounds 0 -extract 0``), and the fault patches insert relative overrides after the anchor line of ``params.tcl``.
-     - ``size_reproduces_params`` and ``size_same_params_twice`` in ``tests/test_size.tcl``, ``currents_fault_patches_apply`` in ``tests/test_currents.tcl``, and the four fault entries of ``signoff run`` on the pick (three caught, ``bias_mirror_halved_enc`` the expected miss at 137.7 e-).
+     - ``size_reproduces_params`` and ``size_same_params_twice`` in ``tests/test_size.tcl``, ``currents_fault_patches_apply`` in ``tests/test_currents.tcl``, and the four fault entries of ``signoff run`` on the pick (three caught, ``bias_mirror_halved_enc`` the expected miss at 141.8 e- on the common-centroid floor plan).
    * - S6
      - A correction taken from the last simulated pick alone holds only near that pick. With the corrections of a pick with MC of two 10/20 um units, the ENC model at 400 fF put a pick with 5/20 um units 3.2% under its bench at ss_hot (272.6 against 281.5 e-, round 2 of ``doc/reports/sizing.md``). In the first run of the loop, where each search took the last pick's corrections alone, the search went back and forth between such picks without end.
      - major
@@ -116,8 +116,46 @@ Review of the sizing plan
    * - S7
      - A side of CF off the kit's 5 nm grid made the MIM generator draw a top plate contact 0.315 um wide, too narrow for its cut, so CF's top plate floated. The fault patch ``cf_doubled`` multiplied the side by the square root of 2 and hit it on the pick, and its charge bench gave no figure in place of a low gain.
      - major
-     - ``design/csa/layout.tcl`` stops with an error on a side off the grid, and the patch rounds the side to 10 nm. ``scripts/mim_contact_grid.tcl`` drew a contact of at least 0.32 um at all 1001 sides on the grid from 2 um to 7 um.
+     - The floor plan (``design/csa/floorplan.tcl``) stops with an error on a side off the grid, and the patch rounds the side to 10 nm. ``scripts/mim_contact_grid.tcl`` drew a contact of at least 0.32 um at all 1001 sides on the grid from 2 um to 7 um.
      - ``area_magic_fails_off_grid`` in ``tests/test_area.tcl``, and the fault entry ``cf_doubled`` of ``signoff run`` on the pick (caught on charge_gain).
+
+Review of the layout plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A gap in the NMOS ring, an nfet moved out of its ring or a pfet moved out of its n-well all pass a rule that asks only for some closed p+ ring on ``vss`` around each nfet, because the outer ring is one. A broken ring drops out of the list of rings, and a rule that reads only the top cell finds no gates.
+     - critical
+     - ``rules/guard_rings.py`` reads the GDS flattened, classes each gate by its implant, and requires its innermost closed tap ring to be of its own kind (an n+ ring in the same n-well for a pfet) and tied by metal to its supply label. The outer p+ ring is checked apart and never counts as a device ring, and the count of gates must equal the MOS count of ``signoff extract``.
+     - The planted copies of ``tests/test_rings.tcl`` (a 5 nm gap in the NMOS ring with the outer ring intact, the NMOS ring's implant swapped, an nfet moved out of its ring inside a grown outer ring, a pfet moved out of its n-well, the ring's metal tie to ``vss`` cut, no ``vss`` label, a missing layer, a garbled label, a missing GDS or netlist and one device too many), each failing for its own reason, and ``make rings`` on the built layout, which ``make test`` runs first.
+   * - L2
+     - A MIM stacked over devices breaks capm.10 where it straddles an edge of nwell, diff, tap, poly, li1 or met1, and blocks the vertical routing on metal 3.
+     - major
+     - No MIM is stacked in this floor plan. CF keeps its keep-out and MC its own row. The stacked filter, and the placer's refusal of an outline that reaches past MC's gate area, come with the compact floor plan.
+     - Open. The placer test of the compact floor plan, and drc of ``signoff run``.
+   * - L3
+     - Supply-shorted dummies cannot abut arrays that end on signal contacts (M1 with an odd finger count, M3's alternating units, M4), and a single member such as MB1 alone on its island sees other neighbours than the units it matches.
+     - major
+     - Each unit of a matched group (M1's fingers with MIR, M3's units with MB1, M4's units with MB3) is one finger in a diffusion island of its own at the group's pitch, so every member, the single ones included, has the same diffusion length and the same neighbours, and no dummy shares a diffusion with a signal contact. A dummy of the group's W and L with every terminal on the supply closes each end, and the end units face it with their supply contact. A group of one reference and N units can share its centroid only for an even N, so the sizing grid holds even counts of M1's fingers (2 to 16), M3's units (4, 6, 8) and M4's units (2). MF and MFR have unequal roles (MF between ``in`` and ``out`` with its ``out`` contact beside CF, MFR a diode on ``vrep``), and a pair of single devices cannot share a centroid in one row, so they stand side by side at 3.08 um apart with no dummy, as reported. MB2, MB6 and MB8 copy MB1 at other widths and sit beside the group in the sink row.
+     - ``floorplan_committed_groups_centred``, ``floorplan_dummies_on_supply``, ``floorplan_interleave_centres`` and ``floorplan_group_offsets_in_um`` in ``tests/test_floorplan.tcl``, the centroid lines that ``layout.tcl`` prints, and lvs of ``signoff run``, which drops the shorted dummies.
+   * - L4
+     - A 40-sample mismatch draw before and after cannot show the common centroid: the kit draws mismatch per device with no position, and the draws follow netlist order.
+     - major
+     - The centroid is shown by geometry and by ``scripts/gradient_bench.tcl``, which applies one linear threshold gradient from the floor plan's coordinates to the M3 and M4 mirrors, placed as drawn and side by side. The kit's thick-oxide devices take no threshold offset per instance, so a DC source in series with each gate stands in for it. The 40-sample draw of ``op`` at ff_hot stays as a regression run.
+     - ``tests/test_gradient.tcl`` (the side-by-side error against the hand estimate, the common-centroid error under 2% of it, the order reversed, the gradient doubled), ``doc/reports/gradient.md``, and the regression run of ``doc/reports/layout.md``.
+   * - L5
+     - The LEF takes Magic's box, while the GDS writer adds the hvi marker 0.165 um past it and the placer and signoff measure the GDS.
+     - major
+     - The floor plan holds the hvi margin as a fact beside the device outline, and its GDS box is Magic's box grown by it. The LEF comes with the compact floor plan.
+     - ``floorplan_box_meets_magic`` (the floor plan's Magic box and GDS box against Magic and KLayout at the committed sizes and three points at the grid's edges, and the 0.165 um margin) and ``floorplan_outlines_meet_generator`` in ``tests/test_floorplan.tcl``. The LEF test of the compact floor plan and signoff's lef check are open (``views:lef``).
 
 Changes from the first sizes
 ----------------------------

@@ -7,7 +7,7 @@ issa-sizer sizes a charge-sensitive amplifier (CSA) for silicon sensor pads of 1
 You need the SKY130 PDK under `$PDK_ROOT` (`sky130A`), ngspice 45, xschem, Magic, Netgen, KLayout, Tcl 8.6, gnuplot, GNU Make, Python 3 with its `venv` module, and the sign-off command `signoff`. Then two commands do the work:
 
     make          # netlists, testbench decks, layout and device tables into build/
-    make test     # unit tests, last line "N passed, N failed"
+    make test     # guard-ring rule and unit tests, last line "N passed, N failed"
 
 `make` writes these files:
 
@@ -15,7 +15,7 @@ You need the SKY130 PDK under `$PDK_ROOT` (`sky130A`), ngspice 45, xschem, Magic
 |---|---|
 | `build/netlist/csa.spice` | xschem, from `design/csa/csa.sch` |
 | `build/benches/op.spice`, `pulse.spice`, `reset.spice`, `noise.spice`, `linearity.spice`, `leak.spice` | xschem, from `benches/*.sch` |
-| `build/layout/csa.gds` | Magic, from `design/csa/layout.tcl` |
+| `build/layout/csa.gds` | Magic, from `design/csa/layout.tcl`, which draws the floor plan of `design/csa/floorplan.tcl` |
 | `build/tables/DEVICE/CORNER_TEMP.csv` | `iss characterise`, for both devices |
 | `build/fits/DEVICE.json` | `iss fit ekv`, from the tables |
 | `build/finger/tables/`, `build/finger/fits/` | the same at the 2 um finger width that the layout draws, for `iss size csa` |
@@ -155,9 +155,9 @@ A run goes through three stages:
 
 1. The search picks a candidate from the models (below).
 2. Each correction round (`-rounds N`, default 3) simulates the pick with the project's benches on the schematic at the five corners, in `build/size/csa/roundN/`, one `signoff sim` per bench and one op per corner at once, with a progress line for each. Every model is then corrected by the bench over the model at that pick, and the search runs again. A candidate takes the corrections of the nearest simulated point of the grid, where another MC counts as three steps, because the reference filter sets how well the ENC model follows the bench. The rounds stop when the search picks a point that was already simulated, and `specs/csa_corrections.txt` keeps the corrections of every simulated point.
-3. Each sign-off pass (`-extract N`, default 3) runs `make netlist benches layout` and `signoff run signoff/csa.toml --only spec` on the pick, and rewrites `specs/csa_extraction.txt` from that run and the pick's own schematic benches. The sizer starts again from stage 1 when a held row misses its limit after extraction or an extraction factor moved by more than 2%. A pick that still asks for that after N passes stops the run with an error.
+3. Each sign-off pass (`-extract N`, default 3) runs `make netlist benches layout` and `signoff run signoff/csa.toml --only spec` on the pick, and rewrites `specs/csa_extraction.txt` from that run and the pick's own schematic benches. It also writes the pick's extracted figures of the held rows to `specs/csa_signed.txt`, and from then on a candidate at that grid point is held to them against the tightened limits as well as to its models. The factors are those of one pick, and a pick with another reference filter can look feasible under them while its own extraction misses a margin, so without this record the passes can swing between two picks. The sizer starts again from stage 1 when a held row misses its limit after extraction or an extraction factor moved by more than 2%, and stops when the search picks the point of the last pass again under that pass's factors. A pick that still asks for another pass after N passes stops the run with an error.
 
-`-rounds 0 -extract 0` gives the search alone, with the committed corrections and factors (`-corrections none` drops the corrections). The tests run it so to check that it still writes the committed `params.tcl`.
+`-rounds 0 -extract 0` gives the search alone, with the committed corrections, factors and signed-off figures (`-corrections none` drops the corrections). The tests run it so to check that it still writes the committed `params.tcl`.
 
 Each candidate is judged at the five corners with that corner's tables and fits at the 2 um finger width (`build/finger/`), supply, temperature and MIM corner:
 
@@ -170,7 +170,7 @@ Each candidate is judged at the five corners with that corner's tables and fits 
 | supply_current | IDD of `params.tcl` |
 | reset_decay | n U_T CF over the replica current, raised by the offset that M1's drain voltage gives against its diode replica MIR |
 | baseline_sigma | M1's threshold mismatch and that of the mirrors, from the kit's Pelgrom coefficients |
-| area | `iss::area::estimate`, which repeats the placement and routing of `design/csa/layout.tcl` |
+| area | `iss::area::estimate`, the GDS box of the floor plan that `design/csa/layout.tcl` draws |
 
 Two checks stand beside the rows: every device of both stacks keeps its drain voltage above saturation with the full-scale swing, and the fold pole lies at least five times above the loop bandwidth. Each row's model is multiplied by its correction and then by the factor of the last sign-off pass from `specs/csa_extraction.txt` (the extracted figure over the schematic's). `tclsh scripts/extraction_factors.tcl` writes the same file after a `signoff run` that you start yourself. The fold node and the cascode node are taken as changes from that run's operating point, because the tables hold no body effect. Nonlinearity has no model, so the headroom check stands in for it, and a sign-off pass judges it.
 
@@ -179,13 +179,13 @@ The search ranks every point of a coarse grid by model area and judges them in t
 | Variable | Values |
 |---|---|
 | M1 length | 0.5, 1 and 2 um |
-| M1 fingers of 2 um | 2 to 16 |
+| M1 fingers of 2 um | 2 to 16, even |
 | length of the sink units of M3 and of MB1 | 1, 2, 4 and 8 um |
-| sink units | 3 to 8 |
-| units of M4 (1/4 um each) | 1 and 2 |
+| sink units | 4, 6 and 8 |
+| units of M4 (1/4 um each) | 2 |
 | MC | none, one or two units of 5 or 10 by 10 or 20 um in a row of their own, or one to four units of 2 by 4 or 8 um at the end of the sink row |
 
-CF's side is not searched. It is set to centre the extracted gain between its limits at the cap corners. `doc/reports/sizing.md` gives the pick, every row predicted against the extracted block, the model and the bench of every round, the sign-off passes, the largest model error of each row and the area model against Magic (`tclsh scripts/sizing_report.tcl` writes it after a whole `signoff run`).
+The counts are even because a matched group of one reference and an even number of units is the only one that can share its centroid (see "Layout"). CF's side is not searched. It is set to centre the extracted gain between its limits at the cap corners. `doc/reports/sizing.md` gives the pick, every row predicted against the extracted block, the model and the bench of every round, the sign-off passes, the largest model error of each row and the area model against Magic (`tclsh scripts/sizing_report.tcl` writes it after a whole `signoff run`).
 
 ## Area against ENC
 
@@ -206,7 +206,7 @@ A pick that meets a tighter target also meets every looser one, so each target t
 
 ## Changing a size
 
-`design/csa/params.tcl` is written by `iss size csa`, and its first line names the command. The sizes stand above its anchor line and the sizes that follow from them below it, copied from `lib/iss/params_derived.tcl`: every mirror on `ibias` takes MB1's length, every branch current and the supply current are computed from W/L, and the replica MIR and its sink MB8 follow M1. The tests run the command again and fail if it does not write the committed file, so change the grid, the spec file or the derived sizes and run `iss size csa` again, rather than edit a size by hand. The netlist and the layout are rebuilt from it by `make`, so LVS keeps matching. MB8 never falls under the kit's least width of 0.42 um: a smaller current makes it longer at the same W/L. `design/csa/layout.tcl` stops when CF_SIDE lies off the kit's 5 nm grid, where the MIM generator may draw a top plate contact too narrow for its cut (`scripts/mim_contact_grid.tcl` checks every side on the grid).
+`design/csa/params.tcl` is written by `iss size csa`, and its first line names the command. The sizes stand above its anchor line and the sizes that follow from them below it, copied from `lib/iss/params_derived.tcl`: every mirror on `ibias` takes MB1's length, every branch current and the supply current are computed from W/L, and the replica MIR and its sink MB8 follow M1. The tests run the command again and fail if it does not write the committed file, so change the grid, the spec file or the derived sizes and run `iss size csa` again, rather than edit a size by hand. The netlist and the layout are rebuilt from it by `make`, so LVS keeps matching. MB8 never falls under the kit's least width of 0.42 um: a smaller current makes it longer at the same W/L. The floor plan stops when CF_SIDE lies off the kit's 5 nm grid, where the MIM generator may draw a top plate contact too narrow for its cut (`scripts/mim_contact_grid.tcl` checks every side on the grid). The generator draws the capacitor on a 10 nm step, so a side of an odd count of 5 nm steps comes out 5 nm larger, and the floor plan follows it. The sizer writes sides on the 10 nm step.
 
 ## Checking with CACE
 
@@ -233,16 +233,37 @@ The check prints the worst value of each row with its corner and limit, and exit
 
 `-rows {ROWS}` runs some rows only, and `-jobs N` sets the number of simulations at once (the core count by default). A figure after extraction is marked "earlier build" when the inputs of the last `signoff run` (its netlists, layout and bench decks) differ from the current build.
 
+## Layout
+
+The layout is drawn in two steps. `design/csa/floorplan.tcl` is plain Tcl with no Magic command: from the sizes of `params.tcl` it places every device, dummy, guard ring, track and via on the kit's 5 nm grid and returns them with the box. `design/csa/layout.tcl` runs in Magic, draws each device with the kit's generator, paints what the floor plan returns and writes `build/layout/csa.gds`. `iss size csa` takes its area from the same floor plan, so the box that it ranks is the box that signoff measures.
+
+The floor plan holds two facts of the tools as formulas: the outline of each generated device around its gate, and the hvi margin that Magic's GDS writer adds 0.165 um past Magic's box on every side. The layout script stops when a generated cell or Magic's box differs from the floor plan, and the tests draw points at the edges of the sizing grid and compare the GDS box with the floor plan's.
+
+Matched devices stand in common-centroid groups. Each unit is one finger in a diffusion island of its own at the group's pitch, so every member sees the same neighbours, and a dummy of the group's W and L with every terminal on the supply closes each end. The units left of the centre face their source outward and the others are mirrored.
+
+| Group | Members | Row |
+|---|---|---|
+| MA | the fingers of M1 with the replica MIR | first PMOS row |
+| MO | the units of M4 with their reference MB3 | first PMOS row |
+| MS | the units of M3 with the reference diode MB1 | sink row |
+
+When Magic draws, the layout script prints each member's centroid offset from its group's centre. MF and MFR have unequal roles, so they stand side by side and are reported as not common-centroid.
+
+`make rings` checks the guard rings of the built GDS with `rules/guard_rings.py`, and `make rings GDS=FILE` checks another GDS against the same extracted netlist. Each gate is classed by its implant. Its innermost closed tap ring must be its own kind (p+ tied by metal to `vss` for an nfet, n+ in the same n-well tied to `vdd` for a pfet), and the outer p+ ring is checked apart, so it never stands in for a device ring. The count of gates must equal the count of MOS devices that `signoff extract` finds. The rule prints one line per ring and ends with `RINGS PASS` or `RINGS FAIL`. `make test` runs it first.
+
+`tclsh scripts/gradient_bench.tcl` applies one linear threshold gradient from the floor plan's coordinates to the M3 and M4 mirrors, placed as drawn and side by side, and writes the mirror ratio errors to `doc/reports/gradient.md`. The kit's mismatch has no position in it, so this bench and the centroid offsets show what the placement is worth.
+
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `bin/iss`, `lib/iss/` | The sizing tool and its Tcl package |
-| `design/csa/` | Schematic, symbol, sizes and the Magic layout script |
+| `design/csa/` | Schematic, symbol, sizes, the floor plan and the Magic layout script |
+| `rules/` | The guard-ring rule, a KLayout script |
 | `benches/` | xschem testbenches, and their measurement lines in `measure/` |
 | `cace/` | The CACE datasheet, its templates and its sigma script |
 | `signoff/` | Sign-off configuration, locked limits, open items |
-| `specs/` | Spec file of the sizer and the extraction factors of the last sign-off run |
+| `specs/` | Spec file of the sizer, its corrections, the extraction factors of the last sign-off run and the extracted figures of every signed-off pick |
 | `tests/` | Test runner, tests, `cases/` for test inputs, `faults/` for planted faults |
 | `scripts/` | The CACE install that `make` runs, and scripts that are run by hand: benchmarks, the extraction factors, the sizing report, the grid drawing and the MIM contact check |
 | `doc/` | Design review, the datasheet and reports |
