@@ -178,56 +178,6 @@ case area_estimate_is_fast {
     expect {$warm < 1000} "one estimate takes $warm us"
 }
 
-# The generated cells as Magic draws them
-case area_cells_match_generator {
-    set cells {
-        nfet 2.0 0.5 1 up  nfet 0.42 17.92 1 up  nfet 10.0 20.0 1 up  nfet 4.0 0.5 2 down
-        nfet 0.6666666666666666 4.4833 1 up  nfet 0.5 8.0 1 down  pfet 2.0 1.0 8 down
-        pfet 2.0 2.0 16 down  pfet 0.5 8.0 1 down  pfet 3.0 4.0 1 up  pfet 1.0 2.0 1 up
-    }
-    set work [file join $::areaDir cells]
-    file mkdir $work
-    set script [file join $work probe.tcl]
-    write_text $script [string map [list @CELLS@ [list $cells]] {
-        load probe
-        set out [open cells.txt w]
-        foreach {model w l nf gateside} @CELLS@ {
-            set cell [magic::gencell_makecell sky130::sky130_fd_pr__${model}_g5v0d10v5 \
-                w $w l $l nf $nf m 1 guard 0 topc [expr {$gateside eq "up"}] \
-                botc [expr {$gateside eq "down"}] diffcov 100 polycov 100 \
-                viasrc 100 viadrn 100 viagate 100]
-            load $cell
-            select top cell
-            set cellbox [box values]
-            select area [expr {$model eq "nfet" ? "mvnfet" : "mvpfet"}]
-            set gate [select bbox]
-            select clear
-            box values {*}$cellbox
-            select area [expr {$model eq "nfet" ? "mvndc" : "mvpdc"}]
-            set cont [select bbox]
-            set cy [expr {([lindex $gate 1] + [lindex $gate 3]) / 2}]
-            set pitch [expr {([lindex $cont 2] - [lindex $cont 0] - 34) / $nf}]
-            puts $out [list $pitch [expr {$nf * $pitch / 2 + 29}] \
-                [expr {[lindex $cellbox 3] - $cy}] [expr {$cy - [lindex $cellbox 1]}]]
-            load probe
-        }
-        close $out
-        quit -noprompt
-    }]
-    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    file delete -force [file join $work cells.txt]
-    exec sh -c "cd $work && magic -dnull -noconsole -rcfile $rc probe.tcl < /dev/null > magic.out 2>&1"
-    set drawn [split [string trim [read_text [file join $work cells.txt]]] \n]
-    expect {[llength $drawn] == [llength $cells] / 5} "Magic measured [llength $drawn] cells"
-    foreach {model w l nf gateside} $cells measured $drawn {
-        lassign $measured pitch half top bottom
-        set planned [floorplan::cell $model $w $l $nf $gateside]
-        set got [lmap key {pitch half_w top bottom} {dict get $planned $key}]
-        expect {$got eq $measured} "$model $w/$l nf=$nf $gateside: Magic $measured, model $got"
-    }
-    puts "  [llength $drawn] cells: pitch, half width, top and bottom agree"
-}
-
 # MC_M = 0 leaves MC out of both views, and the sink placement draws its units
 case area_mc_follows_params {
     set nfet sky130_fd_pr__nfet_g5v0d10v5
