@@ -2,7 +2,7 @@ Path: CACE 2.13.0 from build/cace/venv.
 
 # Check of csa
 
-Written by iss check csa: -source schematic at commit b751050, the datasheet ran in 43 s. The five corners of the specification are one CACE condition, because CACE crosses every condition with every other. Each names a section of build/check/csa/corners.lib with its process, supply, temperature and res and MIM cap corner, since CACE has no MIM corner condition of its own.
+Written by iss check csa: -source schematic at commit 049f39f, the datasheet ran in 41 s. The five corners of the specification are one CACE condition, because CACE crosses every condition with every other. Each names a section of build/check/csa/corners.lib with its process, supply, temperature and res and MIM cap corner, since CACE has no MIM corner condition of its own.
 
 | Row | Worst (corner) | Limit | Unit | Status |
 |---|---|---|---|---|
@@ -12,7 +12,7 @@ Written by iss check csa: -source schematic at commit b751050, the datasheet ran
 | rise_time | 21.34 (ff_hot) | at most 40 | ns | pass |
 | rise_time_full_scale | 22.6 (ff_hot) | at most 40 | ns | pass |
 | supply_current | 9.357 (ff_hot) | at most 10 | uA | pass |
-| area | 2465 (all) | at most 8000 | um^2 | pass |
+| area | 2968 (all) | at most 8000 | um^2 | pass |
 | enc_400f | 265.5 (ss_hot) | at most 300 | e- rms | pass (stretch) |
 | leakage_baseline_shift | 2643 (ff_hot) | at most 50 | mV | missed (stretch) |
 | baseline_sigma | 0.004588 (tt) | at most 0.010 | V | pass (stretch) |
@@ -54,7 +54,7 @@ Each figure of the run above against `signoff sim signoff/csa.toml BENCH --schem
 | supply_current | ss_hot | 9.101 | 9.101 | -0.01% | yes |
 | supply_current | ff_cold | 9.235 | 9.235 | +0.00% | yes |
 | supply_current | ff_hot | 9.357 | 9.357 | +0.01% | yes |
-| area | all | 2465 | 2476 | -0.44% | yes |
+| area | all | 2968 | 2980 | -0.41% | yes |
 | enc_400f | tt | 235.7 | 235.7 | +0.00% | yes |
 | enc_400f | ss_cold | 208 | 208 | -0.00% | yes |
 | enc_400f | ss_hot | 265.5 | 265.5 | +0.00% | yes |
