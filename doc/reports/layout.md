@@ -72,6 +72,8 @@ In the faults check, `bias_mirror_halved_rise` failed rise_time with 50.76 ns at
 
 `signoff sim signoff/csa.toml op --corner ff_hot --samples 40` on the extracted netlist gave a supply current of 8.842 to 9.795 uA (sigma 0.205 uA), 2.0% under the 10 uA limit at its worst sample, and a baseline of 2.6618 to 2.6824 V (sigma 4.14 mV). The same run on the side-by-side floor plan gave 8.75 to 9.89 uA (sigma 0.225 uA). The kit draws mismatch per device in netlist order with no position in it, and the dummies change that order, so the two runs differ by their draws and not by the placement.
 
-## Spread between two sign-off passes
+## Spread between two builds
 
-The sizer's sign-off passes 1 and 3 judged the same `params.tcl` (git blob 14c05bb) and gave different figures at the hot corners: enc_100f 99.69 and 102.70 e- at ss_hot, 92.89 and 96.97 e- at ff_hot, and enc_400f 258.55 and 264.66 e- at ss_hot. Two runs of `signoff sim signoff/csa.toml noise --corner ss_hot` on one build gave 102.70 e- both times. The cause of the spread between the two passes has not been found.
+The sizer's sign-off passes 1 and 3 judged the same `params.tcl` (git blob 14c05bb) and gave different figures at the hot corners: enc_100f 99.69 and 102.70 e- at ss_hot, 92.89 and 96.97 e- at ff_hot, enc_400f 258.55 and 264.66 e- at ss_hot, and nonlinearity 1.080% and 0.930% at ss_hot. A clean clone built by `.ci/run` at c9a85a8 gave the first set again. Two runs of `signoff sim signoff/csa.toml noise --corner ss_hot` on one build gave the same figure both times.
+
+The two GDS files hold the same shapes on every layer (a KLayout XOR of the flattened layouts is empty) and the same cell names. signoff's extracted netlists of the two differ in how the capacitance on `out` is split over the pieces of the net and over parallel capacitors (651 against 645 capacitor lines, with the same total between each pair of nets in the lines that differ). The figures at the hot corners follow that split. Every row is met on both, and the tables above are those of the build at 049f39f.
