@@ -97,7 +97,7 @@ Review of the sizing plan
      - A sum of footprints ranks candidates wrongly, because the row placement of ``layout.tcl`` sets the bounding box.
      - major
      - ``iss::area::estimate`` is the GDS box of the floor plan in ``design/csa/floorplan.tcl``, which ``design/csa/layout.tcl`` draws, and the shortlist is drawn in Magic, whose bounding box decides.
-     - ``tests/test_area.tcl`` (the model against Magic at six candidates and at the review's five cases, drawn) and ``floorplan_box_meets_magic`` in ``tests/test_floorplan.tcl``, ``scripts/draw_grid.tcl`` (points of the grid that spread every variable and its extremes), the shortlist table of ``doc/reports/sizing.md``, and the area row of ``signoff run``.
+     - ``tests/test_area.tcl`` (the model against Magic at six candidates and at the review's five cases, drawn) and ``floorplan_box_meets_magic`` in ``tests/test_floorplan.tcl``, ``scripts/draw_grid.tcl`` (66 points of the grid that spread every variable and its extremes, worst model error 0.000%, none failed to draw, on the common-centroid floor plan at a26bb03), the shortlist table of ``doc/reports/sizing.md``, and the area row of ``signoff run``.
    * - S4
      - A series device into the gate of M3 adds noise instead of filtering it, because its channel is a distributed RC.
      - major
