@@ -208,3 +208,25 @@ case floorplan_refuses_bad_sizes {
     set failed [catch {floorplan::plan [dict remove $sizes MB1_W]} message]
     expect {$failed && [string first MB1_W $message] >= 0} "a missing MB1_W gave '$message'"
 }
+
+# The in and out tracks never share a channel
+# CF's plate contact carries the in-to-out coupling that the gain budget
+# allows, so the metal 2 of in and out must stay apart.
+case floorplan_in_and_out_apart {
+    foreach {name changes} {
+        today {}
+        least {M1_NF 2 M1_W 4.0 M1_L 0.5 M3_L 1.0 MB1_L 1.0 M3_M 4 MC_M 0 CF_SIDE 2.8}
+        most {M1_NF 16 M1_W 32.0 M1_L 2.0 M3_L 8.0 MB1_L 8.0 M3_M 8 CF_SIDE 3.4}
+    } {
+        set plan [floorplan::plan [dict merge [csa_params] $changes]]
+        set channels {}
+        foreach track [dict get $plan tracks] {
+            lassign $track channel net
+            if {$net in {in out}} {dict lappend channels $net $channel}
+        }
+        puts "  $name: in in channel [dict get $channels in], out in channel [dict get $channels out]"
+        foreach channel [dict get $channels in] {
+            expect {$channel ni [dict get $channels out]} "$name: in and out share channel $channel"
+        }
+    }
+}

@@ -343,7 +343,8 @@ proc floorplan::spans_overlap {a0 a1 b0 b1} {
 
 # Place and route the CSA from a dict of sizes
 # Returns a dict: devices (name model w l nf gateside x y, gate centre),
-# cap (side x y, cell origin), shapes (layer x0 y0 x1 y1), labels (net layer
+# cap (side x y, cell origin), shapes (layer x0 y0 x1 y1), tracks (channel
+# net track x0 x1 y of every metal 2 track), labels (net layer
 # x0 y0 x1 y1), box (Magic's box), gds_box (with the GDS writer's hvi),
 # groups (the centroid report) and notes.
 proc floorplan::plan {sizes} {
@@ -679,6 +680,7 @@ proc floorplan::plan {sizes} {
     set cf_y $center($cfrow)
 
     # Draw stubs, vias and tracks
+    set tracks_drawn {}
     for {set c 0} {$c < $nchannels} {incr c} {
         lassign $channel_region($c) ckind cplace
         set pnet $power($ckind)
@@ -700,6 +702,7 @@ proc floorplan::plan {sizes} {
             set net [lindex [split $key ,] 1]
             lassign $span($key) x0 x1
             set yt [expr {$first_track($c) - $track_of($key) * $R(track_pitch)}]
+            lappend tracks_drawn [list $c $net $track_of($key) $x0 $x1 $yt]
             lappend shapes [rect m2 $x0 [expr {$yt - $R(track_half)}] $x1 [expr {$yt + $R(track_half)}]]
             if {[info exists ring_side($key)]} {
                 lappend shapes [centered via1 $ring_side($key) $yt $R(via1_half) $R(via1_half)]
@@ -822,7 +825,7 @@ proc floorplan::plan {sizes} {
     set gds_box [grow $box [list [expr {$outer_left - $margin}] [expr {$outer_bottom - $margin}] \
         [expr {$outer_right + $margin}] [expr {$outer_top + $margin}]]]
 
-    return [dict create devices $devices cap [list $cf_side $cf_x $cf_y] shapes $shapes \
+    return [dict create devices $devices cap [list $cf_side $cf_x $cf_y] shapes $shapes tracks $tracks_drawn \
         labels $labels box $box gds_box $gds_box notes $notes \
         groups [centroids $devices $centred] \
         rings [dict create pmos [list $left $ring_bottom(pmos) $right $ring_top(pmos)] \
