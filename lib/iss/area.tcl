@@ -26,8 +26,7 @@ proc iss::area::estimate {sizes} {
     lassign [dict get $plan gds_box] x0 y0 x1 y1
     set width [expr {($x1 - $x0) / 200.0}]
     set height [expr {($y1 - $y0) / 200.0}]
-    set planned($sizes) [dict create width $width height $height area [expr {$width * $height}] \
-        groups [dict get $plan groups]]
+    set planned($sizes) [dict create width $width height $height area [expr {$width * $height}]]
     return $planned($sizes)
 }
 
