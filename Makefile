@@ -19,9 +19,9 @@ TABLE_LENGTHS := 0.5 1 2 4 8
 TABLE_CORNERS := tt ss ff
 TABLE_TEMPS := -40 27 85
 
-.PHONY: all netlist benches layout tables fits finger plots cace rings test check signoff clean
+.PHONY: all netlist benches layout lef tables fits finger plots cace rings test check signoff clean
 
-all: netlist benches layout tables fits finger plots cace
+all: netlist benches layout lef tables fits finger plots cace
 
 # schematic netlist
 # A tcleval() that fails leaves "?" in place of its value and xschem goes
@@ -51,6 +51,14 @@ layout: $(BUILD)/layout/csa.gds
 $(BUILD)/layout/csa.gds: design/csa/layout.tcl design/csa/floorplan.tcl $(PARAMS)
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath design/csa/layout.tcl) < /dev/null
+	@test -s $@
+
+# LEF abstract, which the layout run writes beside the GDS
+lef: $(BUILD)/lef/csa.lef
+
+$(BUILD)/lef/csa.lef: $(BUILD)/layout/csa.gds
+	@mkdir -p $(@D)
+	cp $(<D)/csa.lef $@
 	@test -s $@
 
 # device tables, one ngspice run per corner and temperature

@@ -155,7 +155,7 @@ Review of the layout plan
      - The LEF takes Magic's box, while the GDS writer adds the hvi marker 0.165 um past it and the placer and signoff measure the GDS.
      - major
      - The floor plan holds the hvi margin as a fact beside the device outline, and its GDS box is Magic's box grown by it. The LEF comes with the compact floor plan.
-     - ``floorplan_box_meets_magic`` (the floor plan's Magic box and GDS box against Magic and KLayout at the committed sizes and three points at the grid's edges, and the 0.165 um margin) and ``floorplan_outlines_meet_generator`` in ``tests/test_floorplan.tcl``. The LEF test of the compact floor plan and signoff's lef check are open (``views:lef``).
+     - ``floorplan_box_meets_magic`` (the floor plan's Magic box and GDS box against Magic and KLayout at the committed sizes and three points at the grid's edges, and the 0.165 um margin) and ``floorplan_outlines_meet_generator`` in ``tests/test_floorplan.tcl``. ``lef_size_is_gds_box``, ``lef_pins_reach_their_edges``, ``lef_short_box_caught`` and ``lef_missing_or_garbled_fails`` in ``tests/test_lef.tcl`` (the LEF's SIZE and ORIGIN against the floor plan's GDS box and KLayout's, each pin on its label's metal at its edge, a LEF at Magic's own box or with its pins pulled in, a missing, garbled or cut LEF), and lef of ``signoff run`` on ``build/lef/csa.lef``.
 
 Changes from the first sizes
 ----------------------------

@@ -23,6 +23,7 @@ LAYERS = {
     "met4": (71, 20),
     "via4": (71, 44),
     "met5": (72, 20),
+    "capm": (89, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
 }
@@ -118,6 +119,10 @@ class Block:
             if region.is_empty() and name in NEEDED:
                 raise RuleError("layer %s (%d/%d) is absent from GDS %s" % (name, layer, datatype, gds))
             self.regions[name] = region.merged()
+
+        # A MIM's contact joins its top plate to metal 4 and never the
+        # metal 3 of its bottom plate, so cuts over capm are left out
+        self.regions["via3"] = self.regions["via3"] - self.regions["capm"]
 
         self.read_labels()
         self.find_gates()
@@ -285,10 +290,10 @@ def tie_failure(ring):
         return None
     if supply not in ring.nets:
         return "%s %s: tap not tied to %s (net %s)" % (ring.name, ring.kind, supply, net_text(ring.nets))
-    others = set(SUPPLY.values()) - {supply}
-    if ring.nets & others:
+    others = ring.nets - {supply}
+    if others:
         return "%s %s: tap tied to %s and also to %s" % (ring.name, ring.kind, supply,
-                                                       ",".join(sorted(ring.nets & others)))
+                                                       ",".join(sorted(others)))
     return None
 
 

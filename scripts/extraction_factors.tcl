@@ -22,7 +22,7 @@ if {[catch {
     # read the extracted figures and the coupling on in
     puts "reading $report/spec/values.csv and $report/netlists/csa.spice"
     set extracted [iss::rounds::extracted $report/spec/values.csv]
-    lassign [iss::rounds::coupling $report/netlists/csa.spice] coupling wiring
+    lassign [iss::rounds::coupling $report/netlists/csa.spice] coupling wiring reference_wiring
 
     # run the same benches on the schematic
     set text [iss::rounds::read_file $params]
@@ -37,7 +37,8 @@ if {[catch {
         dict set reference $name [$sizes eval [list set $name]]
     }
     iss::rounds::write_extraction $output [dict create blob [exec git hash-object $params] \
-        side [$sizes eval {set CF_SIDE}] coupling $coupling wiring $wiring corners $corners \
+        side [$sizes eval {set CF_SIDE}] coupling $coupling wiring $wiring \
+        reference_wiring $reference_wiring corners $corners \
         factors $factors nodes [dict get $simulated nodes] reference $reference]
 } message]} {
     puts stderr "extraction_factors: $message"

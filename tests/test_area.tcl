@@ -12,7 +12,7 @@ set firstBlock tests/cases/params_first_block.tcl
 proc area_variant {name changes {base design/csa/params.tcl}} {
     set text [read_text $base]
     foreach {size value} $changes {
-        set pattern "^set $size (?:\[-0-9.\]+|row|sink)(\[ \t\]*(;#\[^\n\]*)?)$"
+        set pattern "^set $size (?:\[-0-9.\]+|\[a-z\]+)(\[ \t\]*(;#\[^\n\]*)?)$"
         set count [regsub -line $pattern $text "set $size $value\\1" text]
         if {$count == 0 && $size ni {MB2_L MB6_L DN1_L}} {
             error "params.tcl has no literal line for $size"
@@ -72,7 +72,9 @@ case area_candidates_meet_magic {
         mc_none {MC_M 0} \
         sink_8_by_6 [concat [area_sink 8.0] {M3_M 6}] \
         m1_2um_12 {M1_L 2.0 M1_NF 12 M1_W 24.0} \
-        mc_in_sink {MC_PLACE sink MC_M 3 MC_W 2.0 MC_L 8.0} \
+        mc_in_leftover {MC_PLACE fill MC_M 3 MC_W 2.0 MC_L 8.0} \
+        mc_with_mim {MC_PLACE row MC_M 2 MC_W 5.0 MC_L 10.0 MC_MIM yes} \
+        sink_folded [concat [area_sink 4.0] {M3_M 6 MC_M 0 FP_FOLD yes FP_WIDTH 38 FP_ORDER size}] \
         m2_one_finger {M2_W 4.0 M2_NF 1} \
     ]
     set models {}
@@ -178,25 +180,40 @@ case area_estimate_is_fast {
     expect {$warm < 1000} "one estimate takes $warm us"
 }
 
-# MC_M = 0 leaves MC out of both views, and the sink placement draws its units
+# MC_M = 0 leaves MC and its MIMs out of both views, and units in the
+# leftover of the rows are drawn with a MIM on each
 case area_mc_follows_params {
     set nfet sky130_fd_pr__nfet_g5v0d10v5
+    set mim sky130_fd_pr__cap_mim_m3_1
+    set sizes [csa_params]
     set copy [project_copy area_mc_none]
     set_param $copy/design/csa/params.tcl MC_M 0
+    set_param $copy/design/csa/params.tcl MC_MIM yes
     exec make -C $copy netlist layout >@ stdout 2>@ stderr
-    set device [area_netlist_device $copy/build/netlist/csa.spice XMC]
-    expect {$device eq {}} "the netlist with MC_M 0 still has XMC $device"
-    set n [count_devices [layout_devices $copy/build/layout/csa.gds] $nfet 10.0 20.0]
-    expect {$n == 0} "the layout with MC_M 0 has $n MC units"
+    foreach name {XMC XCM} {
+        set device [area_netlist_device $copy/build/netlist/csa.spice $name]
+        expect {$device eq {}} "the netlist with MC_M 0 still has $name $device"
+    }
+    set devices [layout_devices $copy/build/layout/csa.gds]
+    set n [count_devices $devices $nfet [dict get $sizes MC_W] [dict get $sizes MC_L]]
+    set caps [llength [lsearch -all -index 0 $devices $mim]]
+    puts "  MC_M 0: $n MC units and [expr {$caps - 1}] MIMs beside CF in the layout"
+    expect {$n == 0 && $caps == 1} "the layout with MC_M 0 has $n MC units and $caps MIMs"
 
-    set copy [project_copy area_mc_sink]
-    foreach {name value} {MC_PLACE sink MC_M 4 MC_W 2.0 MC_L 8.0} {
+    set copy [project_copy area_mc_fill]
+    foreach {name value} {MC_PLACE fill MC_M 4 MC_W 2.0 MC_L 8.0 MC_MIM yes} {
         set_param $copy/design/csa/params.tcl $name $value
     }
     exec make -C $copy netlist layout >@ stdout 2>@ stderr
     set device [area_netlist_device $copy/build/netlist/csa.spice XMC]
     expect {$device ne {} && [dict get $device w] == 2.0 && [dict get $device l] == 8.0 && [dict get $device m] == 4} \
-        "XMC in the sink placement is $device"
-    set n [count_devices [layout_devices $copy/build/layout/csa.gds] $nfet 2.0 8.0]
-    expect {$n == 4} "the layout in the sink placement has $n units of 2/8"
+        "XMC in the leftover placement is $device"
+    set cap [area_netlist_device $copy/build/netlist/csa.spice XCM]
+    expect {$cap ne {} && [dict get $cap w] == 7.44 && [dict get $cap l] == 1.9 && [dict get $cap m] == 4} \
+        "XCM on the leftover units is $cap"
+    set devices [layout_devices $copy/build/layout/csa.gds]
+    set n [count_devices $devices $nfet 2.0 8.0]
+    set caps [count_devices $devices $mim 7.44 1.9]
+    puts "  MC_PLACE fill: $n units of 2/8 and $caps MIMs of 7.44 by 1.9 in the layout"
+    expect {$n == 4 && $caps == 4} "the layout in the leftover placement has $n units of 2/8 and $caps MIMs"
 }

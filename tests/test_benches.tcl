@@ -44,7 +44,7 @@ proc run_deck {deck {flags -n}} {
     set output [dict get $run output]
     set figures {}
     foreach line [split $output \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)} $line -> name value]
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(?:\s*$|\s+[A-Za-z_]+\s*=)} $line -> name value]
                 && [string is double -strict $value]} {
             dict set figures $name $value
         }

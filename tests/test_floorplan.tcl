@@ -26,14 +26,20 @@ proc floorplan_same_box {a b} {
     return 1
 }
 
-# The GDS box is the floor plan's at the committed sizes and at the grid's edges
+# The GDS box is the floor plan's at the committed sizes, at the grid's
+# edges and at the placement choices' extremes
 # Each point but today's puts one dimension at least at an extreme of the
-# sizing grid. The hvi margin is held by the GDS box, 0.165 um past Magic's.
+# sizing grid or of the placement choices. The pins reach the west, south
+# and north edges of the GDS box, and the east side keeps the hvi margin,
+# 0.165 um past Magic's box.
 case floorplan_box_meets_magic {
-    set least {M1_NF 2 M1_W 4.0 M1_L 0.5 M3_L 1.0 MB1_L 1.0 M3_M 3 M4_M 1 CF_SIDE 2.8 MC_M 0}
-    set most {M1_NF 16 M1_W 32.0 M1_L 2.0 M3_L 8.0 MB1_L 8.0 M3_M 8 M4_M 2 CF_SIDE 3.4 MC_M 2}
-    set mixed {M1_NF 16 M1_W 32.0 M1_L 0.5 M3_L 1.0 MB1_L 1.0 M3_M 8 M4_M 1 MC_PLACE sink MC_M 4 MC_W 2.0 MC_L 8.0}
-    foreach {name changes} [list today {} least $least most $most mixed $mixed] {
+    set least {M1_NF 2 M1_W 4.0 M1_L 0.5 M3_L 1.0 MB1_L 1.0 M3_M 4 M4_M 2 CF_SIDE 2.8 MC_M 0 FP_WIDTH 20 FP_ORDER flow}
+    set most {M1_NF 16 M1_W 32.0 M1_L 2.0 M3_L 8.0 MB1_L 8.0 M3_M 8 M4_M 2 CF_SIDE 3.4 MC_PLACE row MC_M 3
+        MC_W 10.0 MC_L 20.0 MC_MIM yes FP_WIDTH 90 FP_ORDER height}
+    set mixed {M1_NF 16 M1_W 32.0 M1_L 0.5 M3_L 1.0 MB1_L 1.0 M3_M 8 M4_M 2 MC_PLACE fill MC_M 4 MC_W 2.0 MC_L 8.0
+        MC_MIM yes FP_WIDTH 40 FP_ORDER size}
+    set folded {M3_L 4.0 MB1_L 4.0 M3_M 6 FP_WIDTH 38 FP_FOLD yes FP_ORDER size MC_M 0}
+    foreach {name changes} [list today {} least $least most $most mixed $mixed folded $folded] {
         set boxes [floorplan_drawn $name $changes]
         dict with boxes {}
         lassign $gds_box x0 y0 x1 y1
@@ -41,8 +47,14 @@ case floorplan_box_meets_magic {
         expect {[floorplan_same_box $plan_box $magic_box]} "$name: Magic's box $magic_box, the floor plan's $plan_box"
         expect {[floorplan_same_box $plan_gds $gds_box]} "$name: the GDS box $gds_box, the floor plan's $plan_gds"
         set margin [lmap g $gds_box m $magic_box {format %.3f [expr {abs($g - $m)}]}]
-        expect {$margin eq {0.165 0.165 0.165 0.165}} "$name: the GDS box is $margin past Magic's"
+        expect {$margin eq {0.000 0.000 0.165 0.000}} "$name: the GDS box is $margin past Magic's"
     }
+    set plan [floorplan::plan [csa_params [file join $::areaDir floorplan_folded params.tcl]]]
+    set rows [lsort -unique [lmap device [dict get $plan devices] {
+        expr {[dict get $device group] eq "MS" ? [dict get $device y] : [continue]}
+    }]]
+    puts "  folded: group MS stands in [llength $rows] rows"
+    expect {[llength $rows] == 3} "the folded choice draws MS in [llength $rows] rows"
 }
 
 # The outline facts at the least and largest W, L and finger count of the grid

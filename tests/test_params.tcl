@@ -36,7 +36,7 @@ proc netlist_device {netlist name} {
     error "$netlist has no device $name"
 }
 
-# Extract a GDS with Magic and return {model w l} for every MOS device
+# Extract a GDS with Magic and return {model w l} for every MOS device and MIM
 proc layout_devices {gds} {
     set work [file join [file dirname $gds] extract]
     file delete -force $work
@@ -55,7 +55,7 @@ proc layout_devices {gds} {
     exec sh -c "cd $work && magic -dnull -noconsole -rcfile $rc $script < /dev/null > magic.out 2>&1"
     set devices {}
     foreach line [split [read_text [file join $work csa.spice]] \n] {
-        if {![regexp {^[XM]\S* .* (sky130_fd_pr__[np]fet_g5v0d10v5) } $line -> model]} continue
+        if {![regexp {^[XMC]\S* .* (sky130_fd_pr__(?:[np]fet_g5v0d10v5|cap_mim_m3_1)) } $line -> model]} continue
         if {![regexp {\mw=([0-9.e+-]+)} $line -> w] || ![regexp {\ml=([0-9.e+-]+)} $line -> l]} {
             error "unparsed device line: $line"
         }

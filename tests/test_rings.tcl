@@ -159,6 +159,14 @@ case rings_nmos_ring_tie_cut {
     rings_expect_outer $run "tie cut"
 }
 
+case rings_nmos_ring_tied_to_a_signal {
+    lassign [rings_inputs] gds netlist
+    set run [rings_run [rings_plant nmos_ring_tied_to_ibias] $netlist]
+    rings_expect_failure $run {^ring \d+ p\+: tap tied to vss and also to ibias$} "tied to ibias"
+    rings_expect_only $run {{^ring \d+ p\+: tap tied to vss and also to ibias$}
+        {^outer ring p\+: tap tied to vss and also to ibias$}} "tied to ibias"
+}
+
 case rings_no_vss_label {
     lassign [rings_inputs] gds netlist
     set run [rings_run [rings_plant vss_label_removed] $netlist]

@@ -297,23 +297,29 @@ case rounds_committed_corrections_match_the_benches {
     expect {abs([lindex $worst 0]) < 0.005} "the committed corrections are not those of the committed pick's benches"
 }
 
-# Coupling of an extracted netlist: in to out apart from the rest of in's wiring
+# Coupling of an extracted netlist: in to out apart from the rest of in's
+# wiring, and the wiring on ibias
 case rounds_coupling_of_a_netlist {
     set folder [file join build tests rounds coupling]
     file mkdir $folder
     set netlist [file join $folder csa.spice]
-    write_text $netlist "* test case\nC1 in out 3e-16\nC2 out__label2xt1 in__label0xt1 2e-16\nC3 in vss 5e-15\nC4 out vss 9e-15\nC5 inx out 1e-15\n"
-    lassign [iss::rounds::coupling $netlist] coupling wiring
-    puts "  coupling [expr {$coupling * 1e15}] fF, wiring [expr {$wiring * 1e15}] fF, by hand 0.5 fF and 5 fF"
+    set ibias "C6 ibias vss 4e-14\nC7 vss ibias__label3xt1 2e-14\nC8 ibias ibias__label3xt1 1e-15\nC9 ibiasx vss 1e-15\n"
+    write_text $netlist "* test case\nC1 in out 3e-16\nC2 out__label2xt1 in__label0xt1 2e-16\nC3 in vss 5e-15\nC4 out vss 9e-15\nC5 inx out 1e-15\n$ibias"
+    lassign [iss::rounds::coupling $netlist] coupling wiring reference
+    puts "  coupling [expr {$coupling * 1e15}] fF, wiring [expr {$wiring * 1e15}] fF, ibias [expr {$reference * 1e15}] fF, by hand 0.5, 5 and 60 fF"
     expect {abs($coupling - 0.5e-15) < 1e-21 && abs($wiring - 5e-15) < 1e-21} "coupling $coupling and wiring $wiring"
+    expect {abs($reference - 60e-15) < 1e-21} "ibias wiring $reference"
 
-    # no capacitance between in and out, and no file, fail
-    write_text $netlist "* test case\nC3 in vss 5e-15\n"
+    # no capacitance between in and out or on ibias, and no file, fail
+    write_text $netlist "* test case\nC3 in vss 5e-15\n$ibias"
     expect {[catch {iss::rounds::coupling $netlist} message]} "a netlist without in-to-out capacitance was accepted"
     puts "  without coupling: $message"
+    write_text $netlist "* test case\nC1 in out 3e-16\nC8 ibias ibias__label3xt1 1e-15\n"
+    expect {[catch {iss::rounds::coupling $netlist} message]} "a netlist without wiring on ibias was accepted"
+    puts "  without ibias wiring: $message"
     expect {[catch {iss::rounds::coupling [file join $folder none.spice]} message]} "a missing netlist was accepted"
     puts "  missing: $message"
-    write_text $netlist "* test case\nC1 in out 3e-16\nC6 in out 0.3f\n"
+    write_text $netlist "* test case\nC1 in out 3e-16\nC6 in out 0.3f\n$ibias"
     expect {[catch {iss::rounds::coupling $netlist} message]} "a capacitor with a unit suffix was accepted"
     puts "  garbled: $message"
 }

@@ -144,54 +144,59 @@ N 160 30 160 60 {}
 C {lab_pin.sym} 160 60 0 1 {name=l53 sig_type=std_logic lab=vss}
 N 160 0 200 0 {}
 C {lab_pin.sym} 200 0 0 1 {name=l54 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 440 0 0 0 {name=CM W="tcleval($MCM_W)" L="tcleval($MCM_L)" MF="tcleval($MC_M)" model=cap_mim_m3_1 spiceprefix=X spice_ignore="tcleval([expr !$MC_M||![string equal $MC_MIM yes]])"}
+N 440 -30 440 -60 {}
+C {lab_pin.sym} 440 -60 0 1 {name=l55 sig_type=std_logic lab=vss}
+N 440 30 440 60 {}
+C {lab_pin.sym} 440 60 0 1 {name=l56 sig_type=std_logic lab=ibias}
 P 4 5 2120 -1000 3360 -1000 3360 -560 2120 -560 2120 -1000 {dash=5}
 T {replica and reset} 2130 -990 0 0 0.5 0.5 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2260 -780 0 0 {name=MIR W="tcleval($MIR_W)" L="tcleval($MIR_L)" model=pfet_g5v0d10v5 spiceprefix=X}
 N 2240 -780 2200 -780 {}
-C {lab_pin.sym} 2200 -780 0 0 {name=l55 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 2200 -780 0 0 {name=l57 sig_type=std_logic lab=vrep}
 N 2280 -810 2280 -840 {}
-C {lab_pin.sym} 2280 -840 0 1 {name=l56 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2280 -840 0 1 {name=l58 sig_type=std_logic lab=vdd}
 N 2280 -750 2280 -720 {}
-C {lab_pin.sym} 2280 -720 0 1 {name=l57 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 2280 -720 0 1 {name=l59 sig_type=std_logic lab=vrep}
 N 2280 -780 2320 -780 {}
-C {lab_pin.sym} 2320 -780 0 1 {name=l58 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2320 -780 0 1 {name=l60 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2560 -780 0 0 {name=MB8 W="tcleval($MB8_W)" L="tcleval($MB8_L)" model=nfet_g5v0d10v5 spiceprefix=X}
 N 2540 -780 2500 -780 {}
-C {lab_pin.sym} 2500 -780 0 0 {name=l59 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 2500 -780 0 0 {name=l61 sig_type=std_logic lab=ibias}
 N 2580 -810 2580 -840 {}
-C {lab_pin.sym} 2580 -840 0 1 {name=l60 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 2580 -840 0 1 {name=l62 sig_type=std_logic lab=vrep}
 N 2580 -750 2580 -720 {}
-C {lab_pin.sym} 2580 -720 0 1 {name=l61 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2580 -720 0 1 {name=l63 sig_type=std_logic lab=vss}
 N 2580 -780 2620 -780 {}
-C {lab_pin.sym} 2620 -780 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2620 -780 0 1 {name=l64 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2860 -780 0 0 {name=MFR W="tcleval($MFR_W)" L="tcleval($MFR_L)" model=pfet_g5v0d10v5 spiceprefix=X}
 N 2840 -780 2800 -780 {}
-C {lab_pin.sym} 2800 -780 0 0 {name=l63 sig_type=std_logic lab=vgf}
+C {lab_pin.sym} 2800 -780 0 0 {name=l65 sig_type=std_logic lab=vgf}
 N 2880 -810 2880 -840 {}
-C {lab_pin.sym} 2880 -840 0 1 {name=l64 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 2880 -840 0 1 {name=l66 sig_type=std_logic lab=vrep}
 N 2880 -750 2880 -720 {}
-C {lab_pin.sym} 2880 -720 0 1 {name=l65 sig_type=std_logic lab=vgf}
+C {lab_pin.sym} 2880 -720 0 1 {name=l67 sig_type=std_logic lab=vgf}
 N 2880 -780 2920 -780 {}
-C {lab_pin.sym} 2920 -780 0 1 {name=l66 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2920 -780 0 1 {name=l68 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3160 -780 0 0 {name=MF W="tcleval($MF_W)" L="tcleval($MF_L)" model=pfet_g5v0d10v5 spiceprefix=X}
 N 3140 -780 3100 -780 {}
-C {lab_pin.sym} 3100 -780 0 0 {name=l67 sig_type=std_logic lab=vgf}
+C {lab_pin.sym} 3100 -780 0 0 {name=l69 sig_type=std_logic lab=vgf}
 N 3180 -810 3180 -840 {}
-C {lab_pin.sym} 3180 -840 0 1 {name=l68 sig_type=std_logic lab=in}
+C {lab_pin.sym} 3180 -840 0 1 {name=l70 sig_type=std_logic lab=in}
 N 3180 -750 3180 -720 {}
-C {lab_pin.sym} 3180 -720 0 1 {name=l69 sig_type=std_logic lab=out}
+C {lab_pin.sym} 3180 -720 0 1 {name=l71 sig_type=std_logic lab=out}
 N 3180 -780 3220 -780 {}
-C {lab_pin.sym} 3220 -780 0 1 {name=l70 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3220 -780 0 1 {name=l72 sig_type=std_logic lab=vdd}
 P 4 5 2240 -500 3360 -500 3360 740 2240 740 2240 -500 {dash=5}
 T {divider} 2250 -490 0 0 0.5 0.5 {}
 N 2380 -350 2380 -380 {}
-C {lab_pin.sym} 2380 -380 0 1 {name=l71 sig_type=std_logic lab=vd1}
+C {lab_pin.sym} 2380 -380 0 1 {name=l73 sig_type=std_logic lab=vd1}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2360 -320 0 0 {name=MD1A W="tcleval($DN1_W)" L="tcleval($DN1_L)" model=nfet_g5v0d10v5 spiceprefix=X}
 N 2340 -320 2320 -320 {}
 N 2380 -320 2410 -320 {}
 N 2380 -290 2380 -270 {}
 N 2380 -270 2380 -250 {}
-C {lab_wire.sym} 2380 -270 0 0 {name=l72 sig_type=std_logic lab=d1a}
+C {lab_wire.sym} 2380 -270 0 0 {name=l74 sig_type=std_logic lab=d1a}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2360 -220 0 0 {name=MD1B W="tcleval($DN1_W)" L="tcleval($DN1_L)" model=nfet_g5v0d10v5 spiceprefix=X}
 N 2340 -220 2320 -220 {}
 N 2380 -220 2410 -220 {}
@@ -199,7 +204,7 @@ N 2320 -320 2320 -220 {}
 N 2410 -320 2410 -220 {}
 N 2380 -190 2380 -170 {}
 N 2380 -170 2380 -150 {}
-C {lab_wire.sym} 2380 -170 0 0 {name=l73 sig_type=std_logic lab=d1b}
+C {lab_wire.sym} 2380 -170 0 0 {name=l75 sig_type=std_logic lab=d1b}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2360 -120 0 0 {name=MD1C W="tcleval($DN1_W)" L="tcleval($DN1_L)" model=nfet_g5v0d10v5 spiceprefix=X}
 N 2340 -120 2320 -120 {}
 N 2380 -120 2410 -120 {}
@@ -207,7 +212,7 @@ N 2320 -220 2320 -120 {}
 N 2410 -220 2410 -120 {}
 N 2380 -90 2380 -70 {}
 N 2380 -70 2380 -50 {}
-C {lab_wire.sym} 2380 -70 0 0 {name=l74 sig_type=std_logic lab=d1c}
+C {lab_wire.sym} 2380 -70 0 0 {name=l76 sig_type=std_logic lab=d1c}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2360 -20 0 0 {name=MD1D W="tcleval($DN1_W)" L="tcleval($DN1_L)" model=nfet_g5v0d10v5 spiceprefix=X}
 N 2340 -20 2320 -20 {}
 N 2380 -20 2410 -20 {}
@@ -215,7 +220,7 @@ N 2320 -120 2320 -20 {}
 N 2410 -120 2410 -20 {}
 N 2380 10 2380 30 {}
 N 2380 30 2380 50 {}
-C {lab_wire.sym} 2380 30 0 0 {name=l75 sig_type=std_logic lab=d1d}
+C {lab_wire.sym} 2380 30 0 0 {name=l77 sig_type=std_logic lab=d1d}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2360 80 0 0 {name=MD1E W="tcleval($DN1_W)" L="tcleval($DN1_L)" model=nfet_g5v0d10v5 spiceprefix=X}
 N 2340 80 2320 80 {}
 N 2380 80 2410 80 {}
@@ -223,7 +228,7 @@ N 2320 -20 2320 80 {}
 N 2410 -20 2410 80 {}
 N 2380 110 2380 130 {}
 N 2380 130 2380 150 {}
-C {lab_wire.sym} 2380 130 0 0 {name=l76 sig_type=std_logic lab=d1e}
+C {lab_wire.sym} 2380 130 0 0 {name=l78 sig_type=std_logic lab=d1e}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2360 180 0 0 {name=MD1F W="tcleval($DN1_W)" L="tcleval($DN1_L)" model=nfet_g5v0d10v5 spiceprefix=X}
 N 2340 180 2320 180 {}
 N 2380 180 2410 180 {}
@@ -231,7 +236,7 @@ N 2320 80 2320 180 {}
 N 2410 80 2410 180 {}
 N 2380 210 2380 230 {}
 N 2380 230 2380 250 {}
-C {lab_wire.sym} 2380 230 0 0 {name=l77 sig_type=std_logic lab=d1f}
+C {lab_wire.sym} 2380 230 0 0 {name=l79 sig_type=std_logic lab=d1f}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2360 280 0 0 {name=MD1G W="tcleval($DN1_W)" L="tcleval($DN1_L)" model=nfet_g5v0d10v5 spiceprefix=X}
 N 2340 280 2320 280 {}
 N 2380 280 2410 280 {}
@@ -239,7 +244,7 @@ N 2320 180 2320 280 {}
 N 2410 180 2410 280 {}
 N 2380 310 2380 330 {}
 N 2380 330 2380 350 {}
-C {lab_wire.sym} 2380 330 0 0 {name=l78 sig_type=std_logic lab=d1g}
+C {lab_wire.sym} 2380 330 0 0 {name=l80 sig_type=std_logic lab=d1g}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2360 380 0 0 {name=MD1H W="tcleval($DN1_W)" L="tcleval($DN1_L)" model=nfet_g5v0d10v5 spiceprefix=X}
 N 2340 380 2320 380 {}
 N 2380 380 2410 380 {}
@@ -247,7 +252,7 @@ N 2320 280 2320 380 {}
 N 2410 280 2410 380 {}
 N 2380 410 2380 430 {}
 N 2380 430 2380 450 {}
-C {lab_wire.sym} 2380 430 0 0 {name=l79 sig_type=std_logic lab=d1h}
+C {lab_wire.sym} 2380 430 0 0 {name=l81 sig_type=std_logic lab=d1h}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2360 480 0 0 {name=MD1I W="tcleval($DN1_W)" L="tcleval($DN1_L)" model=nfet_g5v0d10v5 spiceprefix=X}
 N 2340 480 2320 480 {}
 N 2380 480 2410 480 {}
@@ -255,44 +260,44 @@ N 2320 380 2320 480 {}
 N 2410 380 2410 480 {}
 N 2380 510 2380 530 {}
 N 2380 530 2380 550 {}
-C {lab_wire.sym} 2380 530 0 0 {name=l80 sig_type=std_logic lab=d1i}
+C {lab_wire.sym} 2380 530 0 0 {name=l82 sig_type=std_logic lab=d1i}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2360 580 0 0 {name=MD1J W="tcleval($DN1_W)" L="tcleval($DN1_L)" model=nfet_g5v0d10v5 spiceprefix=X}
 N 2340 580 2320 580 {}
 N 2380 580 2410 580 {}
 N 2320 480 2320 580 {}
 N 2410 480 2410 580 {}
 N 2380 610 2380 640 {}
-C {lab_pin.sym} 2380 640 0 1 {name=l81 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2380 640 0 1 {name=l83 sig_type=std_logic lab=vss}
 N 2320 -320 2300 -320 {}
-C {lab_pin.sym} 2300 -320 0 0 {name=l82 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 2300 -320 0 0 {name=l84 sig_type=std_logic lab=ibias}
 N 2410 -320 2430 -320 {}
-C {lab_pin.sym} 2430 -320 0 1 {name=l83 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2430 -320 0 1 {name=l85 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2640 -320 0 0 {name=MD2 W="tcleval($DP_W)" L="tcleval($DP_L)" mult=10 model=pfet_g5v0d10v5 spiceprefix=X}
 N 2620 -320 2580 -320 {}
-C {lab_pin.sym} 2580 -320 0 0 {name=l84 sig_type=std_logic lab=vd1}
+C {lab_pin.sym} 2580 -320 0 0 {name=l86 sig_type=std_logic lab=vd1}
 N 2660 -350 2660 -380 {}
-C {lab_pin.sym} 2660 -380 0 1 {name=l85 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2660 -380 0 1 {name=l87 sig_type=std_logic lab=vdd}
 N 2660 -290 2660 -260 {}
-C {lab_pin.sym} 2660 -260 0 1 {name=l86 sig_type=std_logic lab=vd1}
+C {lab_pin.sym} 2660 -260 0 1 {name=l88 sig_type=std_logic lab=vd1}
 N 2660 -320 2700 -320 {}
-C {lab_pin.sym} 2700 -320 0 1 {name=l87 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2700 -320 0 1 {name=l89 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2640 -80 0 0 {name=MD4 W="tcleval($DN_W)" L="tcleval($DN_L)" model=nfet_g5v0d10v5 spiceprefix=X}
 N 2620 -80 2580 -80 {}
-C {lab_pin.sym} 2580 -80 0 0 {name=l88 sig_type=std_logic lab=vd3}
+C {lab_pin.sym} 2580 -80 0 0 {name=l90 sig_type=std_logic lab=vd3}
 N 2660 -110 2660 -140 {}
-C {lab_pin.sym} 2660 -140 0 1 {name=l89 sig_type=std_logic lab=vd3}
+C {lab_pin.sym} 2660 -140 0 1 {name=l91 sig_type=std_logic lab=vd3}
 N 2660 -50 2660 -20 {}
-C {lab_pin.sym} 2660 -20 0 1 {name=l90 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2660 -20 0 1 {name=l92 sig_type=std_logic lab=vss}
 N 2660 -80 2700 -80 {}
-C {lab_pin.sym} 2700 -80 0 1 {name=l91 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2700 -80 0 1 {name=l93 sig_type=std_logic lab=vss}
 N 2940 -350 2940 -380 {}
-C {lab_pin.sym} 2940 -380 0 1 {name=l92 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2940 -380 0 1 {name=l94 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2920 -320 0 0 {name=MD3A W="tcleval($DP_W)" L="tcleval($DP_L)" model=pfet_g5v0d10v5 spiceprefix=X}
 N 2900 -320 2880 -320 {}
 N 2940 -320 2970 -320 {}
 N 2940 -290 2940 -270 {}
 N 2940 -270 2940 -250 {}
-C {lab_wire.sym} 2940 -270 0 0 {name=l93 sig_type=std_logic lab=d3a}
+C {lab_wire.sym} 2940 -270 0 0 {name=l95 sig_type=std_logic lab=d3a}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2920 -220 0 0 {name=MD3B W="tcleval($DP_W)" L="tcleval($DP_L)" model=pfet_g5v0d10v5 spiceprefix=X}
 N 2900 -220 2880 -220 {}
 N 2940 -220 2970 -220 {}
@@ -300,7 +305,7 @@ N 2880 -320 2880 -220 {}
 N 2970 -320 2970 -220 {}
 N 2940 -190 2940 -170 {}
 N 2940 -170 2940 -150 {}
-C {lab_wire.sym} 2940 -170 0 0 {name=l94 sig_type=std_logic lab=d3b}
+C {lab_wire.sym} 2940 -170 0 0 {name=l96 sig_type=std_logic lab=d3b}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2920 -120 0 0 {name=MD3C W="tcleval($DP_W)" L="tcleval($DP_L)" model=pfet_g5v0d10v5 spiceprefix=X}
 N 2900 -120 2880 -120 {}
 N 2940 -120 2970 -120 {}
@@ -308,7 +313,7 @@ N 2880 -220 2880 -120 {}
 N 2970 -220 2970 -120 {}
 N 2940 -90 2940 -70 {}
 N 2940 -70 2940 -50 {}
-C {lab_wire.sym} 2940 -70 0 0 {name=l95 sig_type=std_logic lab=d3c}
+C {lab_wire.sym} 2940 -70 0 0 {name=l97 sig_type=std_logic lab=d3c}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2920 -20 0 0 {name=MD3D W="tcleval($DP_W)" L="tcleval($DP_L)" model=pfet_g5v0d10v5 spiceprefix=X}
 N 2900 -20 2880 -20 {}
 N 2940 -20 2970 -20 {}
@@ -316,7 +321,7 @@ N 2880 -120 2880 -20 {}
 N 2970 -120 2970 -20 {}
 N 2940 10 2940 30 {}
 N 2940 30 2940 50 {}
-C {lab_wire.sym} 2940 30 0 0 {name=l96 sig_type=std_logic lab=d3d}
+C {lab_wire.sym} 2940 30 0 0 {name=l98 sig_type=std_logic lab=d3d}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2920 80 0 0 {name=MD3E W="tcleval($DP_W)" L="tcleval($DP_L)" model=pfet_g5v0d10v5 spiceprefix=X}
 N 2900 80 2880 80 {}
 N 2940 80 2970 80 {}
@@ -324,7 +329,7 @@ N 2880 -20 2880 80 {}
 N 2970 -20 2970 80 {}
 N 2940 110 2940 130 {}
 N 2940 130 2940 150 {}
-C {lab_wire.sym} 2940 130 0 0 {name=l97 sig_type=std_logic lab=d3e}
+C {lab_wire.sym} 2940 130 0 0 {name=l99 sig_type=std_logic lab=d3e}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2920 180 0 0 {name=MD3F W="tcleval($DP_W)" L="tcleval($DP_L)" model=pfet_g5v0d10v5 spiceprefix=X}
 N 2900 180 2880 180 {}
 N 2940 180 2970 180 {}
@@ -332,7 +337,7 @@ N 2880 80 2880 180 {}
 N 2970 80 2970 180 {}
 N 2940 210 2940 230 {}
 N 2940 230 2940 250 {}
-C {lab_wire.sym} 2940 230 0 0 {name=l98 sig_type=std_logic lab=d3f}
+C {lab_wire.sym} 2940 230 0 0 {name=l100 sig_type=std_logic lab=d3f}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2920 280 0 0 {name=MD3G W="tcleval($DP_W)" L="tcleval($DP_L)" model=pfet_g5v0d10v5 spiceprefix=X}
 N 2900 280 2880 280 {}
 N 2940 280 2970 280 {}
@@ -340,7 +345,7 @@ N 2880 180 2880 280 {}
 N 2970 180 2970 280 {}
 N 2940 310 2940 330 {}
 N 2940 330 2940 350 {}
-C {lab_wire.sym} 2940 330 0 0 {name=l99 sig_type=std_logic lab=d3g}
+C {lab_wire.sym} 2940 330 0 0 {name=l101 sig_type=std_logic lab=d3g}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2920 380 0 0 {name=MD3H W="tcleval($DP_W)" L="tcleval($DP_L)" model=pfet_g5v0d10v5 spiceprefix=X}
 N 2900 380 2880 380 {}
 N 2940 380 2970 380 {}
@@ -348,7 +353,7 @@ N 2880 280 2880 380 {}
 N 2970 280 2970 380 {}
 N 2940 410 2940 430 {}
 N 2940 430 2940 450 {}
-C {lab_wire.sym} 2940 430 0 0 {name=l100 sig_type=std_logic lab=d3h}
+C {lab_wire.sym} 2940 430 0 0 {name=l102 sig_type=std_logic lab=d3h}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2920 480 0 0 {name=MD3I W="tcleval($DP_W)" L="tcleval($DP_L)" model=pfet_g5v0d10v5 spiceprefix=X}
 N 2900 480 2880 480 {}
 N 2940 480 2970 480 {}
@@ -356,26 +361,26 @@ N 2880 380 2880 480 {}
 N 2970 380 2970 480 {}
 N 2940 510 2940 530 {}
 N 2940 530 2940 550 {}
-C {lab_wire.sym} 2940 530 0 0 {name=l101 sig_type=std_logic lab=d3i}
+C {lab_wire.sym} 2940 530 0 0 {name=l103 sig_type=std_logic lab=d3i}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2920 580 0 0 {name=MD3J W="tcleval($DP_W)" L="tcleval($DP_L)" model=pfet_g5v0d10v5 spiceprefix=X}
 N 2900 580 2880 580 {}
 N 2940 580 2970 580 {}
 N 2880 480 2880 580 {}
 N 2970 480 2970 580 {}
 N 2940 610 2940 640 {}
-C {lab_pin.sym} 2940 640 0 1 {name=l102 sig_type=std_logic lab=vd3}
+C {lab_pin.sym} 2940 640 0 1 {name=l104 sig_type=std_logic lab=vd3}
 N 2880 -320 2860 -320 {}
-C {lab_pin.sym} 2860 -320 0 0 {name=l103 sig_type=std_logic lab=vd1}
+C {lab_pin.sym} 2860 -320 0 0 {name=l105 sig_type=std_logic lab=vd1}
 N 2970 -320 2990 -320 {}
-C {lab_pin.sym} 2990 -320 0 1 {name=l104 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2990 -320 0 1 {name=l106 sig_type=std_logic lab=vdd}
 N 3220 -350 3220 -380 {}
-C {lab_pin.sym} 3220 -380 0 1 {name=l105 sig_type=std_logic lab=vgf}
+C {lab_pin.sym} 3220 -380 0 1 {name=l107 sig_type=std_logic lab=vgf}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 -320 0 0 {name=MD5A W="tcleval($DN_W)" L="tcleval($DN_L)" model=nfet_g5v0d10v5 spiceprefix=X}
 N 3180 -320 3160 -320 {}
 N 3220 -320 3250 -320 {}
 N 3220 -290 3220 -270 {}
 N 3220 -270 3220 -250 {}
-C {lab_wire.sym} 3220 -270 0 0 {name=l106 sig_type=std_logic lab=d5a}
+C {lab_wire.sym} 3220 -270 0 0 {name=l108 sig_type=std_logic lab=d5a}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 -220 0 0 {name=MD5B W="tcleval($DN_W)" L="tcleval($DN_L)" model=nfet_g5v0d10v5 spiceprefix=X}
 N 3180 -220 3160 -220 {}
 N 3220 -220 3250 -220 {}
@@ -383,7 +388,7 @@ N 3160 -320 3160 -220 {}
 N 3250 -320 3250 -220 {}
 N 3220 -190 3220 -170 {}
 N 3220 -170 3220 -150 {}
-C {lab_wire.sym} 3220 -170 0 0 {name=l107 sig_type=std_logic lab=d5b}
+C {lab_wire.sym} 3220 -170 0 0 {name=l109 sig_type=std_logic lab=d5b}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 -120 0 0 {name=MD5C W="tcleval($DN_W)" L="tcleval($DN_L)" model=nfet_g5v0d10v5 spiceprefix=X}
 N 3180 -120 3160 -120 {}
 N 3220 -120 3250 -120 {}
@@ -391,7 +396,7 @@ N 3160 -220 3160 -120 {}
 N 3250 -220 3250 -120 {}
 N 3220 -90 3220 -70 {}
 N 3220 -70 3220 -50 {}
-C {lab_wire.sym} 3220 -70 0 0 {name=l108 sig_type=std_logic lab=d5c}
+C {lab_wire.sym} 3220 -70 0 0 {name=l110 sig_type=std_logic lab=d5c}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 -20 0 0 {name=MD5D W="tcleval($DN_W)" L="tcleval($DN_L)" model=nfet_g5v0d10v5 spiceprefix=X}
 N 3180 -20 3160 -20 {}
 N 3220 -20 3250 -20 {}
@@ -399,7 +404,7 @@ N 3160 -120 3160 -20 {}
 N 3250 -120 3250 -20 {}
 N 3220 10 3220 30 {}
 N 3220 30 3220 50 {}
-C {lab_wire.sym} 3220 30 0 0 {name=l109 sig_type=std_logic lab=d5d}
+C {lab_wire.sym} 3220 30 0 0 {name=l111 sig_type=std_logic lab=d5d}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 80 0 0 {name=MD5E W="tcleval($DN_W)" L="tcleval($DN_L)" model=nfet_g5v0d10v5 spiceprefix=X}
 N 3180 80 3160 80 {}
 N 3220 80 3250 80 {}
@@ -407,7 +412,7 @@ N 3160 -20 3160 80 {}
 N 3250 -20 3250 80 {}
 N 3220 110 3220 130 {}
 N 3220 130 3220 150 {}
-C {lab_wire.sym} 3220 130 0 0 {name=l110 sig_type=std_logic lab=d5e}
+C {lab_wire.sym} 3220 130 0 0 {name=l112 sig_type=std_logic lab=d5e}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 180 0 0 {name=MD5F W="tcleval($DN_W)" L="tcleval($DN_L)" model=nfet_g5v0d10v5 spiceprefix=X}
 N 3180 180 3160 180 {}
 N 3220 180 3250 180 {}
@@ -415,7 +420,7 @@ N 3160 80 3160 180 {}
 N 3250 80 3250 180 {}
 N 3220 210 3220 230 {}
 N 3220 230 3220 250 {}
-C {lab_wire.sym} 3220 230 0 0 {name=l111 sig_type=std_logic lab=d5f}
+C {lab_wire.sym} 3220 230 0 0 {name=l113 sig_type=std_logic lab=d5f}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 280 0 0 {name=MD5G W="tcleval($DN_W)" L="tcleval($DN_L)" model=nfet_g5v0d10v5 spiceprefix=X}
 N 3180 280 3160 280 {}
 N 3220 280 3250 280 {}
@@ -423,7 +428,7 @@ N 3160 180 3160 280 {}
 N 3250 180 3250 280 {}
 N 3220 310 3220 330 {}
 N 3220 330 3220 350 {}
-C {lab_wire.sym} 3220 330 0 0 {name=l112 sig_type=std_logic lab=d5g}
+C {lab_wire.sym} 3220 330 0 0 {name=l114 sig_type=std_logic lab=d5g}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 380 0 0 {name=MD5H W="tcleval($DN_W)" L="tcleval($DN_L)" model=nfet_g5v0d10v5 spiceprefix=X}
 N 3180 380 3160 380 {}
 N 3220 380 3250 380 {}
@@ -431,7 +436,7 @@ N 3160 280 3160 380 {}
 N 3250 280 3250 380 {}
 N 3220 410 3220 430 {}
 N 3220 430 3220 450 {}
-C {lab_wire.sym} 3220 430 0 0 {name=l113 sig_type=std_logic lab=d5h}
+C {lab_wire.sym} 3220 430 0 0 {name=l115 sig_type=std_logic lab=d5h}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 480 0 0 {name=MD5I W="tcleval($DN_W)" L="tcleval($DN_L)" model=nfet_g5v0d10v5 spiceprefix=X}
 N 3180 480 3160 480 {}
 N 3220 480 3250 480 {}
@@ -439,15 +444,15 @@ N 3160 380 3160 480 {}
 N 3250 380 3250 480 {}
 N 3220 510 3220 530 {}
 N 3220 530 3220 550 {}
-C {lab_wire.sym} 3220 530 0 0 {name=l114 sig_type=std_logic lab=d5i}
+C {lab_wire.sym} 3220 530 0 0 {name=l116 sig_type=std_logic lab=d5i}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3200 580 0 0 {name=MD5J W="tcleval($DN_W)" L="tcleval($DN_L)" model=nfet_g5v0d10v5 spiceprefix=X}
 N 3180 580 3160 580 {}
 N 3220 580 3250 580 {}
 N 3160 480 3160 580 {}
 N 3250 480 3250 580 {}
 N 3220 610 3220 640 {}
-C {lab_pin.sym} 3220 640 0 1 {name=l115 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3220 640 0 1 {name=l117 sig_type=std_logic lab=vss}
 N 3160 -320 3140 -320 {}
-C {lab_pin.sym} 3140 -320 0 0 {name=l116 sig_type=std_logic lab=vd3}
+C {lab_pin.sym} 3140 -320 0 0 {name=l118 sig_type=std_logic lab=vd3}
 N 3250 -320 3270 -320 {}
-C {lab_pin.sym} 3270 -320 0 1 {name=l117 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 3270 -320 0 1 {name=l119 sig_type=std_logic lab=vss}

@@ -166,6 +166,15 @@ mos p MB7 1940 -280 vcp vcp vdd vdd [sizes MB7]
 # leaves MC out and params.tcl stays the only store of its size
 mos n MC 140 0 vss ibias vss vss "[sizes MC {mult M}] spice_ignore=\"tcleval(\[expr !\$MC_M\])\""
 
+# MIMs stacked on the units of MC, top plate on vss, left out unless MC_MIM is yes
+emit "C {sky130_fd_pr/cap_mim_m3_1.sym} 440 0 0 0 {name=CM W=\"tcleval(\$MCM_W)\" L=\"tcleval(\$MCM_L)\"\
+MF=\"tcleval(\$MC_M)\" model=cap_mim_m3_1 spiceprefix=X\
+spice_ignore=\"tcleval(\[expr !\$MC_M||!\[string equal \$MC_MIM yes\]\])\"}"
+wire 440 -30 440 -60
+label 440 -60 vss
+wire 440 30 440 60
+label 440 60 ibias
+
 # replica and reset
 frame 2120 -1000 3360 -560 "replica and reset"
 mos p MIR 2260 -780 vrep vrep vdd vdd [sizes MIR]

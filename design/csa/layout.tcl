@@ -145,6 +145,25 @@ if {[catch {
         error "Magic's box $box is not the floor plan's [dict get $plan box]"
     }
     gds write csa
+
+    # set the port directions and uses
+    foreach {name class use} {in input signal ibias input signal out output signal
+            vdd inout power vss inout ground} {
+        port $name class $class
+        port $name use $use
+    }
+
+    # write the abstract on the GDS box
+    # FIXED_BBOX must follow gds write, because the GDS writer would draw it
+    # as a prBoundary shape. Its values take the i suffix, since bare numbers
+    # are read in the snap units of the moment.
+    property FIXED_BBOX [join [lmap value [dict get $plan gds_box] {string cat $value i}]]
+    file delete -force csa.lef
+    lef write csa.lef -hide
+    if {![file isfile csa.lef] || [file size csa.lef] == 0} {
+        error "Magic wrote no csa.lef"
+    }
+
     lassign $box x0 y0 x1 y1
     puts [format "csa bbox_um = %.3f %.3f %.3f %.3f" [expr {$x0 / 200.0}] [expr {$y0 / 200.0}] \
         [expr {$x1 / 200.0}] [expr {$y1 / 200.0}]]

@@ -12,10 +12,13 @@ namespace eval iss::area {
 
     variable planned
     array set planned {}
+    variable placed
+    array set placed {}
 }
 source $iss::area::floorplan
 
-# Estimate the GDS box of the layout from a dict of sizes: width, height and area in um
+# Estimate the GDS box of the layout from a dict of sizes, placement
+# choices included: width, height and area in um
 proc iss::area::estimate {sizes} {
     variable planned
     if {[info exists planned($sizes)]} {return $planned($sizes)}
@@ -28,6 +31,40 @@ proc iss::area::estimate {sizes} {
     set height [expr {($y1 - $y0) / 200.0}]
     set planned($sizes) [dict create width $width height $height area [expr {$width * $height}]]
     return $planned($sizes)
+}
+
+# Place a dict of sizes with every placement choice of the floor plan, or
+# with the CHOICES given, and keep the least box: width, height, area and
+# the choice (FP_WIDTH, FP_FOLD and FP_ORDER). A choice that the floor plan
+# cannot route is passed over, and the first of equal boxes wins.
+proc iss::area::place {sizes {choices {}}} {
+    variable placed
+    set key [dict remove $sizes FP_WIDTH FP_FOLD FP_ORDER]
+    if {![llength $choices] && [info exists placed($key)]} {return $placed($key)}
+    if {[array size placed] > 4000} {array unset placed}
+    if {![llength $choices] && [catch {floorplan::choices $key} choices]} {
+        iss::fail "the floor plan failed: $choices"
+    }
+    set best {}
+    set failures {}
+    foreach choice $choices {
+        if {[catch {floorplan::plan [dict merge $key $choice]} plan]} {
+            lappend failures "[dict values $choice]: $plan"
+            continue
+        }
+        lassign [dict get $plan gds_box] x0 y0 x1 y1
+        set width [expr {($x1 - $x0) / 200.0}]
+        set height [expr {($y1 - $y0) / 200.0}]
+        set area [expr {$width * $height}]
+        if {![llength $best] || $area < [dict get $best area]} {
+            set best [dict create width $width height $height area $area choice $choice]
+        }
+    }
+    if {![llength $best]} {
+        iss::fail "no placement choice of the floor plan routes: [join $failures {; }]"
+    }
+    if {[llength [info level 0]] == 2} {set placed($key) $best}
+    return $best
 }
 
 # Tell whether a modelled area meets a drawn one within the tolerance

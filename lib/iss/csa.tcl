@@ -273,10 +273,24 @@ proc iss::csa::predict {context sizes cd tp} {
     set gain [expr {(1.0 - [deficit $tau $decay]) / $cf * 1e-12}]
 
     # reference filter at ibias
+    # MB8 and the MD1 chain (as one long device) share MB1's gate voltage and
+    # saturate, so they take MB1's gate capacitance per area, not the full
+    # oxide. MC has no drain-source voltage, and its whole channel sits at the
+    # inversion of MB1's source end, where C/Cox = 1 - 1/(n (1 + 2q)) by EKV.
+    set nfetFit [dict get $nfet fit]
+    set overlap [expr {2.0 * [dict get $nfetFit c_ov]}]
+    set perArea [expr {([dict get $b1 cg] - $overlap * $MB1_W) / ($MB1_W * $MB1_L)}]
+    set inversionCharge [expr {sqrt([dict get $b1 ic] + 0.25) - 0.5}]
+    set slopeFactor [dict get [iss::enc::length_entry $nfetFit $MB1_L] n]
+    set channelPerArea [expr {(1.0 - 1.0 / ($slopeFactor * (1.0 + 2.0 * $inversionCharge))) * [dict get $nfetFit c_ox]}]
     set ibias [expr {[dict get $m3 cg] + [dict get $b1 cg] + [dict get $b2 cg] + [dict get $b6 cg]
-        + 10 * $DN1_W * $DN1_L * [dict get [dict get $nfet fit] c_ox]
-        + $MB8_W * $MB8_L * [dict get [dict get $nfet fit] c_ox]
-        + $MC_M * $MC_W * $MC_L * [dict get [dict get $nfet fit] c_ox]}]
+        + 10 * $DN1_W * ($perArea * $DN1_L + $overlap)
+        + $MB8_W * ($perArea * $MB8_L + $overlap)
+        + $MC_M * $MC_W * ($channelPerArea * $MC_L + $overlap)
+        + [stacked $context $sizes]}]
+    if {[dict exists $context ibias_wiring]} {
+        set ibias [expr {$ibias + [dict get $context ibias_wiring]}]
+    }
     set filter [expr {$ibias / [dict get $b1 gm]}]
 
     # ENC with every device that reaches in, through the shaper and the pole
@@ -293,6 +307,22 @@ proc iss::csa::predict {context sizes cd tp} {
         headroom_v $headroom margins $margins baseline_v $baseline x_v $x y_v $y \
         fold_ratio $foldRatio slewing $slewing cf_f $cf total_f $total tau_s $tau \
         filter_s $filter gm1 $gm1 cg1 [dict get $m1 cg] replica_offset_v $offset]
+}
+
+# Capacitance of the MIMs stacked on MC at the corner, in F
+proc iss::csa::stacked {context sizes} {
+    foreach name {MC_M MC_MIM} {
+        if {![dict exists $sizes $name]} {iss::fail "params.tcl sets no $name"}
+    }
+    if {[dict get $sizes MC_MIM] ne "yes" || [dict get $sizes MC_M] == 0} {
+        return 0.0
+    }
+    foreach name {MCM_W MCM_L} {
+        if {![dict exists $sizes $name]} {iss::fail "params.tcl sets no $name"}
+    }
+    set ca [dict get $context mim ca]
+    set dw [expr {[dict get $context mim dw] * 1e6}]
+    return [expr {[dict get $sizes MC_M] * $ca * ([dict get $sizes MCM_W] + $dw) * ([dict get $sizes MCM_L] + $dw)}]
 }
 
 # M1, CF, the capacitance at in and at out, and the closed-loop time

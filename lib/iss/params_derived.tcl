@@ -54,3 +54,11 @@ set ID5 [expr {$ID3 * ($DN_W / ($DIVIDER_UNITS * $DN_L)) / ($DN_W / $DN_L)}]
 # supply current
 # ID5 flows from vdd through MIR and MFR into the MD5 chain, beside IMIR.
 set IDD [expr {$IREF + $I1 + $I4 + $IB2 + $IB4 + $IB6 + $IMIR + $ID5 + $ID1 + $ID3}]
+
+# MIM stacked on each MC unit, within its gate
+# It stays 0.28 um inside each end of the gate length, so that the MIMs of
+# two units that share a contact keep 0.84 um apart, and 0.05 um inside the
+# edges of the diffusion. MCM_W runs along the gate length, as Magic
+# extracts it.
+set MCM_W [expr {round(100.0 * ($MC_L - 0.56)) / 100.0}]
+set MCM_L [expr {round(100.0 * ($MC_W - 0.10)) / 100.0}]

@@ -317,6 +317,7 @@ proc iss::rounds::extracted {file} {
 proc iss::rounds::coupling {file} {
     set coupling 0.0
     set wiring 0.0
+    set reference 0.0
     set number 0
     foreach line [iss::read_lines $file "no extracted netlist at $file"] {
         incr number
@@ -334,9 +335,13 @@ proc iss::rounds::coupling {file} {
         } elseif {$aIn != $bIn} {
             set wiring [expr {$wiring + $value}]
         }
+        if {[regexp {^ibias(__|$)} $a] != [regexp {^ibias(__|$)} $b]} {
+            set reference [expr {$reference + $value}]
+        }
     }
     if {$coupling <= 0} {iss::fail "$file holds no capacitance between in and out"}
-    return [list $coupling $wiring]
+    if {$reference <= 0} {iss::fail "$file holds no wiring capacitance on ibias"}
+    return [list $coupling $wiring $reference]
 }
 
 # Extraction factors: the extracted figure over the schematic's at every
@@ -370,7 +375,8 @@ proc iss::rounds::write_extraction {file values} {
         "# same benches on its schematic. Each factor is the extracted figure over" \
         "# the schematic's at one corner. iss size csa reads this file." "" \
         "params $blob" "cf_side $side" [format "coupling_ff %.4f" [expr {$coupling * 1e15}]] \
-        [format "in_wiring_ff %.4f" [expr {$wiring * 1e15}]] "" [format "%-22s %s" corner $corners]]
+        [format "in_wiring_ff %.4f" [expr {$wiring * 1e15}]] \
+        [format "ibias_wiring_ff %.4f" [expr {$reference_wiring * 1e15}]] "" [format "%-22s %s" corner $corners]]
     foreach {row bench figure pad} $figures {
         lappend lines [format "%-22s %s" $row [join [lmap corner $corners {
             format %.4f [dict get $factors $row $corner]

@@ -25,16 +25,21 @@ namespace eval iss::size {
         UNIT_L {1 2 4 8}
         M3_M   {4 6 8}
         M4_M   {2}
-        MC     {none row:1:10:10 row:1:10:20 row:2:10:20 sink:1:4 sink:2:4 sink:1:8 sink:2:8 sink:4:8}
+        MC     {none fill:2:4 fill:2:8 fill:4:8 fill:4:8:mim row:1:5:10 row:1:5:10:mim
+                row:1:5:20 row:1:5:20:mim row:1:10:20 row:1:10:20:mim row:2:10:20 row:2:10:20:mim}
     }
+    # MC runs from the least filter capacitance to the most, so that a step
+    # on this list is a step in filtering
     variable fine {
         M1_L   {0.5 1 2}
         M1_NF  {2 4 6 8 10 12 14 16}
         UNIT_L {1 2 4 8}
         M3_M   {4 6 8}
         M4_M   {2}
-        MC     {none sink:1:4 sink:2:4 sink:3:4 sink:4:4 sink:1:8 sink:2:8 sink:3:8 sink:4:8
-                row:1:5:10 row:1:10:10 row:1:5:20 row:2:5:20 row:1:10:20 row:2:10:20}
+        MC     {none fill:2:4 fill:2:8 fill:4:4 row:1:5:10 fill:2:8:mim fill:4:8 fill:4:4:mim
+                row:1:5:10:mim row:1:10:10 row:1:5:20 fill:4:8:mim row:1:10:10:mim row:1:5:20:mim
+                row:2:5:20 row:1:10:20 row:2:5:20:mim row:1:10:20:mim row:2:10:20 row:3:10:20
+                row:2:10:20:mim row:3:10:20:mim}
     }
 
     # sizes that the grid does not move
@@ -172,8 +177,10 @@ proc iss::size::setup {spec options} {
     set extraction [read_extraction [dict get $options -extraction] [dict keys $contexts]]
     set signed [read_signed [dict get $options -signed] [dict keys $contexts]]
 
-    # anchor the stack nodes at the last run's operating point
+    # anchor the stack nodes at the last run's operating point, and give the
+    # reference filter the wiring on ibias that the last extraction found
     dict for {name context} $contexts {
+        dict set contexts $name ibias_wiring [expr {[dict get $extraction ibias_wiring_ff] * 1e-15}]
         dict set contexts $name anchor [dict create \
             x [dict get $extraction row node_x $name] y [dict get $extraction row node_y $name] \
             I4 [dict get $extraction reference_I4] IB4 [dict get $extraction reference_IB4] \
@@ -212,7 +219,7 @@ proc iss::size::read_extraction {file corners} {
     foreach record [iss::records $lines] {
         lassign $record number line words
         set key [lindex $words 0]
-        if {$key in {params coupling_ff in_wiring_ff cf_side reference_I4 reference_IB4 reference_IB6 reference_MB5_L reference_MB7_L}} {
+        if {$key in {params coupling_ff in_wiring_ff ibias_wiring_ff cf_side reference_I4 reference_IB4 reference_IB6 reference_MB5_L reference_MB7_L}} {
             if {[llength $words] != 2} {iss::fail "$file:$number: '$line' is not '$key VALUE'"}
             dict set factors $key [lindex $words 1]
         } elseif {$key eq "corner"} {
@@ -224,7 +231,7 @@ proc iss::size::read_extraction {file corners} {
             }
         }
     }
-    foreach key {coupling_ff cf_side reference_I4 reference_IB4 reference_IB6 reference_MB5_L reference_MB7_L} {
+    foreach key {coupling_ff ibias_wiring_ff cf_side reference_I4 reference_IB4 reference_IB6 reference_MB5_L reference_MB7_L} {
         if {![dict exists $factors $key] || ![string is double -strict [dict get $factors $key]]} {
             iss::fail "$file holds no number for $key"
         }
@@ -268,26 +275,52 @@ proc iss::size::sizes_of {point side} {
     }
     dict set sizes M3_M [dict get $point M3_M]
     dict set sizes M4_M [dict get $point M4_M]
-    set mc [split [dict get $point MC] :]
-    switch -- [lindex $mc 0] {
-        none {dict set sizes MC_PLACE row; dict set sizes MC_M 0; dict set sizes MC_W 10.0; dict set sizes MC_L 20.0}
-        row {
-            lassign $mc place count width length
-            dict set sizes MC_PLACE row
-            dict set sizes MC_M $count
-            dict set sizes MC_W [format %.1f $width]
-            dict set sizes MC_L [format %.1f $length]
-        }
-        sink {
-            lassign $mc place count length
-            dict set sizes MC_PLACE sink
-            dict set sizes MC_M $count
-            dict set sizes MC_W $finger
-            dict set sizes MC_L [format %.1f $length]
-        }
+    foreach {name value} [mc_sizes [dict get $point MC]] {
+        dict set sizes $name $value
     }
+
+    # the placement is chosen with the area, and stands in until then
+    dict set sizes FP_WIDTH 1
+    dict set sizes FP_FOLD no
+    dict set sizes FP_ORDER flow
     dict set sizes CF_SIDE [format %.2f $side]
     return $sizes
+}
+
+# Sizes of MC from its grid value: none, fill:COUNT:LENGTH (units of the
+# finger width in the leftover of the rows) or row:COUNT:WIDTH:LENGTH (rows
+# of their own), either with :mim for a MIM stacked on each unit
+proc iss::size::mc_sizes {value} {
+    variable finger
+    set fields [split $value :]
+    set mim no
+    if {[lindex $fields end] eq "mim"} {
+        set mim yes
+        set fields [lrange $fields 0 end-1]
+    }
+    switch -- [lindex $fields 0] {
+        none {
+            if {[llength $fields] == 1 && $mim eq "no"} {
+                return {MC_PLACE row MC_M 0 MC_W 10.0 MC_L 20.0 MC_MIM no}
+            }
+        }
+        fill {
+            lassign $fields place count length
+            if {[llength $fields] == 3 && [string is integer -strict $count] && $count > 0
+                    && [string is double -strict $length] && $length > 0} {
+                return [list MC_PLACE fill MC_M $count MC_W $finger MC_L [format %.1f $length] MC_MIM $mim]
+            }
+        }
+        row {
+            lassign $fields place count width length
+            if {[llength $fields] == 4 && [string is integer -strict $count] && $count > 0
+                    && [string is double -strict $width] && $width > 0
+                    && [string is double -strict $length] && $length > 0} {
+                return [list MC_PLACE row MC_M $count MC_W [format %.1f $width] MC_L [format %.1f $length] MC_MIM $mim]
+            }
+        }
+    }
+    iss::fail "MC '$value' is not none, fill:COUNT:LENGTH or row:COUNT:WIDTH:LENGTH, with :mim or without"
 }
 
 # Text of params.tcl for a set of sizes
@@ -296,7 +329,7 @@ proc iss::size::params_text {state sizes} {
     set value {{name} {
         upvar sizes sizes
         set v [dict get $sizes $name]
-        if {$name in {M1_NF M2_NF M3_M M4_M MC_M} || ![string is double -strict $v]} {
+        if {$name in {M1_NF M2_NF M3_M M4_M MC_M FP_WIDTH} || ![string is double -strict $v]} {
             return "set $name $v"
         }
         return "set $name [format %.2f $v]"
@@ -313,10 +346,11 @@ proc iss::size::params_text {state sizes} {
         "fold current sink, in units of the reference diode" {M3_W M3_L M3_M}
         "output current source, in units of the PMOS reference diode, and its cascode" {M4_W M4_L M4_M M5_W M5_L}
         "reference diode and the PMOS reference branch" {MB1_W MB1_L MB2_W MB3_W MB3_L}
-        "decoupling MOS capacitor on ibias, in its own row or at the end of the sink row" {MC_W MC_L MC_M MC_PLACE}
+        "decoupling MOS capacitor on ibias, in rows of its own or in the leftover of the rows, with or without a MIM on each unit" {MC_W MC_L MC_M MC_PLACE MC_MIM}
         "cascode bias generators" {MB4_W MB4_L MB5_W MB5_L MB6_W MB7_W MB7_L}
         "feedback reset" {MF_W MF_L}
         "feedback capacitor, a square MIM" {CF_SIDE}
+        "floor plan: row width in um, folding of long chains, order of the blocks" {FP_WIDTH FP_FOLD FP_ORDER}
         "replica divider units (10 in series or 10 in parallel per stage)" {DN1_W DP_W DP_L DN_W DN_L}
     } {
         lappend lines "# $title"
@@ -431,18 +465,14 @@ proc iss::size::judge {state point {full 0}} {
     }
     set side [centre_side $state $gains 3.0]
     set sizes [evaluate $state [params_text $state [sizes_of $point $side]]]
-    set area [dict get [iss::area::estimate $sizes] area]
-    dict set verdict area $area
     dict set verdict sizes $sizes
     dict set verdict side $side
 
     set extraction [dict get $state extraction]
     set coupling [expr {[dict get $extraction coupling_ff] * 1e-15}]
 
-    # area holds at every corner alike; each model is corrected and then
-    # scaled by its extraction factor
+    # each model is corrected and then scaled by its extraction factor
     set results {}
-    lappend results [list area all $area 1.0]
     foreach corner $order {
         set context [dict get $state contexts $corner]
         if {[catch {
@@ -500,6 +530,24 @@ proc iss::size::judge {state point {full 0}} {
         }
         set results {}
         if {![dict get $verdict feasible] && !$full} break
+    }
+
+    # place a candidate that meets the rows, and hold its area at every
+    # corner alike
+    if {[dict get $verdict feasible] || $full} {
+        set placed [iss::area::place $sizes]
+        set sizes [evaluate $state [params_text $state [dict merge $sizes [dict get $placed choice]]]]
+        set area [dict get $placed area]
+        dict set verdict sizes $sizes
+        dict set verdict area $area
+        if {[dict exists $rows area]} {
+            set slack [slack [dict get $rows area] $area]
+            dict set verdict rows area all [list $area $slack]
+            if {$slack < 0} {
+                dict set verdict feasible 0
+                dict set verdict failure [worse [dict get $verdict failure] [list area all $area $slack]]
+            }
+        }
     }
 
     # a point already signed off is held to its extracted figures
@@ -742,7 +790,7 @@ proc iss::size::sign_off {state result pass} {
     catch {exec signoff run signoff/csa.toml --only spec >>& $log}
     puts "  [lindex [split [string trim [iss::rounds::read_file $log]] \n] end] ([expr {[clock seconds] - $started}] s)"
     set extracted [iss::rounds::extracted build/signoff/csa/spec/values.csv]
-    lassign [iss::rounds::coupling build/signoff/csa/netlists/csa.spice] coupling wiring
+    lassign [iss::rounds::coupling build/signoff/csa/netlists/csa.spice] coupling wiring reference_wiring
     set factors [iss::rounds::factors $extracted [dict get $simulated rows] $corners]
 
     # new factors, read back as the sizer reads them
@@ -751,7 +799,8 @@ proc iss::size::sign_off {state result pass} {
     file mkdir [file dirname $file]
     iss::rounds::write_extraction $file [dict create \
         blob [exec git hash-object [dict get $state options -out]] side [dict get $sizes CF_SIDE] \
-        coupling $coupling wiring $wiring corners $corners factors $factors nodes [dict get $simulated nodes] \
+        coupling $coupling wiring $wiring reference_wiring $reference_wiring corners $corners \
+        factors $factors nodes [dict get $simulated nodes] \
         reference [dict create I4 [dict get $sizes I4] IB4 [dict get $sizes IB4] IB6 [dict get $sizes IB6] \
             MB5_L [dict get $sizes MB5_L] MB7_L [dict get $sizes MB7_L]]]
     set new [read_extraction $file $corners]
@@ -830,41 +879,25 @@ proc iss::size::neighbours {point} {
     return $found
 }
 
-# Model area of a grid point at the provisional CF side
-proc iss::size::estimate {state point} {
-    return [dict get [iss::area::estimate \
-        [evaluate $state [params_text $state [sizes_of $point 3.0]]]] area]
-}
-
-# Least model area that meets every held row: a full pass over the
-# coarse grid in order of model area, then a refinement on the fine grid
+# Least area that meets every held row: a full pass over the coarse grid,
+# then a refinement on the fine grid around the candidates that met the
+# spec within the shortlist span of the least area. The models judge a
+# point before it is placed, so only a candidate that meets the rows pays
+# for the search over the placement choices.
 proc iss::size::search {state evals} {
     variable coarse
     variable progressEvery
     variable shortlistMax
     variable shortlistSpan
 
-    # rank the coarse grid by model area
-    set ranked {}
-    set index 0
-    foreach point [points $coarse] {
-        lappend ranked [list [estimate $state $point] $index $point]
-        incr index
-    }
-    set ranked [lsort -real -index 0 [lsort -integer -index 1 $ranked]]
-    puts "coarse grid: [llength $ranked] points, model areas [format %.0f [lindex $ranked 0 0]] to [format %.0f [lindex $ranked end 0]] um^2"
-
+    set grid [points $coarse]
+    puts "coarse grid: [llength $grid] points"
     set count 0
     set feasible {}
     set seen {}
     set missed {}
     set best {}
-    set state [dict replace $state count 0]
-
-    # judge in order of area until the shortlist span is passed
-    foreach entry $ranked {
-        lassign $entry estimate index point
-        if {[llength $best] && $estimate > [dict get $best area] * (1.0 + $shortlistSpan)} break
+    foreach point $grid {
         if {$count >= $evals} break
         dict set seen $point 1
         set verdict [judge $state $point]
@@ -872,7 +905,7 @@ proc iss::size::search {state evals} {
         if {[dict get $verdict feasible]} {
             lappend feasible $verdict
             if {![llength $best] || [dict get $verdict area] < [dict get $best area]} {set best $verdict}
-        } elseif {![llength $best]} {
+        } else {
             lappend missed [list [lindex [dict get $verdict failure] 3] $point]
         }
         if {$count % $progressEvery == 0} {
@@ -886,16 +919,16 @@ proc iss::size::search {state evals} {
         fail_closest $state $missed $count $evals
     }
 
-    # refine around every shortlisted candidate on the fine grid
+    # refine around every candidate within the span on the fine grid
     set changed 1
     while {$changed && $count < $evals} {
         set changed 0
         set limit [expr {[dict get $best area] * (1.0 + $shortlistSpan)}]
         foreach verdict [by_area $feasible] {
+            if {[dict get $verdict area] > $limit} break
             foreach point [neighbours [dict get $verdict point]] {
                 if {[dict exists $seen $point] || $count >= $evals} continue
                 dict set seen $point 1
-                if {[estimate $state $point] > $limit} continue
                 set trial [judge $state $point]
                 incr count
                 if {$count % $progressEvery == 0} {
@@ -911,10 +944,10 @@ proc iss::size::search {state evals} {
     }
     puts "refinement: [expr {$count - $passCount}] evaluations"
 
-    # shortlist by model area
+    # shortlist by area
     set shortlist [lrange [by_area $feasible] 0 [expr {$shortlistMax - 1}]]
     return [dict create pick [lindex $shortlist 0] shortlist $shortlist count $count \
-        grid [llength $ranked] feasible [llength $feasible]]
+        grid [llength $grid] feasible [llength $feasible]]
 }
 
 # Verdicts in order of model area, equals in the order given

@@ -44,7 +44,8 @@ set MB3_L 4.0
 set MC_W 10.0
 set MC_L 20.0
 set MC_M 2
-set MC_PLACE row ;# row: a row of its own, sink: after the sink units
+set MC_PLACE row ;# row: rows of its own, fill: the leftover of the rows
+set MC_MIM no
 
 # cascode bias generators
 set MB4_W 1.0
@@ -63,6 +64,11 @@ set MF_L 2.0
 # The side is re-centred between the gain limits at the cap corners with the
 # 0.53 fF of in-to-out coupling that the extraction of the 3.04 um side gave.
 set CF_SIDE 3.00
+
+# floor plan of the first block: one row for each group of devices
+set FP_WIDTH 40
+set FP_FOLD no
+set FP_ORDER flow
 
 # replica divider units (10 in series or 10 in parallel per stage)
 set DN1_W 2.0
