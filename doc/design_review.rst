@@ -101,7 +101,7 @@ Review of the sizing plan
    * - S4
      - A series device into the gate of M3 adds noise instead of filtering it, because its channel is a distributed RC.
      - major
-     - No series filter device is in the grid, since no bench has shown one that filters at every corner. MC stays, and the grid may shrink it, move it to the end of the sink row or drop it.
+     - No series filter device is in the grid, since no bench has shown one that filters at every corner. MC stays, in rows of its own or in the leftover of the rows, with or without a MIM stacked on each unit, and the grid may shrink it or drop it.
      - The noise bench at the five corners on the pick in ``signoff run`` (enc_100f 72.1 to 99.1 e-, enc_400f 197.2 to 258.5 e-).
    * - S5
      - Sizing inside CI breaks the time budget, the reproducibility and the fault patches.
@@ -139,8 +139,8 @@ Review of the layout plan
    * - L2
      - A MIM stacked over devices breaks capm.10 where it straddles an edge of nwell, diff, tap, poly, li1 or met1, and blocks the vertical routing on metal 3.
      - major
-     - No MIM is stacked in this floor plan. CF keeps its keep-out and MC its own row. The stacked filter, and the placer's refusal of an outline that reaches past MC's gate area, come with the compact floor plan.
-     - Open. The placer test of the compact floor plan, and drc of ``signoff run``.
+     - A MIM is stacked only within the gate of an MC unit (0.28 um inside each end of the gate length, 0.05 um inside the diffusion edges), where no edge of nwell, diff, tap, poly, li1 or metal 1 lies, with its bottom plate a metal 3 block that the placer keeps columns of other nets 1.34 um from. The floor plan stops on a MIM that reaches past its gate, lies over li1 or metal 1, or meets metal 3 or a via 2 too near, before Magic draws. The area of MC and its MIMs is charged to the box like any device. Neither Magic's nor KLayout's DRC deck of the kit checks capm.10, so the floor plan's check is the only one for that rule.
+     - ``placement_mim_within_gate`` (a MIM one grid step inside MC's gate both ways is placed, one step past the diffusion edges or the gate ends is refused, and ``iss::area::magic`` writes no GDS for it) and ``placement_mim_clear_of_metal`` (metal 1 or li1 one step into the MIM refused, metal 1 beside it and metal 2 over it placed, metal 3 at 1.33 um refused and at 1.34 um placed, a via 2 at 0.095 um refused) in ``tests/test_placement.tcl``, ``area_mc_follows_params`` in ``tests/test_area.tcl`` (four MIMs extracted on four units), and drc of ``signoff run`` on the pick.
    * - L3
      - Supply-shorted dummies cannot abut arrays that end on signal contacts (M1 with an odd finger count, M3's alternating units, M4), and a single member such as MB1 alone on its island sees other neighbours than the units it matches.
      - major
@@ -154,8 +154,8 @@ Review of the layout plan
    * - L5
      - The LEF takes Magic's box, while the GDS writer adds the hvi marker 0.165 um past it and the placer and signoff measure the GDS.
      - major
-     - The floor plan holds the hvi margin as a fact beside the device outline, and its GDS box is Magic's box grown by it. The LEF comes with the compact floor plan.
-     - ``floorplan_box_meets_magic`` (the floor plan's Magic box and GDS box against Magic and KLayout at the committed sizes and three points at the grid's edges, and the 0.165 um margin) and ``floorplan_outlines_meet_generator`` in ``tests/test_floorplan.tcl``. ``lef_size_is_gds_box``, ``lef_pins_reach_their_edges``, ``lef_short_box_caught`` and ``lef_missing_or_garbled_fails`` in ``tests/test_lef.tcl`` (the LEF's SIZE and ORIGIN against the floor plan's GDS box and KLayout's, each pin on its label's metal at its edge, a LEF at Magic's own box or with its pins pulled in, a missing, garbled or cut LEF), and lef of ``signoff run`` on ``build/lef/csa.lef``.
+     - The floor plan holds the hvi margin as a fact beside the device outline, and its GDS box is the outer ring grown by it. Every port is brought to an edge of that box on metal 1, 2 or 3 across the outer ring (``in`` and ``ibias`` west, ``vdd`` and ``out`` north, ``vss`` south), and the layout script writes the LEF with ``FIXED_BBOX`` set to the box after ``gds write``. Signoff's lef check passes a LEF at Magic's own box as well, so the project's LEF test holds the size and the pins.
+     - ``floorplan_box_meets_magic`` (the floor plan's Magic box and GDS box against Magic and KLayout at the committed sizes, three points at the grid's edges and a folded placement, the pins at the west, south and north edges and the 0.165 um margin on the east) and ``placement_every_choice_meets_magic`` in ``tests/test_placement.tcl`` (every placement choice at the committed sizes), and ``floorplan_outlines_meet_generator`` in ``tests/test_floorplan.tcl``. ``lef_size_is_gds_box``, ``lef_pins_reach_their_edges``, ``lef_short_box_caught`` and ``lef_missing_or_garbled_fails`` in ``tests/test_lef.tcl`` (the LEF's SIZE and ORIGIN against the floor plan's GDS box and KLayout's, each pin on its label's metal at its edge, a LEF at Magic's own box or with its pins pulled in, a missing, garbled or cut LEF), and lef of ``signoff run`` on ``build/lef/csa.lef``.
 
 Changes from the first sizes
 ----------------------------

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# Area model against Magic over the sizing grid
+# Floor plan against Magic and signoff over the sizing grid and the placement choices
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
@@ -14,6 +14,7 @@ foreach {name value} {PDK_ROOT /opt/pdk PDK sky130A} {
 
 set base [file join $root design csa params.tcl]
 set scratch [file join $root build draw_grid]
+set jobs [expr {max(1, [lindex [exec nproc] 0] / 2)}]
 
 proc read_text {file} {
     set channel [open $file]
@@ -47,7 +48,7 @@ proc sizes_of {file} {
 # for example) is left to follow it.
 proc override {text changes} {
     foreach {name value} $changes {
-        set pattern "^set $name (?:\[-0-9.\]+|row|sink)(\[ \t\]*(;#\[^\n\]*)?)$"
+        set pattern "^set $name (?:\[-0-9.\]+|\[a-z\]+)(\[ \t\]*(;#\[^\n\]*)?)$"
         set count [regsub -line $pattern $text "set $name $value\\1" text]
         if {$count == 0 && $name ni {MB2_L MB6_L DN1_L}} {
             error "params.tcl has no literal line for $name"
@@ -64,10 +65,12 @@ proc sink {length units} {
     return [list M3_L $length MB1_L $length MB2_L $length MB6_L $length DN1_L $length M3_M $units]
 }
 
-# List the grid points: each value alone, then the extremes together
+# List the points: each value of the grid alone, every MC of the fine grid,
+# the placement choices at their extremes, then extremes together. A point
+# without a placement takes the one that the sizer would pick.
 set today [sizes_of $base]
-set points {}
-foreach fingers {2 3 4 5 6 7 8 9 10 11 12 13 14 15 16} {
+set points [list today {}]
+foreach fingers {2 4 6 8 10 12 14 16} {
     lappend points m1_nf$fingers [m1 $fingers [dict get $today M1_L]]
 }
 foreach length {0.5 1 2} {
@@ -76,107 +79,132 @@ foreach length {0.5 1 2} {
 foreach length {1 2 4 8} {
     lappend points sink_l$length [sink $length [dict get $today M3_M]]
 }
-foreach units {3 4 5 6 7 8} {
+foreach units {4 6 8} {
     lappend points sink_m$units [sink [dict get $today M3_L] $units]
 }
-foreach units {1 2} {
-    lappend points m4_m$units [list M4_M $units]
+foreach value [dict get $iss::size::fine MC] {
+    lappend points mc_[string map {: _} $value] [iss::size::mc_sizes $value]
 }
-lappend points m2_8_2 {M2_W 8.0 M2_L 0.5 M2_NF 2} m2_4_1 {M2_W 4.0 M2_L 0.5 M2_NF 1}
-foreach count {0 1 2} {
-    foreach width {5 10} {
-        foreach length {10 20} {
-            lappend points mc_row_${count}_${width}_$length \
-                [list MC_PLACE row MC_M $count MC_W $width MC_L $length]
+foreach side {2.8 3.0 3.2 3.4} {
+    lappend points cf_$side [list CF_SIDE $side]
+}
+set choices [floorplan::choices $today]
+set widths [lsort -integer -unique [lmap choice $choices {dict get $choice FP_WIDTH}]]
+foreach width [list [lindex $widths 0] [lindex $widths end]] {
+    foreach fold {no yes} {
+        foreach order {flow size height} {
+            lappend points choice_${width}_${fold}_$order [list FP_WIDTH $width FP_FOLD $fold FP_ORDER $order]
         }
     }
 }
-foreach count {1 2 3 4} {
-    foreach length {4 8} {
-        lappend points mc_sink_${count}_$length \
-            [list MC_PLACE sink MC_M $count MC_W [dict get $today M3_W] MC_L $length]
-    }
-}
-foreach side {2.8 2.9 3.0 3.05 3.1 3.2 3.3 3.4} {
-    lappend points cf_$side [list CF_SIDE $side]
-}
-set least [concat [m1 2 0.5] [sink 1 3] {M4_M 1 M2_W 4.0 M2_L 0.5 M2_NF 1 CF_SIDE 2.8}]
-set most [concat [m1 16 2] [sink 8 8] {M4_M 2 M2_W 8.0 M2_L 0.5 M2_NF 2 CF_SIDE 3.4}]
+set least [concat [m1 2 0.5] [sink 1 4] {CF_SIDE 2.8}]
+set most [concat [m1 16 2] [sink 8 8] {CF_SIDE 3.4}]
 lappend points \
-    least_mc0 [concat $least {MC_PLACE row MC_M 0}] \
-    least_sink [concat $least {MC_PLACE sink MC_M 1 MC_L 4} MC_W [dict get $today M3_W]] \
-    most_row [concat $most {MC_PLACE row MC_M 2 MC_W 10 MC_L 20}] \
-    most_sink [concat $most {MC_PLACE sink MC_M 4 MC_L 8} MC_W [dict get $today M3_W]] \
-    wide_m1_short_sink [concat [m1 16 2] [sink 1 3] {M4_M 1 CF_SIDE 3.4}] \
-    narrow_m1_long_sink [concat [m1 2 0.5] [sink 8 8] {M4_M 2 CF_SIDE 2.8}]
+    least_mc0 [concat $least [iss::size::mc_sizes none]] \
+    least_fill [concat $least [iss::size::mc_sizes fill:4:8:mim]] \
+    most_row [concat $most [iss::size::mc_sizes row:3:10:20:mim]] \
+    most_fill [concat $most [iss::size::mc_sizes fill:4:8]] \
+    wide_m1_short_sink [concat [m1 16 2] [sink 1 4] {CF_SIDE 3.4}] \
+    narrow_m1_long_sink [concat [m1 2 0.5] [sink 8 8] {CF_SIDE 2.8}]
 
-# Draw each point and hold the model against it
+# Write each point's sizes, with a placement, into a copy of the project
 set text [read_text $base]
-set count 0
-set failed {}
-set worst 0.0
-set worst_name {}
-set off_box {}
-set missed {}
-puts [format "%-22s %10s %10s %8s %8s" point model_um2 magic_um2 error_% ms_model]
+set planned {}
+set refused {}
+puts "draw_grid: [expr {[llength $points] / 2}] points, $jobs at a time"
 foreach {name changes} $points {
     set work [file join $scratch $name]
-    set file [file join $work sizes.tcl]
-    write_text $file [override $text $changes]
-    set sizes [sizes_of $file]
-
-    if {[catch {iss::area::estimate $sizes} estimate]} {
-        puts [format "%-22s model failed: %s" $name $estimate]
-        set estimate {}
+    file delete -force $work
+    set sizes [sizes_of [apply {{file text} {write_text $file $text; return $file}} \
+        [file join $scratch $name.tcl] [override $text $changes]]]
+    if {![dict exists $changes FP_WIDTH]} {
+        if {[catch {iss::area::place $sizes} placed]} {
+            puts [format "%-26s no placement routes: %s" $name $placed]
+            lappend refused $name
+            continue
+        }
+        set changes [concat $changes [dict get $placed choice]]
+        set sizes [dict merge $sizes [dict get $placed choice]]
     }
-    if {[catch {iss::area::magic $file $work} drawn]} {
-        puts [format "%-22s FAILED TO DRAW: %s" $name [lindex [split $drawn \n] 0]]
+    if {[catch {floorplan::plan $sizes} plan]} {
+        puts [format "%-26s refused by the placer: %s" $name $plan]
+        lappend refused $name
+        continue
+    }
+    file mkdir $work
+    foreach item {Makefile design benches signoff} {
+        file copy $item $work
+    }
+    write_text [file join $work design csa params.tcl] [override $text $changes]
+    dict set planned $name [list [lmap n [dict get $plan box] {expr {$n / 200.0}}] \
+        [lmap n [dict get $plan gds_box] {expr {$n / 200.0}}] [dict get $changes]]
+}
+
+# Build and judge each copy: make, then signoff's drc and lvs
+set queue [dict keys $planned]
+set running {}
+set started [clock seconds]
+while {[llength $queue] || [llength $running]} {
+    while {[llength $queue] && [llength $running] < $jobs} {
+        set queue [lassign $queue name]
+        set work [file join $scratch $name]
+        exec sh -c "cd '$work' && make netlist layout > make.log 2>&1 \
+            && signoff run signoff/csa.toml --only drc,lvs > signoff.log 2>&1; echo \$? > status" &
+        lappend running $name
+    }
+    after 500
+    set still {}
+    foreach name $running {
+        if {![file exists [file join $scratch $name status]]} {lappend still $name}
+    }
+    set running $still
+}
+
+# Hold each drawing to its floor plan and to signoff
+set count 0
+set failed {}
+set off {}
+puts [format "%-26s %10s %10s %8s  %s" point plan_um2 gds_um2 error_% signoff]
+foreach name [dict keys $planned] {
+    lassign [dict get $planned $name] plan_box plan_gds
+    set work [file join $scratch $name]
+    set gds [file join $work build layout csa.gds]
+    set log [file join $work make.log]
+    if {![file exists $gds] || ![regexp {csa bbox_um = (\S+) (\S+) (\S+) (\S+)} [read_text $log] -> x0 y0 x1 y1]} {
+        puts [format "%-26s FAILED TO DRAW, see %s" $name $log]
         lappend failed $name
         continue
     }
     incr count
+    set box [iss::area::gds_box $gds]
+    lassign $box g0 g1 g2 g3
+    lassign $plan_gds p0 p1 p2 p3
+    set model [expr {($p2 - $p0) * ($p3 - $p1)}]
+    set drawn [expr {($g2 - $g0) * ($g3 - $g1)}]
+    set error [expr {100.0 * ($model - $drawn) / $drawn}]
+    set verdict [lindex [split [string trim [read_text [file join $work signoff.log]]] \n] end]
+    puts [format "%-26s %10.1f %10.1f %8.3f  %s" $name $model $drawn $error $verdict]
 
-    # Check that the GDS box is Magic's box grown by 0.165 um
-    if {![regexp {csa bbox_um = (\S+) (\S+) (\S+) (\S+)} [read_text [file join $work magic.log]] \
-            -> x0 y0 x1 y1]} {
-        puts [format "%-22s Magic reported no box" $name]
-        lappend failed $name
-        continue
-    }
-    set gds [iss::area::gds_box [file join $work csa.gds]]
-    foreach edge [list [expr {$x0 - 0.165}] [expr {$y0 - 0.165}] [expr {$x1 + 0.165}] [expr {$y1 + 0.165}]] \
-            gds_edge $gds {
-        if {abs($edge - $gds_edge) > 0.001} {
-            lappend off_box $name
+    # the pins reach the west, south and north edges, and the east keeps
+    # the hvi margin past Magic's box
+    foreach edge [list $x0 $y0 [expr {$x1 + 0.165}] $y1] drawn_edge $box planned_edge $plan_gds {
+        if {abs($edge - $drawn_edge) > 0.001 || abs($drawn_edge - $planned_edge) > 0.001} {
+            lappend off $name
             break
         }
     }
-
-    if {$estimate eq {}} {
-        puts [format "%-22s %10s %10.1f" $name - $drawn]
+    if {![string match "SIGNOFF PARTIAL*" $verdict] || [regexp {FAIL} [read_text [file join $work signoff.log]]]} {
         lappend failed $name
-        continue
-    }
-    set model [dict get $estimate area]
-    set error [expr {100.0 * ($model - $drawn) / $drawn}]
-    set speed [lindex [time {iss::area::estimate $sizes} 20] 0]
-    puts [format "%-22s %10.1f %10.1f %8.3f %8.3f" $name $model $drawn $error [expr {$speed / 1000.0}]]
-    if {abs($error) >= abs($worst)} {
-        set worst $error
-        set worst_name $name
-    }
-    if {![iss::area::agrees $model $drawn]} {
-        lappend missed $name
     }
 }
 
-puts [format "draw_grid: %d drawn, worst model error %.3f%% (%s), %d failed to draw or to model%s" \
-    $count $worst $worst_name [llength $failed] \
+puts [format "draw_grid: %d drawn in %d s, %d refused by the placer, %d failed to draw or in drc or lvs%s" \
+    $count [expr {[clock seconds] - $started}] [llength $refused] [llength $failed] \
     [expr {[llength $failed] ? ": [join $failed {, }]" : ""}]]
-if {[llength $off_box]} {
-    puts "draw_grid: the GDS box is not Magic's box grown by 0.165 um for [join $off_box {, }]"
+if {[llength $refused]} {
+    puts "draw_grid: refused, so never picked: [join $refused {, }]"
 }
-if {[llength $missed]} {
-    puts "draw_grid: the model misses Magic by more than [expr {100.0 * $iss::area::tolerance}]% at [join $missed {, }]"
+if {[llength $off]} {
+    puts "draw_grid: the GDS box is not the floor plan's, or its edges are not Magic's box with the pins and the east margin, for [join $off {, }]"
 }
-exit [expr {[llength $failed] || [llength $off_box] || [llength $missed]}]
+exit [expr {[llength $failed] || [llength $off]}]

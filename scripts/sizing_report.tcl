@@ -83,7 +83,7 @@ foreach line [split [string trim [read_text $record]] \n] {
             lassign $words - corner row slack
             dict set bindings $corner [list $row $slack]
         }
-        model {}
+        model - space {}
         default {fail "unparsed line of $record: $line"}
     }
 }
@@ -135,12 +135,35 @@ foreach {device text} {
     M3 {[format "%d units of %.2f / %.2f um, %.2f uA" $M3_M $M3_W $M3_L $I3]}
     MB1 {[format "%.2f / %.2f um" $MB1_W $MB1_L]}
     M4 {[format "%d units of %.2f / %.2f um, %.2f uA" $M4_M $M4_W $M4_L $I4]}
-    MC {[expr {$MC_M ? [format "%d units of %.2f / %.2f um, %s" $MC_M $MC_W $MC_L [expr {$MC_PLACE eq "row" ? "in a row of their own" : "at the end of the sink row"}]] : "none"}]}
+    MC {[expr {$MC_M ? [format "%d units of %.2f / %.2f um, %s%s" $MC_M $MC_W $MC_L [expr {$MC_PLACE eq "row" ? "in rows of their own" : "in the leftover of the rows"}] [expr {$MC_MIM eq "yes" ? [format ", each with a MIM of %.2f by %.2f um" $MCM_W $MCM_L] : ""}]] : "none"}]}
     CF {[format "%.2f um side" $CF_SIDE]}
     supply {[format "%.2f uA from the formulas" $IDD]}
+    placement {[format "rows of %d um, %s, blocks %s" $FP_WIDTH [expr {$FP_FOLD eq "yes" ? "long chains and groups folded" : "nothing folded"}] [dict get {flow "in signal-flow order" size "longest first" height "tallest first"} $FP_ORDER]]}
 } {
     lappend chosen "| $device | [$sizes eval [list subst $text]] |"
 }
+
+# Parts of the box, from the floor plan of the sizes
+set here [file dirname [file normalize [info script]]]
+source [file join [file dirname $here] design csa floorplan.tcl]
+set values {}
+foreach name [$sizes eval {info vars}] {
+    if {[$sizes eval [list array exists $name]]} continue
+    dict set values $name [$sizes eval [list set $name]]
+}
+if {[catch {floorplan::breakdown [floorplan::plan $values]} parts]} {fail "the floor plan of $params failed: $parts"}
+set total [dict get $parts total]
+set spaceLines [list "| Part | Area (um^2) | Share |" "|---|---:|---:|"]
+foreach {key label} {devices "Devices, MC and CF included" filter "  of which MC and its MIMs" cf "  of which CF"
+        dummies "Dummies" rings "Guard rings, their spacing and the hvi margin" channels "Routing channels"
+        empty "Empty space"} {
+    lappend spaceLines [format "| %s | %.1f | %.1f%% |" $label [dict get $parts $key] [expr {100.0 * [dict get $parts $key] / $total}]]
+}
+lappend spaceLines [format "| Box | %.1f | 100%% |" $total]
+set largest [lindex [lsort -real -decreasing -index 1 [lmap key {devices dummies rings channels empty} {
+    list $key [dict get $parts $key]}]] 0 0]
+set holder [dict get {devices "the devices" dummies "the dummies" rings "the guard rings" channels "the routing channels"
+    empty "empty space"} $largest]
 
 # Rounds: the model on the schematic and the bench, round by round
 set roundText "No correction round was run: the search used the corrections of `specs/csa_corrections.txt` as they stood."
@@ -288,6 +311,12 @@ The grid point chosen is `$point`. The block measures [format %.1f $area] um^2 w
 The row of least slack at each corner, as predicted:
 
 [join $bind \n]
+
+## Where the area goes
+
+The floor plan of these sizes splits its box as below. A device counts by its contacts and gate, the channels run across the rows' width, and the rings take everything outside the rows and channels. The largest part is $holder, against the project's goal of 1200 um^2.
+
+[join $spaceLines \n]
 
 ## Rows predicted against the extracted block
 

@@ -67,6 +67,15 @@ proc iss::area::place {sizes {choices {}}} {
     return $best
 }
 
+# Split the box of a dict of sizes into devices, dummies, rings, routing
+# channels and empty space: dict of areas in um^2 (see floorplan::breakdown)
+proc iss::area::parts {sizes} {
+    if {[catch {floorplan::breakdown [floorplan::plan $sizes]} parts]} {
+        iss::fail "the floor plan failed: $parts"
+    }
+    return $parts
+}
+
 # Tell whether a modelled area meets a drawn one within the tolerance
 proc iss::area::agrees {model drawn} {
     variable tolerance

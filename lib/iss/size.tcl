@@ -1034,6 +1034,10 @@ proc iss::size::report {state result} {
     puts "pick: [point_text [dict get $pick point]] CF_SIDE=[dict get $pick side]"
     puts [format "  model area %.0f um^2%s" [dict get $pick area] \
         [expr {[dict exists $pick magic] ? [format ", drawn %.0f um^2" [dict get $pick magic]] : ""}]]
+    set parts [iss::area::parts [dict get $pick sizes]]
+    puts [format "  the box holds devices %.0f um^2 (MC %.0f, CF %.0f), dummies %.0f, rings %.0f, channels %.0f, empty %.0f" \
+        {*}[lmap key {devices filter cf dummies rings channels empty} {dict get $parts $key}]]
+    puts "  placement: [lmap key {FP_WIDTH FP_FOLD FP_ORDER} {dict get $pick sizes $key}] (width in um, fold, order)"
     puts "  [dict get $result count] evaluations over a coarse grid of [dict get $result grid] points, [dict get $result feasible] meet the spec"
     dict for {corner binding} [binding $pick] {
         puts [format "  binding at %-8s %s, %.1f%% inside its limit" $corner [lindex $binding 0] [expr {100.0 * [lindex $binding 1]}]]
@@ -1087,6 +1091,10 @@ proc iss::size::write_record {state result file} {
     dict for {corner binding} [binding $pick] {
         lappend lines [format "binding %s %s %.4f" $corner {*}$binding]
     }
+    set parts [iss::area::parts [dict get $pick sizes]]
+    lappend lines [join [concat space [concat {*}[lmap key {total devices filter cf dummies rings channels empty} {
+        list $key [format %.2f [dict get $parts $key]]
+    }]]] " "]
     dict for {corner checks} [dict get $pick checks] {
         lappend lines [format "check %s headroom %.4f fold %.3f" $corner {*}[dict values $checks]]
     }

@@ -16,6 +16,7 @@ You need the SKY130 PDK under `$PDK_ROOT` (`sky130A`), ngspice 45, xschem, Magic
 | `build/netlist/csa.spice` | xschem, from `design/csa/csa.sch` |
 | `build/benches/op.spice`, `pulse.spice`, `reset.spice`, `noise.spice`, `linearity.spice`, `leak.spice` | xschem, from `benches/*.sch` |
 | `build/layout/csa.gds` | Magic, from `design/csa/layout.tcl`, which draws the floor plan of `design/csa/floorplan.tcl` |
+| `build/lef/csa.lef` | Magic's `lef write`, in the same run, at the floor plan's GDS box (see "Layout") |
 | `build/tables/DEVICE/CORNER_TEMP.csv` | `iss characterise`, for both devices |
 | `build/fits/DEVICE.json` | `iss fit ekv`, from the tables |
 | `build/finger/tables/`, `build/finger/fits/` | the same at the 2 um finger width that the layout draws, for `iss size csa` |
@@ -170,11 +171,13 @@ Each candidate is judged at the five corners with that corner's tables and fits 
 | supply_current | IDD of `params.tcl` |
 | reset_decay | n U_T CF over the replica current, raised by the offset that M1's drain voltage gives against its diode replica MIR |
 | baseline_sigma | M1's threshold mismatch and that of the mirrors, from the kit's Pelgrom coefficients |
-| area | `iss::area::estimate`, the GDS box of the floor plan that `design/csa/layout.tcl` draws |
+| area | `iss::area::place`, the least GDS box over the placement choices of the floor plan that `design/csa/layout.tcl` draws |
+
+The reference filter is one real pole, the capacitance on `ibias` over the transconductance of MB1. The capacitance holds the gates on `ibias` at their bias (MB8 and the MD1 chain at MB1's capacitance per area, MC at the inversion of MB1's source end), the MIMs stacked on MC at the corner's MIM parameters, and the wiring on `ibias` that the last extraction found (`ibias_wiring_ff` of `specs/csa_extraction.txt`). The test `filter_corner_against_ac` holds its corner frequency to an AC simulation of `ibias` at tt within 10%.
 
 Two checks stand beside the rows: every device of both stacks keeps its drain voltage above saturation with the full-scale swing, and the fold pole lies at least five times above the loop bandwidth. Each row's model is multiplied by its correction and then by the factor of the last sign-off pass from `specs/csa_extraction.txt` (the extracted figure over the schematic's). `tclsh scripts/extraction_factors.tcl` writes the same file after a `signoff run` that you start yourself. The fold node and the cascode node are taken as changes from that run's operating point, because the tables hold no body effect. Nonlinearity has no model, so the headroom check stands in for it, and a sign-off pass judges it.
 
-The search ranks every point of a coarse grid by model area and judges them in that order, then refines one step around every candidate that met the spec. `-evals N` (default 8000) limits the count of judged candidates, and a progress line is printed every 250. The shortlist is drawn by the layout script in Magic, and its bounding box decides. A spec that no candidate meets stops with the row and corner of the candidate that came closest. The grid:
+The search judges every point of a coarse grid with the models, and places each candidate that meets every held row with every placement choice of the floor plan (below), keeping the least box. It then refines one step around every candidate within 4% of the least area. `-evals N` (default 8000) limits the count of judged candidates, and a progress line is printed every 250. The shortlist is drawn by the layout script in Magic, and its bounding box decides. A spec that no candidate meets stops with the row and corner of the candidate that came closest. The grid:
 
 | Variable | Values |
 |---|---|
@@ -183,9 +186,11 @@ The search ranks every point of a coarse grid by model area and judges them in t
 | length of the sink units of M3 and of MB1 | 1, 2, 4 and 8 um |
 | sink units | 4, 6 and 8 |
 | units of M4 (1/4 um each) | 2 |
-| MC | none, one or two units of 5 or 10 by 10 or 20 um in a row of their own, or one to four units of 2 by 4 or 8 um at the end of the sink row |
+| MC | none, one to three units of 5 or 10 by 10 or 20 um in rows of their own (`row:COUNT:WIDTH:LENGTH`), or one to four units of 2 by 4 or 8 um in the leftover of the rows (`fill:COUNT:LENGTH`), either with a MIM stacked on each unit (`:mim`) |
 
-The counts are even because a matched group of one reference and an even number of units is the only one that can share its centroid (see "Layout"). CF's side is not searched. It is set to centre the extracted gain between its limits at the cap corners. `doc/reports/sizing.md` gives the pick, every row predicted against the extracted block, the model and the bench of every round, the sign-off passes, the largest model error of each row and the area model against Magic (`tclsh scripts/sizing_report.tcl` writes it after a whole `signoff run`).
+Each candidate's placement is searched with its sizes. The choices, written to `params.tcl` as `FP_WIDTH`, `FP_FOLD` and `FP_ORDER`, are the width of the rows (from the length of the input row to 28 um more), whether a chain, an array or a matched group longer than that width is folded, and the order in which the blocks fill the rows (signal flow, longest first, or tallest first). A choice that the floor plan cannot route, or that leaves a diffusion more than 14.75 um from its ring's taps (the kit's latch-up rules LU.2 and LU.3), is passed over.
+
+The counts are even because a matched group of one reference and an even number of units is the only one that can share its centroid (see "Layout"). CF's side is not searched. It is set to centre the extracted gain between its limits at the cap corners. The sizer prints where the pick's box goes (devices, dummies, rings, routing channels and empty space). `doc/reports/sizing.md` gives the pick, where its area goes, every row predicted against the extracted block, the model and the bench of every round, the sign-off passes, the largest model error of each row and the area model against Magic (`tclsh scripts/sizing_report.tcl` writes it after a whole `signoff run`).
 
 ## Area against ENC
 
@@ -235,19 +240,29 @@ The check prints the worst value of each row with its corner and limit, and exit
 
 ## Layout
 
-The layout is drawn in two steps. `design/csa/floorplan.tcl` is plain Tcl with no Magic command: from the sizes of `params.tcl` it places every device, dummy, guard ring, track and via on the kit's 5 nm grid and returns them with the box. `design/csa/layout.tcl` runs in Magic, draws each device with the kit's generator, paints what the floor plan returns and writes `build/layout/csa.gds`. `iss size csa` takes its area from the same floor plan, so the box that it ranks is the box that signoff measures.
+The layout is drawn in two steps. `design/csa/floorplan.tcl` is plain Tcl with no Magic command: from the sizes and placement choices of `params.tcl` it places every device, dummy, guard ring, track and via on the kit's 5 nm grid and returns them with the box. `design/csa/layout.tcl` runs in Magic, draws each device with the kit's generator, paints what the floor plan returns, and writes `build/layout/csa.gds` and the LEF abstract `build/layout/csa.lef`. `iss size csa` takes its area from the same floor plan, so the box that it ranks is the box that signoff measures.
 
-The floor plan holds two facts of the tools as formulas: the outline of each generated device around its gate, and the hvi margin that Magic's GDS writer adds 0.165 um past Magic's box on every side. The layout script stops when a generated cell or Magic's box differs from the floor plan, and the tests draw points at the edges of the sizing grid and compare the GDS box with the floor plan's.
+The floor plan packs blocks into rows. The input block (M1 with MIR, MFR, MF, CF and M5) opens the first PMOS row, because the `in` wire and CF's ties stay in the channel below it. Every other block takes the first row of its region with room for it within `FP_WIDTH`, else a new row. MC in rows of its own packs first, at the bottom of the NMOS region, so that other blocks can fill what its units leave. MC units in the leftover of the rows come last and take any gap that holds them. With `FP_FOLD yes`, a chain or array longer than the width is cut in two, and the M3 and M4 groups are drawn in three rows (see below). Each row has a routing channel of metal 2 tracks above and below it, and nets that reach more than one channel run on metal 3 columns.
+
+The floor plan holds two facts of the tools as formulas: the outline of each generated device around its gate, and the hvi margin that Magic's GDS writer adds 0.165 um past the outer ring's tap. The layout script stops when a generated cell or Magic's box differs from the floor plan, and the tests draw every placement choice at the committed sizes and points at the edges of the sizing grid and compare the GDS box with the floor plan's. The floor plan also stops when a diffusion lies more than 14.75 um from its ring's taps, which the kit's latch-up rules LU.2 and LU.3 forbid past 15 um.
 
 Matched devices stand in common-centroid groups. Each unit is one finger in a diffusion island of its own at the group's pitch, so every member sees the same neighbours, and a dummy of the group's W and L with every terminal on the supply closes each end. The units left of the centre face their source outward and the others are mirrored.
 
-| Group | Members | Row |
+| Group | Members | Rows |
 |---|---|---|
 | MA | the fingers of M1 with the replica MIR | first PMOS row |
-| MO | the units of M4 with their reference MB3 | first PMOS row |
-| MS | the units of M3 with the reference diode MB1 | sink row |
+| MO | the units of M4 with their reference MB3 | one PMOS row, or three when folded |
+| MS | the units of M3 with the reference diode MB1 | one NMOS row, or three when folded |
 
-When Magic draws, the layout script prints each member's centroid offset from its group's centre. MF and MFR have unequal roles, so they stand side by side and are reported as not common-centroid.
+A folded group keeps its reference in the middle row with some of the units about it, and the rows above and below hold the rest in equal halves, each row closed by its own dummies and centred on the same x. A reference of one unit can share the centroid only with an odd number of rows, so a group folds into three. The channels between the three rows are padded so that the outer rows stand at equal distances from the middle one. When Magic draws, the layout script prints each member's centroid offset from its group's centre. MF and MFR have unequal roles, so they stand side by side and are reported as not common-centroid.
+
+### Reference filter
+
+MC is drawn in one of two ways, and either way can carry a MIM (`cap_mim_m3_1`) on each unit. The MIM lies wholly within the unit's gate, 0.28 um inside each end of the gate length and 0.05 um inside the diffusion edges, so it straddles no edge of diffusion, poly, li1 or metal 1 (capm.10), and the MIMs of two units that share a contact keep 0.84 um apart. Its size is `MCM_W` by `MCM_L` in `params.tcl`, derived from MC's. The bottom plates of a run of units share one metal 3 plate, which a tab takes up to the `ibias` track above the row. The top plates meet on a metal 4 strap that runs to the metal 1 between the NMOS ring and the outer ring, where a via stack takes it down to `vss`. The floor plan keeps metal 3 columns of other nets 1.34 um from every MIM and stops on a MIM that reaches past its gate, lies over li1 or metal 1, or meets metal 3 or a via 2 too near, before Magic draws anything. Note that neither Magic's nor KLayout's DRC deck of the kit checks capm.10, so the floor plan's check is the only one.
+
+### Pins and LEF
+
+Every port is brought to the edge of the GDS box: `in` and `ibias` on their metal 2 tracks to the west edge, `vdd` on metal 2 from the PMOS ring and `out` on metal 3 from CF's plate to the north edge, and `vss` on metal 1 from the outer ring to the south edge. The labels stand at those edges. The layout script sets the ports' direction and use, sets the cell's `FIXED_BBOX` to the floor plan's GDS box after `gds write` (a FIXED_BBOX set before it would be drawn as a boundary shape), and writes `csa.lef` with `lef write -hide`, so each pin is its metal at the edge and the rest of the cell is obstruction. `make lef` copies it to `build/lef/csa.lef`, which signoff's `lef` check judges. That check passes a LEF at Magic's own box too, so `tests/test_lef.tcl` holds the LEF's size to the GDS box and every pin to its edge.
 
 `make rings` checks the guard rings of the built GDS with `rules/guard_rings.py`, and `make rings GDS=FILE` checks another GDS against the same extracted netlist. Each gate is classed by its implant. Its innermost closed tap ring must be its own kind (p+ tied by metal to `vss` for an nfet, n+ in the same n-well tied to `vdd` for a pfet), and the outer p+ ring is checked apart, so it never stands in for a device ring. The count of gates must equal the count of MOS devices that `signoff extract` finds. The rule prints one line per ring and ends with `RINGS PASS` or `RINGS FAIL`. `make test` runs it first.
 
