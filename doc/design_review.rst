@@ -96,13 +96,13 @@ Review of the sizing plan
    * - S3
      - A sum of footprints ranks candidates wrongly, because the row placement of ``layout.tcl`` sets the bounding box.
      - major
-     - ``iss::area::estimate`` is the GDS box of the floor plan in ``design/csa/floorplan.tcl``, which ``design/csa/layout.tcl`` draws, and the shortlist is drawn in Magic, whose bounding box decides.
-     - ``tests/test_area.tcl`` (the model against Magic at six candidates and at the review's five cases, drawn) and ``floorplan_box_meets_magic`` in ``tests/test_floorplan.tcl``, ``scripts/draw_grid.tcl`` (66 points of the grid that spread every variable and its extremes, worst model error 0.000%, none failed to draw, on the common-centroid floor plan at a26bb03), the shortlist table of ``doc/reports/sizing.md``, and the area row of ``signoff run``.
+     - The sizer's area is the least GDS box over the placement choices of the floor plan in ``design/csa/floorplan.tcl`` (``iss::area::place``), which ``design/csa/layout.tcl`` draws, and the shortlist is drawn in Magic, whose bounding box decides.
+     - ``tests/test_area.tcl`` (the model against Magic at six candidates and at the review's five cases, drawn) and ``floorplan_box_meets_magic`` in ``tests/test_floorplan.tcl``, ``placement_every_choice_meets_magic`` in ``tests/test_placement.tcl`` (every placement choice at the committed sizes), ``scripts/draw_grid.tcl`` (63 points of the grid and of the placement choices that spread every variable and its extremes, each built and judged by signoff's drc and lvs: 58 drawn with the floor plan's box to 0.000%, none failed drc or lvs, 5 refused by the placer and so never picked, on the compact floor plan of this change), the shortlist table of ``doc/reports/sizing.md``, and the area row of ``signoff run``.
    * - S4
      - A series device into the gate of M3 adds noise instead of filtering it, because its channel is a distributed RC.
      - major
      - No series filter device is in the grid, since no bench has shown one that filters at every corner. MC stays, in rows of its own or in the leftover of the rows, with or without a MIM stacked on each unit, and the grid may shrink it or drop it.
-     - The noise bench at the five corners on the pick in ``signoff run`` (enc_100f 72.1 to 99.1 e-, enc_400f 197.2 to 258.5 e-).
+     - The noise bench at the five corners on the pick in ``signoff run`` (enc_100f 77.5 to 105.2 e-, enc_400f 205.4 to 267.1 e- on the compact floor plan), the same bench on the stacked-MIM form of the first sign-off pass (``doc/reports/sizing.md``, section Reference filter), and ``filter_corner_against_ac`` in ``tests/test_filter.tcl`` (the filter's corner from the model against an AC simulation of ``ibias`` at tt, within 10%).
    * - S5
      - Sizing inside CI breaks the time budget, the reproducibility and the fault patches.
      - major

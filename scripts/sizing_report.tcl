@@ -20,6 +20,10 @@ set corners {tt ss_cold ss_hot ff_cold ff_hot}
 set firstArea 2399.3
 set firstEnc {100f 99.7 400f 243.9}
 
+# signed-off block of the common-centroid floor plan, before the placement
+# was searched
+set fixedArea 2980.5
+
 proc fail {message} {
     puts stderr "sizing_report: $message"
     exit 1
@@ -165,6 +169,29 @@ set largest [lindex [lsort -real -decreasing -index 1 [lmap key {devices dummies
 set holder [dict get {devices "the devices" dummies "the dummies" rings "the guard rings" channels "the routing channels"
     empty "empty space"} $largest]
 
+# Filters that a sign-off pass judged after extraction, from the record
+# of signed-off points
+set signedFile specs/csa_signed.txt
+set filterLines [list "| Point | MC | enc_400f at tt, ss_cold, ss_hot, ff_cold, ff_hot (e-) | Worst against 270 e- |" "|---|---|---|---:|"]
+set signedPoint {}
+foreach line [split [read_text $signedFile] \n] {
+    set words [regexp -all -inline {\S+} $line]
+    if {[lindex $words 0] eq "point"} {
+        set signedPoint [lrange $words 1 end]
+        continue
+    }
+    if {[lindex $words 0] ne "enc_400f" || ![llength $signedPoint]} continue
+    set figures [lmap corner $corners {
+        set at [lsearch -exact $words $corner]
+        if {$at < 0} {fail "$signedFile holds no enc_400f of $signedPoint at $corner"}
+        format %.1f [lindex $words [expr {$at + 1}]]
+    }]
+    set mc [lindex [lsearch -inline -glob $signedPoint MC=*] 0]
+    set filterWorst [tcl::mathfunc::max {*}$figures]
+    lappend filterLines [format "| `%s` | %s | %s | %.1f, %s |" [join $signedPoint " "] [string range $mc 3 end] \
+        [join $figures ", "] $filterWorst [expr {$filterWorst <= 270.0 ? "within" : "past"}]]
+}
+
 # Rounds: the model on the schematic and the bench, round by round
 set roundText "No correction round was run: the search used the corrections of `specs/csa_corrections.txt` as they stood."
 set roundErrors {}
@@ -304,7 +331,7 @@ and the block was then built with `make` and judged with `signoff run signoff/cs
 
 ## Pick
 
-The grid point chosen is `$point`. The block measures [format %.1f $area] um^2 with its guard rings, against [format %.1f $firstArea] um^2 for the first, hand-sized block ([format %+.1f%% [expr {100.0 * ($area / $firstArea - 1.0)}]]). The last search judged $info(count) candidates over a coarse grid of $info(grid) points, and $info(feasible) met every held row with its margin. Its sizing run took [format %.0f $info(seconds)] s with its correction rounds.
+The grid point chosen is `$point`. The block measures [format %.1f $area] um^2 with its guard rings, against [format %.1f $firstArea] um^2 for the first, hand-sized block ([format %+.1f%% [expr {100.0 * ($area / $firstArea - 1.0)}]]) and [format %.1f $fixedArea] um^2 for the common-centroid floor plan before its placement was searched ([format %+.1f%% [expr {100.0 * ($area / $fixedArea - 1.0)}]]). The last search judged $info(count) candidates over a coarse grid of $info(grid) points, and $info(feasible) met every held row with its margin. Its sizing run took [format %.0f $info(seconds)] s with its correction rounds.
 
 [join $chosen \n]
 
@@ -317,6 +344,12 @@ The row of least slack at each corner, as predicted:
 The floor plan of these sizes splits its box as below. A device counts by its contacts and gate, the channels run across the rows' width, and the rings take everything outside the rows and channels. The largest part is $holder, against the project's goal of 1200 um^2.
 
 [join $spaceLines \n]
+
+## Reference filter
+
+The filter of the reference noise takes one of two forms here: MOS capacitor units in rows of their own or in the leftover of the rows, each with or without a MIM stacked within its gate. A series device into the gate of M3 is not in the grid, since no bench has shown one that filters at every corner (design review, row S4). Each form that a sign-off pass judged has the noise bench at the five corners after extraction, at 400 fF, where the filter matters most, against the stretch row's 300 e- tightened by the sizer's 10% margin:
+
+[join $filterLines \n]
 
 ## Rows predicted against the extracted block
 

@@ -210,3 +210,41 @@ case placement_white_space_adds_up {
         }
     }
 }
+
+# Vias of one net that meet a track close together are merged, and metal 3
+# keeps off CF's plate, at the points where the drawn grid found faults
+case placement_vias_and_metal3_spaced {
+    set sink2 {M3_L 2.0 MB1_L 2.0 MB2_L 2.0 MB6_L 2.0 DN1_L 2.0 MB8_L 2.0}
+    foreach {name changes} [list \
+        sink_l2 [concat $sink2 {FP_WIDTH 44 FP_FOLD no FP_ORDER size}] \
+        wide_size {FP_WIDTH 64 FP_FOLD no FP_ORDER size} \
+        least {M1_NF 2 M1_W 4.0 M1_L 0.5 M3_L 1.0 MB1_L 1.0 MB2_L 1.0 MB6_L 1.0 DN1_L 1.0 MB8_L 1.0
+            MC_M 0 CF_SIDE 2.8 FP_WIDTH 26 FP_FOLD no FP_ORDER size}] {
+        if {[catch {floorplan::plan [dict merge [csa_params] $changes]} plan]} {
+            error "$name: the placer refused it: $plan"
+        }
+        set vias [lmap shape [dict get $plan shapes] {
+            expr {[lindex $shape 0] eq "via1" ? [lrange $shape 1 4] : [continue]}
+        }]
+        set closest Inf
+        foreach a $vias {
+            foreach b $vias {
+                if {$a eq $b} continue
+                set closest [expr {min($closest, [floorplan::distance $a $b])}]
+            }
+        }
+        lassign [dict get $plan cap] side cf_x cf_y
+        lassign [dict get [floorplan::cap $side] box] b0 b1 b2 b3
+        set box [list [expr {$cf_x + $b0}] [expr {$cf_y + $b1}] [expr {$cf_x + $b2}] [expr {$cf_y + $b3}]]
+        set near Inf
+        foreach shape [dict get $plan shapes] {
+            if {[lindex $shape 0] ne "m3"} continue
+            set gap [floorplan::distance $box [lrange $shape 1 4]]
+            if {$gap > 0} {set near [expr {min($near, $gap)}]}
+        }
+        puts [format "  %-9s %d vias 1, closest %.3f um apart; metal 3 apart from CF at least %.3f um away" \
+            $name [llength $vias] [expr {$closest / 200.0}] [expr {$near / 200.0}]]
+        expect {$closest >= 12} "$name: two vias 1 are [expr {$closest / 200.0}] um apart"
+        expect {$near >= 80} "$name: metal 3 lies [expr {$near / 200.0}] um from CF's plate"
+    }
+}

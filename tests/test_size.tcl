@@ -29,8 +29,9 @@ proc size_committed_point {} {
         if {[dict get $sizes MC_PLACE] eq "row"} {
             set mc [format "row:%d:%g:%g" [dict get $sizes MC_M] [dict get $sizes MC_W] [dict get $sizes MC_L]]
         } else {
-            set mc [format "sink:%d:%g" [dict get $sizes MC_M] [dict get $sizes MC_L]]
+            set mc [format "fill:%d:%g" [dict get $sizes MC_M] [dict get $sizes MC_L]]
         }
+        if {[dict get $sizes MC_MIM] eq "yes"} {append mc :mim}
     }
     return [dict create M1_L [format %g [dict get $sizes M1_L]] M1_NF [dict get $sizes M1_NF] \
         UNIT_L [format %g [dict get $sizes MB1_L]] M3_M [dict get $sizes M3_M] \
@@ -555,4 +556,24 @@ case size_worst_miss_in_both_orders {
     }
     expect {[iss::size::worse {} $mild] eq $mild} "no earlier miss lost the mild one"
     expect {[iss::size::worse $mild {}] eq $mild} "an empty miss replaced the mild one"
+}
+
+# A candidate that meets the rows but that no placement routes is not
+# picked, and the search goes on
+case size_unplaceable_point_not_feasible {
+    set state [size_state]
+    dict set state corrections [iss::rounds::read_corrections specs/csa_corrections.txt \
+        [dict keys [dict get $state contexts]]]
+    set point [size_committed_point]
+    set placed [iss::size::judge $state $point]
+    expect {[dict get $placed feasible]} "the committed point does not meet the spec: [dict get $placed failure]"
+    rename iss::area::place size_real_place
+    proc iss::area::place {args} {iss::fail "no placement choice of the floor plan routes: test"}
+    set failed [catch {iss::size::judge $state $point} verdict]
+    rename iss::area::place {}
+    rename size_real_place iss::area::place
+    expect {!$failed} "the judge stopped: $verdict"
+    puts "  without a placement: feasible [dict get $verdict feasible], failure [lrange [dict get $verdict failure] 0 1]"
+    expect {![dict get $verdict feasible] && [lindex [dict get $verdict failure] 0] eq "placement"} \
+        "an unplaceable point gave [dict get $verdict failure]"
 }

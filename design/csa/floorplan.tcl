@@ -843,17 +843,22 @@ proc floorplan::plan {sizes} {
     set columns [dict create]
     set out_channels [dict get $channels_of out]
     dict set columns out [list $cf_cx $cf_pos [tcl::mathfunc::max {*}$out_channels]]
+    # Keep columns, and the vias where they end, clear of CF in its row and
+    # in the channels beside it: 1.34 um from the MIM, and 0.4 um from the
+    # plate, which is wider than 3 um
     set blocks [list \
-        [list [expr {$cf_x + $mim0 - $R(mim_keepout) - $R(column_half)}] \
-              [expr {$cf_x + $mim2 + $R(mim_keepout) + $R(column_half)}] $cf_pos $cf_pos] \
+        [list [expr {$cf_x + min($mim0 - $R(mim_keepout), $cfb0 - 80) - $R(column_half)}] \
+              [expr {$cf_x + max($mim2 + $R(mim_keepout), $cfb2 + 80) + $R(column_half)}] $above($cfrow) $below($cfrow)] \
         [list [expr {$cf_in_x - $R(m3_pad_half) - 60 - $R(column_half)}] \
               [expr {$cf_in_x + $R(m3_pad_half) + 60 + $R(column_half)}] \
               $in_channel $in_channel]]
+    # The ties of out to CF join its plate, which is wider than 3 um, so
+    # other metal 3 keeps 0.4 um from them
     foreach x $local_out {
         set via_x [expr {$x < $cf_x ? $cf_x + $cfb0 - $R(plate_via) : $cf_x + $cfb2 + $R(plate_via)}]
         set edge [expr {$x < $cf_x ? $cf_x + $cfb0 : $cf_x + $cfb2}]
-        lappend blocks [list [expr {min($via_x, $edge) - $R(track_end) - 60 - $R(column_half)}] \
-            [expr {max($via_x, $edge) + $R(track_end) + 60 + $R(column_half)}] $cf_pos $cf_pos]
+        lappend blocks [list [expr {min($via_x, $edge) - $R(track_end) - 80 - $R(column_half)}] \
+            [expr {max($via_x, $edge) + $R(track_end) + 80 + $R(column_half)}] $cf_pos $cf_pos]
     }
     foreach run $runs {
         set r [dict get $run row]
@@ -1065,6 +1070,20 @@ proc floorplan::plan {sizes} {
             set yt [expr {$first_track($c) - $track_of($c,$net) * $R(track_pitch)}]
             set y1 [expr {$side eq "above" ? $yt - $R(via_reach) : $yt + $R(via_reach)}]
             lappend shapes [rect m1 [expr {$x - $R(stub_half)}] $y0 [expr {$x + $R(stub_half)}] $y1]
+
+            # Two stubs of one net that meet a track too close together for
+            # two vias share the first via, and metal 1 bridges them
+            set near {}
+            foreach done [array names via_at $c,$net,*] {
+                set other [lindex [split $done ,] 2]
+                if {abs($other - $x) < 2 * $R(stub_half) + 28} {set near $other}
+            }
+            if {$near ne ""} {
+                lappend shapes [rect m1 [expr {min($x, $near) - $R(stub_half)}] [expr {$yt - $R(via_reach)}] \
+                    [expr {max($x, $near) + $R(stub_half)}] [expr {$yt + $R(via_reach)}]]
+                continue
+            }
+            set via_at($c,$net,$x) 1
             lappend shapes [centered via1 $x $yt $R(via1_half) $R(via1_half)]
         }
         foreach key [lsort [array names span $c,*]] {

@@ -533,9 +533,17 @@ proc iss::size::judge {state point {full 0}} {
     }
 
     # place a candidate that meets the rows, and hold its area at every
-    # corner alike
-    if {[dict get $verdict feasible] || $full} {
-        set placed [iss::area::place $sizes]
+    # corner alike; one that misses a row keeps no area, since the search
+    # over the placement choices would only slow the report of the closest
+    if {[dict get $verdict feasible]} {
+        if {[catch {iss::area::place $sizes} placed options]} {
+            if {[dict get $options -errorcode] ne "ISS"} {
+                return -options $options $placed
+            }
+            # a point that no placement routes can never be drawn
+            return [dict merge $verdict [dict create feasible 0 \
+                failure [list placement all $placed -1e9]]]
+        }
         set sizes [evaluate $state [params_text $state [dict merge $sizes [dict get $placed choice]]]]
         set area [dict get $placed area]
         dict set verdict sizes $sizes
@@ -992,6 +1000,7 @@ proc iss::size::fail_closest {state missed count evals} {
         iss::fail "no candidate meets the spec in $count evaluations; the models failed: $value"
     }
     switch -- $row {
+        placement {set what "has no placement that the floor plan routes"}
         headroom {set what [format "misses the headroom of the stacks at %s by %.3f V" $corner [expr {-$slack}]]}
         fold {set what [format "has its fold pole at %s only %.2f times the loop bandwidth" $corner $value]}
         default {set what [format "misses %s at %s by %.1f%% (%.4g)" $row $corner [expr {-100.0 * $slack}] $value]}

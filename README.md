@@ -244,7 +244,7 @@ The layout is drawn in two steps. `design/csa/floorplan.tcl` is plain Tcl with n
 
 The floor plan packs blocks into rows. The input block (M1 with MIR, MFR, MF, CF and M5) opens the first PMOS row, because the `in` wire and CF's ties stay in the channel below it. Every other block takes the first row of its region with room for it within `FP_WIDTH`, else a new row. MC in rows of its own packs first, at the bottom of the NMOS region, so that other blocks can fill what its units leave. MC units in the leftover of the rows come last and take any gap that holds them. With `FP_FOLD yes`, a chain or array longer than the width is cut in two, and the M3 and M4 groups are drawn in three rows (see below). Each row has a routing channel of metal 2 tracks above and below it, and nets that reach more than one channel run on metal 3 columns.
 
-The floor plan holds two facts of the tools as formulas: the outline of each generated device around its gate, and the hvi margin that Magic's GDS writer adds 0.165 um past the outer ring's tap. The layout script stops when a generated cell or Magic's box differs from the floor plan, and the tests draw every placement choice at the committed sizes and points at the edges of the sizing grid and compare the GDS box with the floor plan's. The floor plan also stops when a diffusion lies more than 14.75 um from its ring's taps, which the kit's latch-up rules LU.2 and LU.3 forbid past 15 um.
+The floor plan holds two facts of the tools as formulas: the outline of each generated device around its gate, and the hvi margin that Magic's GDS writer adds 0.165 um past the outer ring's tap. The layout script stops when a generated cell or Magic's box differs from the floor plan, and the tests draw every placement choice at the committed sizes and points at the edges of the sizing grid and compare the GDS box with the floor plan's. The floor plan also stops when a diffusion lies more than 14.75 um from its ring's taps, which the kit's latch-up rules LU.2 and LU.3 forbid past 15 um. `tclsh scripts/draw_grid.tcl` builds a copy of the project at each of 63 points that spread the sizing grid and the placement choices to their extremes, with the placement that the sizer would pick where the point names none, and judges each with signoff's drc and lvs and its GDS box against the floor plan's. It takes about two minutes on eight cores.
 
 Matched devices stand in common-centroid groups. Each unit is one finger in a diffusion island of its own at the group's pitch, so every member sees the same neighbours, and a dummy of the group's W and L with every terminal on the supply closes each end. The units left of the centre face their source outward and the others are mirrored.
 

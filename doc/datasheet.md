@@ -28,21 +28,21 @@ Each row is judged at every corner, with a 1 uA reference into `ibias` and 50 fF
 
 ## Rows
 
-This run: CACE 2.13.0 from build/cace/venv, on the schematic, commit 049f39f. After extraction: the last signoff run, on this build's inputs.
+This run: CACE 2.13.0 from build/cace/venv, on the schematic, commit e5a4220 with changes (not a commit: the tree held changes). After extraction: the last signoff run, on this build's inputs.
 
 | Row | Kind | Limit | Unit | This run, worst (corner) | After extraction, worst (corner) | Status |
 |---|---|---|---|---|---|---|
-| enc_100f | binding | at most 300 | e- rms | 98.87 (ss_hot) | 102.7 (ss_hot) | pass |
-| charge_gain | binding | 40 to 60 | mV/fC | 42.49 (ss_cold) to 59.83 (ff_cold) | 41.45 (ss_cold) to 57.65 (ff_hot) | pass |
-| nonlinearity | binding | at most 2 | % | 1.074 (ff_hot) | 0.9302 (ss_hot) | pass |
-| rise_time | binding | at most 40 | ns | 21.34 (ff_hot) | 24.39 (ff_hot) | pass |
-| rise_time_full_scale | binding | at most 40 | ns | 22.6 (ff_hot) | 25.96 (ff_hot) | pass |
-| supply_current | binding | at most 10 | uA | 9.357 (ff_hot) | 9.359 (ff_hot) | pass |
-| area | binding | at most 8000 | um^2 | 2968 (all) | 2980 (all) | pass |
-| enc_400f | stretch | at most 300 | e- rms | 265.5 (ss_hot) | 264.7 (ss_hot) | pass |
-| leakage_baseline_shift | stretch | at most 50 | mV | 2643 (ff_hot) | 2644 (ff_hot) | missed |
-| baseline_sigma | stretch | at most 0.010 | V | 0.004588 (tt) | 0.004379 (tt) | pass |
-| reset_decay | binding | 3 to 30 | us | 5.386 (ff_hot) to 10.56 (ss_cold) | 5.288 (ff_hot) to 11.21 (ss_cold) | pass |
+| enc_100f | binding | at most 300 | e- rms | 103.8 (ss_hot) | 105.2 (ss_hot) | pass |
+| charge_gain | binding | 40 to 60 | mV/fC | 42.55 (ss_hot) to 59.88 (ff_cold) | 41.39 (ss_hot) to 57.61 (ff_cold) | pass |
+| nonlinearity | binding | at most 2 | % | 1.139 (ff_hot) | 0.8862 (ff_hot) | pass |
+| rise_time | binding | at most 40 | ns | 21.4 (ff_hot) | 25.29 (ff_hot) | pass |
+| rise_time_full_scale | binding | at most 40 | ns | 22.63 (ff_hot) | 26.97 (ff_hot) | pass |
+| supply_current | binding | at most 10 | uA | 9.136 (ff_hot) | 9.14 (ff_hot) | pass |
+| area | binding | at most 8000 | um^2 | 2107 (all) | 2109 (all) | pass |
+| enc_400f | stretch | at most 300 | e- rms | 275.1 (ss_hot) | 267.1 (ss_hot) | pass |
+| leakage_baseline_shift | stretch | at most 50 | mV | 2667 (ff_hot) | 2668 (ff_hot) | missed |
+| baseline_sigma | stretch | at most 0.010 | V | 0.004017 (tt) | 0.003727 (tt) | pass |
+| reset_decay | binding | 3 to 30 | us | 5.623 (ff_hot) to 12.71 (ss_cold) | 5.661 (ff_hot) to 13.89 (ss_cold) | pass |
 
 ## Plots
 

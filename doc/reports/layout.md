@@ -1,29 +1,41 @@
 # Layout of the CSA
 
-The block is drawn from the floor plan of `design/csa/floorplan.tcl` with the sizes of `design/csa/params.tcl` (`M1_L=1 M1_NF=6 UNIT_L=4 M3_M=6 M4_M=2 MC=row:2:10:20 CF_SIDE=3.0`, the same sizes as the block before the matched groups). The figures below come from `make`, `make rings` and a whole `signoff run signoff/csa.toml` on that build, unless a line says otherwise.
+The block is drawn from the floor plan of `design/csa/floorplan.tcl` with the sizes and placement choices of `design/csa/params.tcl` at e5a4220 (`M1_L=1 M1_NF=8 UNIT_L=4 M3_M=6 M4_M=2 MC=row:2:5:20 CF_SIDE=3.0`, rows of 48 um, nothing folded, blocks tallest first), which `iss size csa` picked. The figures below come from `make`, `make rings` and a whole `signoff run signoff/csa.toml` on that build, unless a line says otherwise.
 
 ## Area
 
-The GDS box measures 64.61 um by 46.13 um, 2980.5 um^2. The same sizes measured 2476.2 um^2 in the floor plan that placed the matched devices side by side, and the first pick of the sizer measured 2533.2 um^2. The 504 um^2 that the groups add come mostly from their dummies and from the islands of their own that every unit takes.
+The GDS box measures 51.08 um by 41.285 um, 2108.8 um^2. The common-centroid floor plan before its placement was searched measured 2980.5 um^2 for the sizes picked then, and the first pick of the sizer 2533.2 um^2. The project's goal is 1200 um^2, so the goal stays open in `signoff/pending`.
 
-| Row | Devices | Width (um) |
+| Part | Area (um^2) | Share |
+|---|---:|---:|
+| Devices, MC and CF included | 699.6 | 33.2% |
+| of which MC | 227.6 | 10.8% |
+| Dummies | 49.0 | 2.3% |
+| Guard rings, their spacing and the hvi margin | 415.9 | 19.7% |
+| Routing channels | 761.5 | 36.1% |
+| Empty space | 182.8 | 8.7% |
+
+The routing channels hold the largest part of the box. Each of the seven rows has a channel of metal 2 tracks above and below it (nine channels and 31 tracks here), and every track is 0.5 um of height across the whole width. The MC filter, two MOS units of 5/20 um in a row of their own at the bottom, is the largest single device.
+
+| Row | Blocks | Length (um) |
 |---|---|---:|
-| first PMOS row | group MA (M1's six fingers and MIR), MFR, MF, CF, M5, group MO (M4's two units and MB3) | 57.22 |
-| second PMOS row | the MD3 chain, the ten MD2 units, MB4, MB7 | 60.25 |
-| first NMOS row | M2, MB5, the MD5 chain, MD4 | 36.93 |
-| sink row | group MS (M3's six units and MB1), MB2, MB6, MB8 | 59.67 |
-| MD1 row | the MD1 chain | 43.19 |
-| MC row | two MC units of 10/20 um | 40.87 |
+| first PMOS row | group MA (M1's eight fingers and MIR), MFR, MF, CF, M5, MB4 | 41.06 |
+| second PMOS row | group MO (M4's two units and MB3), MB7 | 33.98 |
+| third PMOS row | the MD3 chain and the ten MD2 units | 46.09 |
+| first NMOS row | group MS (M3's six units and MB1) | 45.22 |
+| second NMOS row | the MD1 chain | 43.19 |
+| third NMOS row | MB8, the MD5 chain, MB2, MB6, MB5 | 46.72 |
+| MC row | the two MC units, M2 and MD4 in their leftover | 46.32 |
 
-The second PMOS row sets the width. MB4 and MB7 moved there from the first PMOS row, which the groups made 71 um wide.
+The ports reach the edges of the GDS box (`in` and `ibias` west, `vdd` and `out` north, `vss` south), and the LEF `build/lef/csa.lef` has the GDS box as its size. signoff's lef check passed it (51.08 by 41.285 um, 5 pins, no metal outside a PIN or OBS), and `tests/test_lef.tcl` held its size and pins to the floor plan.
 
 ## Matched groups
 
-`layout.tcl` prints these offsets of each member's centroid from its group's centre when Magic draws.
+`layout.tcl` printed these offsets of each member's centroid from its group's centre.
 
 | Group | Member | Units | Offset x (um) | Offset y (um) |
 |---|---|---:|---:|---:|
-| MA | M1 | 6 | 0.000 | 0.000 |
+| MA | M1 | 8 | 0.000 | 0.000 |
 | MA | MIR | 1 | 0.000 | 0.000 |
 | MO | M4 | 2 | 0.000 | 0.000 |
 | MO | MB3 | 1 | 0.000 | 0.000 |
@@ -32,48 +44,46 @@ The second PMOS row sets the width. MB4 and MB7 moved there from the first PMOS 
 | MF with MFR, not common-centroid | MF | 1 | 1.540 | 0.000 |
 | MF with MFR, not common-centroid | MFR | 1 | -1.540 | 0.000 |
 
-A linear threshold gradient of 0.05 mV/um moves the ratio of M3 to MB1 by +0.769% side by side and by +0.0006% as drawn, and the ratio of M4 to MB3 by +0.202% and +0.00004% (`doc/reports/gradient.md`).
+The groups stand in one row each at this width, so `doc/reports/gradient.md` holds as written (a linear threshold gradient of 0.05 mV/um moves the ratio of M3 to MB1 by +0.769% side by side and by +0.0006% as drawn, run again on this layout).
 
 ## Guard rings
 
 `make rings` on the built layout:
 
-    ring 1 n+ closed net vdd devices 39 (pfet 39)
+    ring 1 n+ closed net vdd devices 41 (pfet 41)
     ring 2 p+ closed net vss devices 38 (nfet 38)
     outer ring p+ closed net vss
-    gates 77, netlist devices 77
+    gates 79, netlist devices 79
     RINGS PASS
 
-The 77 gates are the 71 devices of the schematic and the six dummies, which LVS drops.
+The 79 gates are the 73 devices of the schematic and the six dummies, which LVS drops. The rule leaves out the cuts of a MIM's top plate contact, which join capm to metal 4 and not the metal 3 below, and a ring whose net carries a port label other than its supply fails.
 
 ## Sign-off
 
-drc, lvs and pex pass. Every row is met after extraction, and three of the four planted faults are caught.
+lock, drc, lvs, pex and lef pass. Every row is met after extraction, three of the four planted faults are caught, and the goal of 1200 um^2 is missed.
 
 | Row | Limit | Worst after extraction | Corner |
 |---|---|---:|---|
-| enc_100f | at most 300 e- | 102.7 | ss_hot |
-| charge_gain | 40 to 60 mV/fC | 41.455 (least) to 57.648 | ss_cold, ff_hot |
-| nonlinearity | at most 2% | 0.930 | ss_hot |
-| rise_time | at most 40 ns | 24.39 | ff_hot |
-| rise_time_full_scale | at most 40 ns | 25.96 | ff_hot |
-| supply_current | at most 10 uA | 9.360 | ff_hot |
-| area | at most 8000 um^2 | 2980.5 | |
-| reset_decay | 3 to 30 us | 5.288 (least) to 11.21 | ff_hot, ss_cold |
-| enc_400f (stretch) | at most 300 e- | 264.7 | ss_hot |
-| leakage_baseline_shift (stretch) | at most 50 mV | 2644, missed | ff_hot |
-| baseline_sigma (stretch) | at most 10 mV | 4.38 | tt |
+| enc_100f | at most 300 e- | 105.2 | ss_hot |
+| charge_gain | 40 to 60 mV/fC | 41.39 (least) to 57.61 | ss_hot, ff_cold |
+| nonlinearity | at most 2% | 0.886 | ff_hot |
+| rise_time | at most 40 ns | 25.29 | ff_hot |
+| rise_time_full_scale | at most 40 ns | 26.97 | ff_hot |
+| supply_current | at most 10 uA | 9.140 | ff_hot |
+| area | at most 8000 um^2 | 2108.8 | |
+| reset_decay | 3 to 30 us | 5.661 (least) to 13.89 | ff_hot, ss_cold |
+| enc_400f (stretch) | at most 300 e- | 267.1 | ss_hot |
+| leakage_baseline_shift (stretch) | at most 50 mV | 2668, missed | ff_hot |
+| baseline_sigma (stretch) | at most 10 mV | 3.73 | tt |
 
-The extracted capacitance from `in` to `out` is 0.5215 fF (0.5224 fF before), and the rest of the wiring on `in` is 8.24 fF (7.22 fF before), because M1's six fingers and MIR now spread over a longer row.
+The extracted capacitance from `in` to `out` is 0.5206 fF (0.5215 fF before), the rest of the wiring on `in` is 10.23 fF (8.24 fF before, because `in` now runs out to the west edge), and the wiring on `ibias` is 70.5 fF, which the filter model of the sizer takes from `specs/csa_extraction.txt`. No capacitance between `in` and `ibias` was extracted.
 
-In the faults check, `bias_mirror_halved_rise` failed rise_time with 50.76 ns at ff_hot, `cf_doubled` failed charge_gain with 22.21 mV/fC at ss_hot, `input_length_x4` failed rise_time with 74.22 ns at ff_hot, and `bias_mirror_halved_enc` raised enc_100f only to 141.8 e- at ss_hot, the expected miss of `signoff/pending`.
+In the faults check, `bias_mirror_halved_rise` failed rise_time with 53.30 ns at ff_hot, `cf_doubled` failed charge_gain with 22.36 mV/fC at ss_hot, `input_length_x4` failed rise_time with 73.91 ns at ff_hot, and `bias_mirror_halved_enc` raised enc_100f only to 147.0 e- at ss_hot, the expected miss of `signoff/pending`.
+
+## Stacked MIM
+
+The first sign-off pass of the sizer judged the same grid point with one MC unit of 5/20 um and a MIM of 19.44 by 4.9 um on it (2111.3 um^2). Its enc_400f after extraction was 274.7 e- at ff_hot, past the sizer's 270 e-, so the search set it aside for the two plain units (see `doc/reports/sizing.md`). That layout, built again from the same sizes, passed drc, lvs and pex, and its extracted netlist held no capacitance between `in` and `ibias` and 0.41 fF between `in` and `vss`.
 
 ## Mismatch at ff_hot
 
-`signoff sim signoff/csa.toml op --corner ff_hot --samples 40` on the extracted netlist gave a supply current of 8.842 to 9.795 uA (sigma 0.205 uA), 2.0% under the 10 uA limit at its worst sample, and a baseline of 2.6618 to 2.6824 V (sigma 4.14 mV). The same run on the side-by-side floor plan gave 8.75 to 9.89 uA (sigma 0.225 uA). The kit draws mismatch per device in netlist order with no position in it, and the dummies change that order, so the two runs differ by their draws and not by the placement.
-
-## Spread between two builds
-
-The sizer's sign-off passes 1 and 3 judged the same `params.tcl` (git blob 14c05bb) and gave different figures at the hot corners: enc_100f 99.69 and 102.70 e- at ss_hot, 92.89 and 96.97 e- at ff_hot, enc_400f 258.55 and 264.66 e- at ss_hot, and nonlinearity 1.080% and 0.930% at ss_hot. A clean clone built by `.ci/run` at c9a85a8 gave the first set again. Two runs of `signoff sim signoff/csa.toml noise --corner ss_hot` on one build gave the same figure both times.
-
-The two GDS files hold the same shapes on every layer (a KLayout XOR of the flattened layouts is empty) and the same cell names. signoff's extracted netlists of the two differ in how the capacitance on `out` is split over the pieces of the net and over parallel capacitors (651 against 645 capacitor lines, with the same total between each pair of nets in the lines that differ). The figures at the hot corners follow that split. Every row is met on both, and the tables above are those of the build at 049f39f.
+`signoff sim signoff/csa.toml op --corner ff_hot --samples 40` on the extracted netlist gave a supply current of 8.894 to 9.723 uA (sigma 0.175 uA), 2.8% under the 10 uA limit at its worst sample, and a baseline sigma of 3.77 mV. The kit draws mismatch per device in netlist order with no position in it, so this is a regression run and says nothing about the placement.
