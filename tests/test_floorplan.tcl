@@ -212,13 +212,18 @@ case floorplan_dummies_on_supply {
 # A missing or garbled size fails the floor plan with its name
 case floorplan_refuses_bad_sizes {
     set sizes [csa_params]
-    foreach {name value} {M3_M 2.5 CF_SIDE 3.0001 M4_L -4} {
+    foreach {name value} {M3_M 2.5 CF_SIDE 3.0001 M4_L -4 FP_WIDTH 0 FP_ORDER sideways FP_FOLD maybe MC_MIM 1 MC_PLACE sink} {
         set failed [catch {floorplan::plan [dict replace $sizes $name $value]} message]
         puts "  $name = $value: $message"
         expect {$failed && [string first $name $message] >= 0} "$name = $value gave '$message'"
     }
     set failed [catch {floorplan::plan [dict remove $sizes MB1_W]} message]
     expect {$failed && [string first MB1_W $message] >= 0} "a missing MB1_W gave '$message'"
+    set failed [catch {floorplan::plan [dict remove [dict replace $sizes MC_MIM yes] MCM_W]} message]
+    puts "  MC_MIM yes without MCM_W: $message"
+    expect {$failed && [string first MCM_W $message] >= 0} "a MIM without its width gave '$message'"
+    set failed [catch {floorplan::plan [dict remove $sizes FP_WIDTH]} message]
+    expect {$failed && [string first FP_WIDTH $message] >= 0} "a missing FP_WIDTH gave '$message'"
 }
 
 # The in and out tracks never share a channel

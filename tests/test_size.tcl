@@ -577,3 +577,21 @@ case size_unplaceable_point_not_feasible {
     expect {![dict get $verdict feasible] && [lindex [dict get $verdict failure] 0] eq "placement"} \
         "an unplaceable point gave [dict get $verdict failure]"
 }
+
+# MC's grid values: each form read, and a garbled one refused
+case size_mc_values_read {
+    foreach {value expected} {
+        none {MC_PLACE row MC_M 0 MC_W 10.0 MC_L 20.0 MC_MIM no}
+        fill:4:8 {MC_PLACE fill MC_M 4 MC_W 2.0 MC_L 8.0 MC_MIM no}
+        row:2:5:20:mim {MC_PLACE row MC_M 2 MC_W 5.0 MC_L 20.0 MC_MIM yes}
+    } {
+        set got [iss::size::mc_sizes $value]
+        puts "  $value: $got"
+        expect {$got eq $expected} "$value gave $got"
+    }
+    foreach value {row:2:5 fill:0:8 row:a:5:20 none:mim fill:2:8:mim:mim sink:2:8 {}} {
+        set failed [catch {iss::size::mc_sizes $value} message]
+        puts "  '$value': $message"
+        expect {$failed && [string match "MC '*' is not*" $message]} "'$value' gave '$message'"
+    }
+}

@@ -605,8 +605,8 @@ proc floorplan::row_length {units cf} {
 
 # Placement choices for a set of sizes: dicts of FP_WIDTH (um), FP_FOLD and FP_ORDER
 # The widths start at the length of the input row, which no choice can
-# shorten. Folding is offered only where a chain or array is longer than
-# the width, since otherwise it packs the same rows.
+# shorten. Folding is offered only where a chain, an array or a matched
+# group is longer than the width, since otherwise it packs the same rows.
 proc floorplan::choices {sizes} {
     set sizes [check [dict merge $sizes {FP_WIDTH 1 FP_FOLD no FP_ORDER flow}]]
     lassign [blocks $sizes] blocks centred
@@ -616,7 +616,7 @@ proc floorplan::choices {sizes} {
     foreach block $blocks {
         set length [row_length [dict get $block units] $cf]
         if {[dict get $block name] eq "input"} {set least $length}
-        if {[dict get $block fold] eq "half" && $length > $longest} {set longest $length}
+        if {[dict get $block fold] in {half group} && $length > $longest} {set longest $length}
     }
     set start [expr {int(ceil($least / 200.0))}]
     set found {}
