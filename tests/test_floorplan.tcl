@@ -37,7 +37,7 @@ case floorplan_box_meets_magic {
     set most {M1_NF 16 M1_W 32.0 M1_L 2.0 M3_L 8.0 MB1_L 8.0 M3_M 8 M4_M 2 CF_SIDE 3.4 MC_PLACE row MC_M 3
         MC_W 10.0 MC_L 20.0 MC_MIM yes FP_WIDTH 90 FP_ORDER height}
     set mixed {M1_NF 16 M1_W 32.0 M1_L 0.5 M3_L 1.0 MB1_L 1.0 M3_M 8 M4_M 2 MC_PLACE fill MC_M 4 MC_W 2.0 MC_L 8.0
-        MC_MIM yes FP_WIDTH 40 FP_ORDER size}
+        MC_MIM yes FP_WIDTH 38 FP_ORDER size}
     set folded {M3_L 4.0 MB1_L 4.0 M3_M 6 FP_WIDTH 38 FP_FOLD yes FP_ORDER size MC_M 0}
     foreach {name changes} [list today {} least $least most $most mixed $mixed folded $folded] {
         set boxes [floorplan_drawn $name $changes]
