@@ -397,9 +397,9 @@ proc floorplan::pack {blocks width fold order cf} {
         foreach block $blocks {
             # the input block leads and MC comes last, under every other row
             set first [switch -- [dict get $block name] {input {expr 2} mc {expr 0} default {expr 1}}]
-            set placement [place_row [dict get $block units] 0 $cf]
-            set height [expr {$order eq "height" ? [dict get $placement top] + [dict get $placement bottom] : 0}]
-            lappend keys [list $first $height [dict get $placement cursor] $index $block]
+            lassign [row_extent [dict get $block units] $cf] length height
+            if {$order ne "height"} {set height 0}
+            lappend keys [list $first $height $length $index $block]
             incr index
         }
         set keys [lsort -integer -decreasing -index 2 [lsort -integer -index 3 $keys]]
@@ -592,15 +592,21 @@ proc floorplan::place_row {units r cf} {
         terminals $terminals local_out $local_out]]
 }
 
-# Length of a row of units in grid units, as the placement draws it
-proc floorplan::row_length {units cf} {
-    variable lengths
+# Length and height of a row of units in grid units, as the placement draws it
+proc floorplan::row_extent {units cf} {
+    variable extents
     set key [list $units [dict get $cf box]]
-    if {![info exists lengths($key)]} {
-        if {[array size lengths] > 20000} {array unset lengths}
-        set lengths($key) [dict get [place_row $units 0 $cf] cursor]
+    if {![info exists extents($key)]} {
+        if {[array size extents] > 20000} {array unset extents}
+        set placement [place_row $units 0 $cf]
+        set extents($key) [list [dict get $placement cursor] \
+            [expr {[dict get $placement top] + [dict get $placement bottom]}]]
     }
-    return $lengths($key)
+    return $extents($key)
+}
+
+proc floorplan::row_length {units cf} {
+    return [lindex [row_extent $units $cf] 0]
 }
 
 # Placement choices for a set of sizes: dicts of FP_WIDTH (um), FP_FOLD and FP_ORDER
