@@ -6,7 +6,7 @@ V {}
 S {}
 E {}
 T {Charge pulse into the input of csa: return of the output to its baseline through MF} 0 -720 0 0 0.4 0.4 {}
-T {The output decays at the replica current of MF, a time constant of several us.} 0 -670 0 0 0.3 0.3 {}
+T {The output decays at the replica current of MF, a time constant of several us. Sensor leakage ileak flows into in too.} 0 -670 0 0 0.3 0.3 {}
 N 400 -320 360 -320 {lab=in}
 N 400 -260 360 -260 {lab=ibias}
 N 480 -360 480 -400 {lab=vdd}
@@ -33,10 +33,13 @@ C {gnd.sym} 920 -270 0 0 {name=l13 lab=0}
 C {isource.sym} 1100 -300 2 1 {name=Iq value="pulse(0 \{qin / tq\} \{tpulse\} 10p 10p \{tq - 10p\} 1)"}
 C {gnd.sym} 1100 -270 0 0 {name=l14 lab=0}
 C {lab_pin.sym} 1100 -330 0 1 {name=l15 sig_type=std_logic lab=q}
+C {isource.sym} 1280 -300 2 1 {name=Ileak value=\{ileak\}}
+C {gnd.sym} 1280 -270 0 0 {name=l18 lab=0}
+C {lab_pin.sym} 1280 -330 0 1 {name=l19 sig_type=std_logic lab=in}
 C {ammeter.sym} 1440 -300 0 0 {name=Vq savecurrent=false}
 C {lab_pin.sym} 1440 -330 0 1 {name=l16 sig_type=std_logic lab=q}
 C {lab_pin.sym} 1440 -270 0 1 {name=l17 sig_type=std_logic lab=in}
 C {code_shown.sym} 1600 -720 0 0 {name=defaults only_toplevel=true value="
-.param cd=100f
+.param cd=100f ileak=0
 "}
 C {code_shown.sym} 1600 -600 0 0 {name=measure only_toplevel=true value="tcleval([read_data_nonewline [xschem get current_dirname]/measure/reset.spice])"}

@@ -33,8 +33,8 @@ First review of the plan
    * - R4
      - With 50 nA of sensor leakage, MF needs about 0.5 V more gate drive, ``in`` rises until M1 starves and ``out`` falls to ``vss``.
      - major
-     - None in this release. The leak bench prints the shift as a magnitude, and the stretch row stays unmet until a compensation loop drives the gate of MF. The tolerated leakage is stated from a sweep of 10 pA to 50 nA in ``doc/reports/leakage.md``: gain and rise time hold at every corner up to 50 pA, and at 50 nA the shift is 1.79 to 2.69 V.
-     - The stretch row leakage_baseline_shift, printed by ``signoff run`` and by ``iss check csa`` in ``doc/datasheet.md``, and the leakage report. The datasheet does not yet state the tolerated leakage from a sweep of the re-sized block (``views:datasheet``).
+     - None in this release. The leak bench prints the shift as a magnitude, and the stretch row stays unmet until a sink beside MF carries the leakage (K2). The tolerated leakage is stated from ``scripts/leak_sweep.tcl``, a sweep of 10 pA to 100 nA in both signs on the extracted compact block: shift, gain, rise and decay hold at every corner up to 10 pA into ``in`` and 100 pA out of it, and at 50 nA the shift is 1.77 to 2.67 V (``doc/reports/leakage.md``).
+     - The stretch row leakage_baseline_shift, printed by ``signoff run`` and by ``iss check csa`` in ``doc/datasheet.md``, whose section on sensor leakage gives the range per sign from ``doc/reports/leak_sweep.csv``, and the tests ``leakage_*`` of the sweep's reader.
    * - R5
      - The slowest corner for the rise time is ff_hot (26.1 ns), not ss_hot, because gm1 falls with temperature and the cap-low Cf lowers the feedback factor.
      - minor

@@ -1,4 +1,5 @@
-* Measurement lines of the reset bench: time for the step from 1 fC to fall back to 37%.
+* Measurement lines of the reset bench: time for the step from 1 fC to fall back to 37%,
+* and the excursion of the output past its baseline after the return.
 * benches/reset.sch and the CACE template cace/templates/reset.sch both read this file.
 .param qin=1f tq=1n tpulse=50n tstop=40u
 .csparam tpulse={tpulse}
@@ -33,6 +34,21 @@ if t37 < 0
   quit 1
 end
 
+* largest excursion past the baseline after the first fall through 37%
+* With leakage flowing, the output can return beyond its baseline after a
+* large charge, opposite to the step. The figure is
+* negative when out stays short of its baseline to the end of the window,
+* and it then gives the closest approach. The samples before t37 are set
+* far below, because meas reads 0 for a window that it cannot find.
+let after = time ge t37
+let beyond = -swing * after - 1e3 * (1 - after)
+let past = vecmax(beyond)
+if past < -100
+  echo Error: no sample of out after its fall through 37%
+  quit 1
+end
+
 let decay_us = (t37 - tpulse) * 1e6
-print decay_us
+let overshoot_pct = past * 100 / peak
+print decay_us overshoot_pct
 .endc

@@ -855,6 +855,68 @@ proc iss::check::signoff_figures {spec} {
     return [dict create rows $verdicts same $same note $note]
 }
 
+# Current of a sweep label with its unit: 50n gives 50 nA
+proc iss::check::current_text {label} {
+    if {![regexp {^(-?[0-9.]+)([pnu])$} $label -> number prefix]} {
+        iss::fail "leakage '$label' is not a number with p, n or u"
+    }
+    return "$number ${prefix}A"
+}
+
+# Lines of the datasheet's leakage section from a leak sweep table
+proc iss::check::leakage_lines {file} {
+    if {![file exists $file]} {
+        iss::fail "no leakage sweep at $file: run tclsh scripts/leak_sweep.tcl"
+    }
+    set summary [iss::leak::summary $file]
+    set rows [dict get $summary rows]
+    set netlists [lsort -unique [lmap row $rows {dict get $row figures netlist}]]
+    if {[llength $netlists] != 1} {
+        iss::fail "$file mixes the netlists [join $netlists {, }]"
+    }
+    set range {}
+    foreach side {into out} {
+        set label [dict get $summary tolerated $side]
+        dict set range $side [expr {$label eq "" ? "at none of the sweep's points" : "up to [current_text [string trimleft $label -]]"}]
+    }
+    set lines [list "" "## Sensor leakage" "" \
+        "Sensor leakage flows through MF in either sign. MF carries no more DC current than its replica current, so leakage into \`in\` above it takes \`out\` towards \`vss\`, and leakage out of \`in\` lifts \`out\` and shortens the reset. The table gives the sweep of \`scripts/leak_sweep.tcl\` on the [lindex $netlists 0] netlist (\`$file\`): the largest shift of the output level over the five corners, and whether the shift stays within 50 mV and the gain, rise time and reset decay of a 1 fC pulse hold their rows at every corner with that leakage flowing." "" \
+        "| Leakage | Largest shift (mV) | Corner | Gain (mV/fC) | Rise (ns) | Decay (us) | Holds |" \
+        "|---|---|---|---|---|---|---|"]
+    set labels {}
+    foreach row $rows {
+        set label [dict get $row label]
+        if {$label ni $labels} {lappend labels $label}
+        lappend byLabel($label) $row
+    }
+    foreach label $labels {
+        set worst [dict get $summary worst $label]
+        set shift ""
+        set held 1
+        set figures {gain_mv_fc {} rise_ns {} decay_us {}}
+        foreach row $byLabel($label) {
+            if {[dict get $row corner] eq $worst} {set shift [dict get $row figures shift_mv]}
+            if {![dict get $row held]} {set held 0}
+            foreach column {gain_mv_fc rise_ns decay_us} {
+                set value [dict get $row figures $column]
+                if {$value ne $iss::leak::missing} {dict lappend figures $column $value}
+            }
+        }
+        set count [llength $byLabel($label)]
+        set spans [lmap column {gain_mv_fc rise_ns decay_us} {
+            set values [dict get $figures $column]
+            set text [expr {[llength $values] ? "[format %.4g [tcl::mathfunc::min {*}$values]] to [format %.4g [tcl::mathfunc::max {*}$values]]" : "none"}]
+            if {[llength $values] && [llength $values] < $count} {
+                append text " ([expr {$count - [llength $values]}] without a figure)"
+            }
+            set text
+        }]
+        lappend lines "| [current_text $label] | [format %.4g $shift] | $worst | [join $spans { | }] | [expr {$held ? "yes" : "no"}] |"
+    }
+    lappend lines "" "The shift stays within 50 mV, and gain, rise and decay hold, for leakage into \`in\` [dict get $range into] and for leakage out of \`in\` [dict get $range out]."
+    return $lines
+}
+
 # doc/datasheet.md and its plots
 proc iss::check::write_datasheet {path source spec verdicts result commit} {
     variable ::iss::cace::pins
@@ -885,6 +947,8 @@ proc iss::check::write_datasheet {path source spec verdicts result commit} {
         }
         lappend lines "| $row | [dict get $limits kind] | [limit_text $limits] | [dict get $limits unit] | [worst_text $limits $verdict] | $extracted | [dict get $verdict status] |"
     }
+
+    lappend lines {*}[leakage_lines doc/reports/leak_sweep.csv]
 
     # copy the plots that CACE drew
     lappend lines "" "## Plots" ""

@@ -7,7 +7,7 @@ namespace eval iss {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {kit ngspice table characterise fit enc plot spec area csa size rounds sweep cace check} {
+foreach part {kit ngspice table characterise fit enc plot spec area csa size rounds sweep cace check leak} {
     source [file join $iss::home $part.tcl]
 }
 

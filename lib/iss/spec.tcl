@@ -29,6 +29,9 @@ proc iss::spec::read {file} {
     close $channel
 
     # parse, then check the shape before any field
+    # tcllib's parser never returns from a last line of blanks alone, as a
+    # file cut short can end, so trailing blanks are dropped first.
+    set text "[string trimright $text]\n"
     if {[catch {::yaml::yaml2dict -stream $text} data]} {
         iss::fail "$file does not parse as YAML: $data"
     }

@@ -44,16 +44,30 @@ Each bench in `benches/` is an xschem testbench of `csa` with a 1 uA reference i
 |---|---|---|
 | `op` | `.op` | `idd_ua`, `baseline_v` |
 | `pulse` | 1 fC in 1 ns, 500 ns at 0.1 ns steps | `gain_mv_fc`, `rise_ns` (10% to 90%) |
-| `reset` | 1 fC, 40 us at 5 ns steps | `decay_us`, time to 37% of the step |
+| `reset` | 1 fC, 40 us at 5 ns steps | `decay_us`, time to 37% of the step, and `overshoot_pct`, the largest excursion past the baseline after it, in percent of the step (negative when `out` stays short of its baseline to the end) |
 | `noise` | `.noise` through a noiseless CR-RC of 50 ns, then 1 fC for the shaped peak | `enc_e` |
 | `linearity` | 1000, 2500, 5000, 10000, 15000, 20000 and 25000 e- in turn, 300 ns each at 0.2 ns steps | `inl_pct`, `rise_fs_ns` |
 | `leak` | `.op` with `{ileak}` into `in`, then without it | `shift_mv` |
 
-Every step is measured as a magnitude, so a stand-in whose output rises gives the same figures as one whose output falls. `inl_pct` is the largest deviation of a peak from the line through the origin fitted by least squares, over the line's value at that charge. `pulse` takes `{ileak}` too (default 0), so you can see the gain and rise time with leakage:
+Every step is measured as a magnitude, so a stand-in whose output rises gives the same figures as one whose output falls. `inl_pct` is the largest deviation of a peak from the line through the origin fitted by least squares, over the line's value at that charge. `pulse` and `reset` take `{ileak}` too (default 0), so you can see the gain, rise time and return with leakage:
 
     signoff sim signoff/csa.toml pulse leak --at ileak=10p,100p,1n,10n,50n
 
 A bench stops with an `Error:` line, and prints no figure, when its step does not move, has not peaked within the transient, has no 10% to 90% edge, or when a charge of the linearity sweep did not run. The time steps were chosen against finer runs on the extracted netlist at tt: each moves its figures by less than 0.1%, except `reset`, whose 5 ns steps read 0.3% under 2 ns steps. The leakage sweep is in `doc/reports/leakage.md`.
+
+## Sensor leakage
+
+`tclsh scripts/leak_sweep.tcl [-schematic] [-out FILE]` runs `leak`, `pulse` and `reset` at 1 fC, and `reset` at 25000 e-, with 10 pA, 100 pA, 1 nA, 10 nA, 50 nA and 100 nA into `in` and out of it, at every corner. It uses the extracted netlist unless you give `-schematic`, and runs three `signoff sim` jobs at a time with one ngspice each. A full sweep is 240 runs. It writes `doc/reports/leak_sweep.csv` unless you give `-out`, one line per leakage and corner:
+
+| Column | Contents |
+|---|---|
+| leakage | `10p` to `100n`, negative out of `in` |
+| corner | corner of the specification |
+| shift_mv, gain_mv_fc, rise_ns, decay_us | `leak.shift_mv`, and `pulse` and `reset` at 1 fC |
+| decay_25k_us, overshoot_25k_pct | `reset` at 25000 e- |
+| netlist | `schematic` or `extracted` |
+
+A run that stopped without its figure leaves `none` in the cell. `iss::leak::summary FILE` reads the table back and judges each line against the limits of the rows that judge those figures (leakage_baseline_shift, charge_gain, rise_time and reset_decay). A `none` misses. It gives the worst corner at each leakage (the largest shift, the first line on a tie) and the range that is tolerated in each direction: the largest leakage at which it and every smaller one of the same sign hold at every corner. A missing file or column, a line that does not read, a missing corner or leakage, and a cell that is neither a number nor `none` stop it with the file and line. `iss check csa -write` puts that range and the table's worst figures into `doc/datasheet.md`.
 
 ## Planted faults
 

@@ -28,7 +28,7 @@ Each row is judged at every corner, with a 1 uA reference into `ibias` and 50 fF
 
 ## Rows
 
-This run: CACE 2.13.0 from build/cace/venv, on the schematic, commit e5a4220 with changes (not a commit: the tree held changes). After extraction: the last signoff run, on this build's inputs.
+This run: CACE 2.13.0 from build/cace/venv, on the schematic, commit 0ac2df4 with changes (not a commit: the tree held changes). After extraction: the last signoff run, on this build's inputs.
 
 | Row | Kind | Limit | Unit | This run, worst (corner) | After extraction, worst (corner) | Status |
 |---|---|---|---|---|---|---|
@@ -43,6 +43,27 @@ This run: CACE 2.13.0 from build/cace/venv, on the schematic, commit e5a4220 wit
 | leakage_baseline_shift | stretch | at most 50 | mV | 2667 (ff_hot) | 2668 (ff_hot) | missed |
 | baseline_sigma | stretch | at most 0.010 | V | 0.004017 (tt) | 0.003727 (tt) | pass |
 | reset_decay | binding | 3 to 30 | us | 5.623 (ff_hot) to 12.71 (ss_cold) | 5.661 (ff_hot) to 13.89 (ss_cold) | pass |
+
+## Sensor leakage
+
+Sensor leakage flows through MF in either sign. MF carries no more DC current than its replica current, so leakage into `in` above it takes `out` towards `vss`, and leakage out of `in` lifts `out` and shortens the reset. The table gives the sweep of `scripts/leak_sweep.tcl` on the extracted netlist (`doc/reports/leak_sweep.csv`): the largest shift of the output level over the five corners, and whether the shift stays within 50 mV and the gain, rise time and reset decay of a 1 fC pulse hold their rows at every corner with that leakage flowing.
+
+| Leakage | Largest shift (mV) | Corner | Gain (mV/fC) | Rise (ns) | Decay (us) | Holds |
+|---|---|---|---|---|---|---|
+| 10 pA | 5.085 | ss_cold | 41.39 to 57.64 | 15.09 to 25.3 | 6 to 16.3 | yes |
+| 100 pA | 1587 | ss_cold | 41.17 to 57.65 (1 without a figure) | 19.47 to 25.47 (1 without a figure) | 15.26 to 15.26 (4 without a figure) | no |
+| 1 nA | 2618 | ff_hot | 3.433 to 5.14 | 8.198 to 11.71 | 4.79 to 7.539 | no |
+| 10 nA | 2662 | ff_hot | 0.8526 to 0.9909 | 0.8008 to 8.78 | 0.002327 to 0.801 | no |
+| 50 nA | 2668 | ff_hot | 0.768 to 0.9715 | 0.8059 to 0.8116 | 0.003326 to 0.00437 | no |
+| 100 nA | 2668 | ff_hot | 0.7885 to 0.9825 | 0.8086 to 0.8132 | 0.004394 to 0.005781 | no |
+| -10 pA | 3.814 | ss_hot | 41.33 to 57.53 | 15.11 to 25.27 | 5.288 to 12.15 | yes |
+| -100 pA | 22.22 | ss_hot | 40.79 to 57.16 | 15.09 to 25.17 | 3.646 to 5.782 | yes |
+| -1 nA | 88.97 | ss_hot | 40.69 to 55.91 | 14.64 to 23.23 | 0.8371 to 1.325 | no |
+| -10 nA | 183.9 | ss_hot | 37.57 to 49.8 | 12.69 to 18.51 | 0.1184 to 0.1762 | no |
+| -50 nA | 258.7 | ss_hot | 31.1 to 38.79 | 9.969 to 13.14 | 0.04203 to 0.05733 | no |
+| -100 nA | 296.7 | ss_hot | 27.51 to 33.37 | 8.589 to 11.19 | 0.03161 to 0.04278 | no |
+
+The shift stays within 50 mV, and gain, rise and decay hold, for leakage into `in` up to 10 pA and for leakage out of `in` up to 100 pA.
 
 ## Plots
 

@@ -2,7 +2,7 @@ Path: CACE 2.13.0 from build/cace/venv.
 
 # Check of csa
 
-Written by iss check csa: -source schematic at commit e5a4220 with changes, the datasheet ran in 36 s. The five corners of the specification are one CACE condition, because CACE crosses every condition with every other. Each names a section of build/check/csa/corners.lib with its process, supply, temperature and res and MIM cap corner, since CACE has no MIM corner condition of its own.
+Written by iss check csa: -source schematic at commit 0ac2df4 with changes, the datasheet ran in 35 s. The five corners of the specification are one CACE condition, because CACE crosses every condition with every other. Each names a section of build/check/csa/corners.lib with its process, supply, temperature and res and MIM cap corner, since CACE has no MIM corner condition of its own.
 
 | Row | Worst (corner) | Limit | Unit | Status |
 |---|---|---|---|---|
