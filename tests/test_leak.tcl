@@ -254,6 +254,11 @@ case leakage_datasheet_section {
     expect {[string match "*into `in` up to 50 nA and for leakage out of `in` up to 100 pA." [lindex $lines end]]} "the range reads: [lindex $lines end]"
     expect {[regexp {\n\| 100 nA \| 50\.01 \| ss_cold \|[^\n]*\| no \|} $text]} "the row of 100 nA lacks its worst corner or its miss"
 
+    # a run without its shift shows as none at its corner
+    set gap [leak_variant shift_missing "10p,tt,0.85,49.51" "10p,tt,none,49.51"]
+    set text [join [iss::check::leakage_lines $gap] \n]
+    expect {[regexp {\n\| 10 pA \| none \| tt \|[^\n]*\| no \|} $text]} "the row of 10 pA does not show the missing shift"
+
     # a missing table and a table of two netlists fail
     set code [catch {iss::check::leakage_lines [file join $::leakDir absent.csv]} message]
     expect {$code && [string match "*no leakage sweep*" $message]} "a missing table gave: $message"

@@ -911,7 +911,8 @@ proc iss::check::leakage_lines {file} {
             }
             set text
         }]
-        lappend lines "| [current_text $label] | [format %.4g $shift] | $worst | [join $spans { | }] | [expr {$held ? "yes" : "no"}] |"
+        if {$shift ne $iss::leak::missing} {set shift [format %.4g $shift]}
+        lappend lines "| [current_text $label] | $shift | $worst | [join $spans { | }] | [expr {$held ? "yes" : "no"}] |"
     }
     lappend lines "" "The shift stays within 50 mV, and gain, rise and decay hold, for leakage into \`in\` [dict get $range into] and for leakage out of \`in\` [dict get $range out]."
     return $lines
