@@ -152,6 +152,19 @@ proc garble {deck pattern replacement name} {
     return $garbled
 }
 
+# Garble DECK with each pattern and replacement of PAIRS in turn, run each
+# copy as PREFIX_N, and fail unless every run fails to print NAMES
+proc expect_garbled_fail {deck pairs prefix names what} {
+    set number 0
+    foreach {pattern replacement} $pairs {
+        incr number
+        puts "  replacing [string trimleft $pattern ^]... with: $replacement"
+        set run [run_deck [garble $deck $pattern $replacement ${prefix}_$number]]
+        puts "    exit [dict get $run status], [dict get $run errors] errors, figures: [dict get $run figures]"
+        expect {[run_failed $run $names]} "$what passed with the line '$replacement'"
+    }
+}
+
 case garbled_deck_fails {
     set pulse [stand_in_deck pulse csa_ideal_20f.spice garble_pulse]
     set op [stand_in_deck op csa_fixed_load.spice garble_op]

@@ -342,18 +342,11 @@ case noise_bench_fails_without_noise {
 
     # a noise analysis that cannot run: no such input source, no AC on it
     set deck [stand_in_deck noise csa_noise_56k.spice noise_garble]
-    set number 0
-    foreach {pattern replacement} {
+    expect_garbled_fail $deck {
         {^noise v\(sh\) iq } {noise v(sh) inone dec 20 10 10g}
         {^Iq 0 q } {Iq 0 q pulse(0 {qin / tq} {tpulse} 10p 10p {tq - 10p} 1)}
         {^noise v\(sh\) iq } {noise v(sh) iq dec 20 10 10}
-    } {
-        incr number
-        puts "  replacing [string trimleft $pattern ^]... with: $replacement"
-        set run [run_deck [garble $deck $pattern $replacement noise_garbled_$number]]
-        puts "    exit [dict get $run status], [dict get $run errors] errors, figures: [dict get $run figures]"
-        expect {[run_failed $run enc_e]} "the noise deck passed with '$replacement'"
-    }
+    } noise_garbled enc_e {the noise deck}
 }
 
 # Corners of the locked limits file: list of name, process, vdd, temp and

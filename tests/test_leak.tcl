@@ -232,18 +232,11 @@ case leakage_reset_overshoot_by_hand {
 
 case leakage_reset_overshoot_garbled_fails {
     set deck [stand_in_deck reset csa_return_overshoot.spice return_garble]
-    set number 0
-    foreach {pattern replacement} {
+    expect_garbled_fail $deck {
         {^let after = } {let after = time ge 1}
         {^let beyond = } {let beyond = -swing[}
         {^let past = } {let past = vecmax(beyond}
-    } {
-        incr number
-        puts "  replacing [string trimleft $pattern ^]... with: $replacement"
-        set run [run_deck [garble $deck $pattern $replacement return_garbled_$number]]
-        puts "    exit [dict get $run status], [dict get $run errors] errors, figures: [dict get $run figures]"
-        expect {[run_failed $run {decay_us overshoot_pct}]} "the reset deck passed with the line '$replacement'"
-    }
+    } return_garbled {decay_us overshoot_pct} {the reset deck}
 }
 
 case leakage_datasheet_section {

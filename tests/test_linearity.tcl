@@ -114,20 +114,13 @@ case linearity_fails_unsettled_or_short {
 
     # the largest charge dropped, a charge added, and a garbled element
     set deck [stand_in_deck linearity csa_ideal_20f.spice lin_garble]
-    set number 0
-    foreach {pattern replacement} {
+    expect_garbled_fail $deck {
         {^foreach electrons } {foreach electrons 1000 2500 5000 10000 15000 20000}
         {^foreach electrons } {foreach electrons 1000 2500 5000 10000 15000 20000 25000 30000}
         {^foreach electrons } {foreach electrons 1000 2500 5000 10000 15000 20000 2500}
         {^Cd in 0 } "Cd in 0 \{cd m=1"
         {^let slope = } {let slope = mean(charges * peaks / mean(charges * charges)}
-    } {
-        incr number
-        puts "  replacing [string trimleft $pattern ^]... with: $replacement"
-        set run [run_deck [garble $deck $pattern $replacement lin_garbled_$number]]
-        puts "    exit [dict get $run status], [dict get $run errors] errors, figures: [dict get $run figures]"
-        expect {[run_failed $run {inl_pct rise_fs_ns}]} "the linearity deck passed with the line '$replacement'"
-    }
+    } lin_garbled {inl_pct rise_fs_ns} {the linearity deck}
 }
 
 case leak_shift_is_ileak_times_r {
@@ -159,18 +152,11 @@ case leak_shift_is_a_magnitude {
 
 case leak_fails_garbled {
     set deck [with_param [stand_in_deck leak csa_ideal_20f.spice leak_garble] ileak 10p leak_garble_10p]
-    set number 0
-    foreach {pattern replacement} {
+    expect_garbled_fail $deck {
         {^Ileak 0 in } "Ileak 0 in \{ileak"
         {^alter ileak } {alter ileek dc = 0}
         {^let const.out_leak = } {let const.out_leak = v(outt)}
-    } {
-        incr number
-        puts "  replacing [string trimleft $pattern ^]... with: $replacement"
-        set run [run_deck [garble $deck $pattern $replacement leak_garbled_$number]]
-        puts "    exit [dict get $run status], [dict get $run errors] errors, figures: [dict get $run figures]"
-        expect {[run_failed $run shift_mv]} "the leak deck passed with the line '$replacement'"
-    }
+    } leak_garbled shift_mv {the leak deck}
 }
 
 case pulse_with_leakage {
