@@ -6,11 +6,7 @@ cd $root
 lappend auto_path [file join $root lib]
 package require iss
 
-foreach {name value} {PDK_ROOT /opt/pdk PDK sky130A} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        set env($name) $value
-    }
-}
+iss::kit::environment
 
 set devices {nfet_g5v0d10v5 pfet_g5v0d10v5}
 set lengths {0.5 1 2 4 8}

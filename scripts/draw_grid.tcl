@@ -6,11 +6,7 @@ cd $root
 lappend auto_path [file join $root lib]
 package require iss
 
-foreach {name value} {PDK_ROOT /opt/pdk PDK sky130A} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        set env($name) $value
-    }
-}
+iss::kit::environment
 
 set base [file join $root design csa params.tcl]
 set scratch [file join $root build draw_grid]

@@ -5,11 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root lib]
 package require iss
 
-foreach {name value} {PDK_ROOT /opt/pdk PDK sky130A} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        set env($name) $value
-    }
-}
+iss::kit::environment
 
 proc stop {message} {
     puts stderr "leak_sweep: $message"

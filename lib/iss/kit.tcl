@@ -36,6 +36,15 @@ proc iss::kit::polarity {device} {
 }
 
 # Return the combined model library of the kit
+# Set PDK_ROOT and PDK to the machine's kit where the caller left them unset
+proc iss::kit::environment {} {
+    foreach {name value} {PDK_ROOT /opt/pdk PDK sky130A} {
+        if {![info exists ::env($name)] || $::env($name) eq ""} {
+            set ::env($name) $value
+        }
+    }
+}
+
 proc iss::kit::library {} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         iss::fail "PDK_ROOT is not set"
