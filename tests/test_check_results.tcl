@@ -485,6 +485,19 @@ case check_unit_factors {
     }
 }
 
+# The sources hold the unit in UTF-8, so a shell without a UTF-8 locale
+# must still read it as three characters
+case check_unit_spelling_without_locale {
+    set script {
+        lappend auto_path [file join [pwd] lib]
+        package require iss
+        puts [lmap c [split [lindex [iss::cace::unit um^2] 0] {}] {scan $c %c}]
+    }
+    set codes [exec env -u LANG -u LC_CTYPE LC_ALL=C [info nameofexecutable] << $script]
+    puts "  um^2 under LC_ALL=C: code points $codes"
+    expect {$codes eq {181 109 178}} "um^2 reads as code points $codes, not those of \u00b5m\u00b2"
+}
+
 case check_unit_spelling_in_summary {
     # the unit of every Max Limit cell that CACE wrote, against the spec row
     set channel [open [file join $::resultsCases summary_schematic.md]]

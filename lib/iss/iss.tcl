@@ -3,6 +3,9 @@
 package require Tcl 8.6
 package provide iss 0.1
 
+# The project's files are UTF-8 (µm² in the datasheets), whatever the locale
+encoding system utf-8
+
 namespace eval iss {
     variable home [file dirname [file normalize [info script]]]
 }
