@@ -35,7 +35,6 @@ proc iss::kit::polarity {device} {
     return [dict get $devices [device $device] polarity]
 }
 
-# Return the combined model library of the kit
 # Set PDK_ROOT and PDK to the machine's kit where the caller left them unset
 proc iss::kit::environment {} {
     foreach {name value} {PDK_ROOT /opt/pdk PDK sky130A} {
@@ -45,6 +44,7 @@ proc iss::kit::environment {} {
     }
 }
 
+# Return the combined model library of the kit
 proc iss::kit::library {} {
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
         iss::fail "PDK_ROOT is not set"
