@@ -45,6 +45,11 @@ First review of the plan
      - minor
      - ``scripts/install_cace.sh`` (run by ``make`` and ``.ci/run``) writes the result of the install to ``build/cace/install.txt``, and ``iss check csa`` takes its path from that record alone. A CACE exit code other than 0 (every limit met) or 2 (a limit missed) fails the check with the error lines of CACE's log, and the plain path is never started. Before either path runs, the datasheet is compared line by line with the one that ``specs/csa.yaml`` and ``params.tcl`` give, and every unknown key, unknown condition, missing limit, edited value or unparsed line is named with its line number.
      - ``check_garbled_bad_key``, ``check_garbled_missing_limit``, ``check_garbled_unknown_condition``, ``check_garbled_unparsed_line`` and ``check_edited_limit_refused`` in ``tests/test_check.tcl``, each run on both paths, and ``check_cace_failure_fails_check``, which plants ``tests/faults/cace_dut_missing.patch`` in a copy of the templates and expects the check to fail on CACE's exit code 1 with no plain run.
+   * - R7
+     - Charge drawn out of ``in`` fails charge_gain and nonlinearity after extraction, and no document named the sign.
+     - minor
+     - The datasheet's pin table and conditions, and the README's benches, state positive charge into ``in``.
+     - The datasheet that ``iss check csa -write`` writes.
 
 Second review of the plan
 -------------------------

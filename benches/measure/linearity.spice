@@ -3,6 +3,8 @@
 .param qin=1f tq=1n tpulse=20n tstop=300n
 .csparam tpulse={tpulse}
 .csparam tstop={tstop}
+* tighten reltol: at the default 1e-3 the operating point can stop short of its equilibrium
+.options reltol=1e-4
 .control
 set num_threads=1
 

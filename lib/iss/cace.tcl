@@ -30,7 +30,7 @@ namespace eval iss::cace {
 
     # pins of csa and what the datasheet says of them
     variable pins {
-        in    {input  signal "charge input from the sensor pad; its sensor leakage returns through MF"}
+        in    {input  signal "charge input from the sensor pad. It takes positive charge (holes, as from a p-on-n pad), so out steps down. Its sensor leakage returns through MF."}
         out   {output signal "output step, about 1/Cf per charge, back to its level through MF"}
         ibias {input  signal "bias: 1 uA into the pin from vdd"}
         vdd   {inout  power  "3.3 V supply, 3.0 V to 3.6 V"}

@@ -936,7 +936,7 @@ proc iss::check::write_datasheet {path source spec verdicts result commit} {
     foreach corner [dict get $spec corners] {
         lappend lines "| [dict get $corner name] | [dict get $corner process] | [dict get $corner vdd] | [dict get $corner temp] | [dict get $corner cap] |"
     }
-    lappend lines "" "Each row is judged at every corner, with a 1 uA reference into \`ibias\` and 50 fF on \`out\`. CACE crosses all its conditions and has no MIM corner of its own, so the datasheet gives each corner as one condition whose section of the corner library holds the process, supply, temperature and res and MIM cap corner." \
+    lappend lines "" "Each row is judged at every corner, with positive charge into \`in\`, a 1 uA reference into \`ibias\` and 50 fF on \`out\`. With negative charge (electrons drawn out of \`in\`) the block fails charge_gain and nonlinearity, so it does not serve an electron-collecting sensor. CACE crosses all its conditions and has no MIM corner of its own, so the datasheet gives each corner as one condition whose section of the corner library holds the process, supply, temperature and res and MIM cap corner." \
         "" "## Rows" "" \
         "This run: [dict get $path line], on the $source, commit $commit$dirty. After extraction: [dict get $signoff note]." "" \
         "| Row | Kind | Limit | Unit | This run, worst (corner) | After extraction, worst (corner) | Status |" "|---|---|---|---|---|---|---|"

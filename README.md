@@ -38,7 +38,7 @@ The corners and limits are in `signoff/csa.limits.toml`, a locked copy of the sp
 
 ## Benches
 
-Each bench in `benches/` is an xschem testbench of `csa` with a 1 uA reference into `ibias`, a sensor `{cd}` (100 fF unless a row sets it) and 50 fF on `out`. Its measurement lines are kept in `benches/measure/BENCH.spice`, which the bench reads when xschem netlists it and which the CACE template of the bench reads too, so a fix there reaches both. They print the figures that the specification judges:
+Each bench in `benches/` is an xschem testbench of `csa` with a 1 uA reference into `ibias`, a sensor `{cd}` (100 fF unless a row sets it) that delivers positive charge into `in`, and 50 fF on `out`. Its measurement lines are kept in `benches/measure/BENCH.spice`, which the bench reads when xschem netlists it and which the CACE template of the bench reads too, so a fix there reaches both. They print the figures that the specification judges:
 
 | Bench | What it runs | Prints |
 |---|---|---|
@@ -46,7 +46,7 @@ Each bench in `benches/` is an xschem testbench of `csa` with a 1 uA reference i
 | `pulse` | 1 fC in 1 ns, 500 ns at 0.1 ns steps | `gain_mv_fc`, `rise_ns` (10% to 90%) |
 | `reset` | 1 fC, 40 us at 5 ns steps | `decay_us`, time to 37% of the step, and `overshoot_pct`, the largest excursion past the baseline after it, in percent of the step (negative when `out` stays short of its baseline to the end) |
 | `noise` | `.noise` through a noiseless CR-RC of 50 ns, then 1 fC for the shaped peak | `enc_e` |
-| `linearity` | 1000, 2500, 5000, 10000, 15000, 20000 and 25000 e- in turn, 300 ns each at 0.2 ns steps | `inl_pct`, `rise_fs_ns` |
+| `linearity` | 1000, 2500, 5000, 10000, 15000, 20000 and 25000 e- in turn, 300 ns each at 0.2 ns steps, solved to `reltol=1e-4` | `inl_pct`, `rise_fs_ns` |
 | `leak` | `.op` with `{ileak}` into `in`, then without it | `shift_mv` |
 
 Every step is measured as a magnitude, so a stand-in whose output rises gives the same figures as one whose output falls. `inl_pct` is the largest deviation of a peak from the line through the origin fitted by least squares, over the line's value at that charge. `pulse` and `reset` take `{ileak}` too (default 0), so you can see the gain, rise time and return with leakage:
