@@ -8,7 +8,7 @@ The charge-sensitive amplifier `csa` for 100 fF to 400 fF sensor pads on SKY130'
 
 | Pin | Direction | Kind | Description |
 |---|---|---|---|
-| in | input | signal | charge input from the sensor pad; its sensor leakage returns through MF |
+| in | input | signal | charge input from the sensor pad. It takes positive charge (holes, as from a p-on-n pad), so out steps down. Its sensor leakage returns through MF. |
 | out | output | signal | output step, about 1/Cf per charge, back to its level through MF |
 | ibias | input | signal | bias: 1 uA into the pin from vdd |
 | vdd | inout | power | 3.3 V supply, 3.0 V to 3.6 V |
@@ -24,19 +24,19 @@ The charge-sensitive amplifier `csa` for 100 fF to 400 fF sensor pads on SKY130'
 | ff_cold | ff | 3.6 | -40 | low |
 | ff_hot | ff | 3.6 | 85 | low |
 
-Each row is judged at every corner, with a 1 uA reference into `ibias` and 50 fF on `out`. CACE crosses all its conditions and has no MIM corner of its own, so the datasheet gives each corner as one condition whose section of the corner library holds the process, supply, temperature and res and MIM cap corner.
+Each row is judged at every corner, with positive charge into `in`, a 1 uA reference into `ibias` and 50 fF on `out`. With negative charge (electrons drawn out of `in`) the block fails charge_gain and nonlinearity, so it does not serve an electron-collecting sensor. CACE crosses all its conditions and has no MIM corner of its own, so the datasheet gives each corner as one condition whose section of the corner library holds the process, supply, temperature and res and MIM cap corner.
 
 ## Rows
 
-This run: CACE 2.13.0 from build/cace/venv, on the schematic, commit 0ac2df4 with changes (not a commit: the tree held changes). After extraction: the last signoff run, on this build's inputs.
+This run: CACE 2.13.0 from build/cace/venv, on the schematic, commit 94e8941. After extraction: the last signoff run, on this build's inputs.
 
 | Row | Kind | Limit | Unit | This run, worst (corner) | After extraction, worst (corner) | Status |
 |---|---|---|---|---|---|---|
 | enc_100f | binding | at most 300 | e- rms | 103.8 (ss_hot) | 105.2 (ss_hot) | pass |
 | charge_gain | binding | 40 to 60 | mV/fC | 42.55 (ss_hot) to 59.88 (ff_cold) | 41.39 (ss_hot) to 57.61 (ff_cold) | pass |
-| nonlinearity | binding | at most 2 | % | 1.139 (ff_hot) | 0.8862 (ff_hot) | pass |
+| nonlinearity | binding | at most 2 | % | 1.099 (ff_hot) | 1.2 (ff_hot) | pass |
 | rise_time | binding | at most 40 | ns | 21.4 (ff_hot) | 25.29 (ff_hot) | pass |
-| rise_time_full_scale | binding | at most 40 | ns | 22.63 (ff_hot) | 26.97 (ff_hot) | pass |
+| rise_time_full_scale | binding | at most 40 | ns | 22.64 (ff_hot) | 26.97 (ff_hot) | pass |
 | supply_current | binding | at most 10 | uA | 9.136 (ff_hot) | 9.14 (ff_hot) | pass |
 | area | binding | at most 8000 | um^2 | 2107 (all) | 2109 (all) | pass |
 | enc_400f | stretch | at most 300 | e- rms | 275.1 (ss_hot) | 267.1 (ss_hot) | pass |

@@ -2,15 +2,15 @@ Path: CACE 2.13.0 from build/cace/venv.
 
 # Check of csa
 
-Written by iss check csa: -source schematic at commit 0ac2df4 with changes, the datasheet ran in 35 s. The five corners of the specification are one CACE condition, because CACE crosses every condition with every other. Each names a section of build/check/csa/corners.lib with its process, supply, temperature and res and MIM cap corner, since CACE has no MIM corner condition of its own.
+Written by iss check csa: -source schematic at commit 94e8941, the datasheet ran in 41 s. The five corners of the specification are one CACE condition, because CACE crosses every condition with every other. Each names a section of build/check/csa/corners.lib with its process, supply, temperature and res and MIM cap corner, since CACE has no MIM corner condition of its own.
 
 | Row | Worst (corner) | Limit | Unit | Status |
 |---|---|---|---|---|
 | enc_100f | 103.8 (ss_hot) | at most 300 | e- rms | pass |
 | charge_gain | 42.55 (ss_hot) to 59.88 (ff_cold) | 40 to 60 | mV/fC | pass |
-| nonlinearity | 1.139 (ff_hot) | at most 2 | % | pass |
+| nonlinearity | 1.099 (ff_hot) | at most 2 | % | pass |
 | rise_time | 21.4 (ff_hot) | at most 40 | ns | pass |
-| rise_time_full_scale | 22.63 (ff_hot) | at most 40 | ns | pass |
+| rise_time_full_scale | 22.64 (ff_hot) | at most 40 | ns | pass |
 | supply_current | 9.136 (ff_hot) | at most 10 | uA | pass |
 | area | 2107 (all) | at most 8000 | um^2 | pass |
 | enc_400f | 275.1 (ss_hot) | at most 300 | e- rms | pass (stretch) |
@@ -34,21 +34,21 @@ Each figure of the run above against `signoff sim signoff/csa.toml BENCH --schem
 | charge_gain | ss_hot | 42.55 | 42.55 | -0.01% | yes |
 | charge_gain | ff_cold | 59.88 | 59.88 | +0.01% | yes |
 | charge_gain | ff_hot | 59.79 | 59.79 | -0.01% | yes |
-| nonlinearity | tt | 0.9482 | 0.9482 | +0.00% | yes |
-| nonlinearity | ss_cold | 0.7413 | 0.7413 | -0.01% | yes |
-| nonlinearity | ss_hot | 1.007 | 1.007 | +0.00% | yes |
-| nonlinearity | ff_cold | 0.7207 | 0.7207 | -0.00% | yes |
-| nonlinearity | ff_hot | 1.139 | 1.139 | -0.04% | yes |
+| nonlinearity | tt | 0.941 | 0.9411 | -0.01% | yes |
+| nonlinearity | ss_cold | 0.7408 | 0.7408 | -0.00% | yes |
+| nonlinearity | ss_hot | 0.9937 | 0.9937 | -0.00% | yes |
+| nonlinearity | ff_cold | 0.7097 | 0.7097 | -0.00% | yes |
+| nonlinearity | ff_hot | 1.099 | 1.099 | +0.02% | yes |
 | rise_time | tt | 16.49 | 16.49 | -0.01% | yes |
 | rise_time | ss_cold | 12.35 | 12.35 | +0.00% | yes |
 | rise_time | ss_hot | 16.41 | 16.41 | -0.00% | yes |
 | rise_time | ff_cold | 16.11 | 16.11 | +0.03% | yes |
 | rise_time | ff_hot | 21.4 | 21.41 | -0.02% | yes |
-| rise_time_full_scale | tt | 17.61 | 17.61 | +0.02% | yes |
-| rise_time_full_scale | ss_cold | 13.53 | 13.53 | -0.01% | yes |
-| rise_time_full_scale | ss_hot | 17.45 | 17.45 | -0.01% | yes |
-| rise_time_full_scale | ff_cold | 17.28 | 17.28 | -0.02% | yes |
-| rise_time_full_scale | ff_hot | 22.63 | 22.62 | +0.02% | yes |
+| rise_time_full_scale | tt | 17.63 | 17.62 | +0.03% | yes |
+| rise_time_full_scale | ss_cold | 13.54 | 13.54 | -0.04% | yes |
+| rise_time_full_scale | ss_hot | 17.47 | 17.47 | +0.02% | yes |
+| rise_time_full_scale | ff_cold | 17.3 | 17.3 | -0.00% | yes |
+| rise_time_full_scale | ff_hot | 22.64 | 22.64 | +0.00% | yes |
 | supply_current | tt | 8.92 | 8.92 | +0.00% | yes |
 | supply_current | ss_cold | 8.684 | 8.684 | -0.00% | yes |
 | supply_current | ss_hot | 8.862 | 8.862 | +0.00% | yes |

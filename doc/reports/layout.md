@@ -66,7 +66,7 @@ lock, drc, lvs, pex and lef pass. Every row is met after extraction, three of th
 |---|---|---:|---|
 | enc_100f | at most 300 e- | 105.2 | ss_hot |
 | charge_gain | 40 to 60 mV/fC | 41.39 (least) to 57.61 | ss_hot, ff_cold |
-| nonlinearity | at most 2% | 0.886 | ff_hot |
+| nonlinearity | at most 2% | 1.200 | ff_hot |
 | rise_time | at most 40 ns | 25.29 | ff_hot |
 | rise_time_full_scale | at most 40 ns | 26.97 | ff_hot |
 | supply_current | at most 10 uA | 9.140 | ff_hot |
@@ -75,6 +75,8 @@ lock, drc, lvs, pex and lef pass. Every row is met after extraction, three of th
 | enc_400f (stretch) | at most 300 e- | 267.1 | ss_hot |
 | leakage_baseline_shift (stretch) | at most 50 mV | 2668, missed | ff_hot |
 | baseline_sigma (stretch) | at most 10 mV | 3.73 | tt |
+
+The nonlinearity row comes from the whole `signoff run signoff/csa.toml` at 94e8941, whose linearity bench solves to reltol 1e-4; that run gives every other figure of the table as it stands.
 
 The extracted capacitance from `in` to `out` is 0.5206 fF (0.5215 fF before), the rest of the wiring on `in` is 10.23 fF (8.24 fF before, because `in` now runs out to the west edge), and the wiring on `ibias` is 70.5 fF, which the filter model of the sizer takes from `specs/csa_extraction.txt`. No capacitance between `in` and `ibias` was extracted.
 
