@@ -48,8 +48,8 @@ First review of the plan
    * - R7
      - Charge drawn out of ``in`` fails charge_gain and nonlinearity after extraction, and no document named the sign.
      - minor
-     - The datasheet's pin table and conditions, and the README's benches, state positive charge into ``in``.
-     - The datasheet that ``iss check csa -write`` writes.
+     - The datasheet and README state positive charge into ``in``.
+     - No test: ``iss check csa`` writes the text into ``cace/csa.yaml`` and ``doc/datasheet.md``.
 
 Second review of the plan
 -------------------------
